@@ -1,0 +1,38 @@
+# rindle-bias
+
+SIGNOFF ?= signoff
+CONFIG := signoff/bias.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all run test signoff pytest venv montecarlo records clean
+
+all: run
+
+# Create the Python environment for the project's own tests and scripts
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $(PYTHON)
+
+venv: $(PYTHON)
+
+# Run the whole circuit at tt: power-up, trim through the pad, eight outputs
+run:
+	$(SIGNOFF) sim $(CONFIG) top --corner tt
+
+# Run the sign-off and the project's own tests
+test: signoff pytest
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+# Record the untrimmed spread of 30 fixed-seed dies at tt
+montecarlo: $(PYTHON)
+	$(PYTHON) scripts/montecarlo.py --samples 30
+
+clean:
+	rm -rf build

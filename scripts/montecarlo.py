@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+# Untrimmed spread over mismatch
+import argparse
+import pathlib
+import re
+import statistics
+import subprocess
+import sys
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+CURRENTS = ("i_code0_ua", "i_code16_ua", "i_code31_ua")
+CORNERS = ("tt", "slow_cold", "fast_hot")
+TARGET_UA = 10.0
+
+
+def read_figures(text, names):
+    """The last value printed as 'name = number' for each name; a missing or garbled one raises."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise ValueError(f"{match[1]} is not a number: {line.strip()!r}") from None
+    if missing := [name for name in names if name not in found]:
+        raise ValueError(f"no value for {', '.join(missing)}")
+    return found
+
+
+def spread(dies, target=TARGET_UA):
+    """Mean and sigma of the code-16 current, and the dies whose code range misses the target."""
+    if len(dies) < 2:
+        raise ValueError("a spread needs two dies or more")
+    middle = [die["i_code16_ua"] for die in dies]
+    mean = statistics.fmean(middle)
+    misses = [index for index, die in enumerate(dies) if die["i_code0_ua"] > target or die["i_code31_ua"] < target]
+    return {"mean_ua": mean, "sigma_pct": 100 * statistics.stdev(middle) / mean, "misses": misses}
+
+
+def simulate(corner, samples):
+    """Run the trim sweep on fixed-seed dies at one corner, and read each die's log."""
+    command = ["signoff", "sim", "signoff/bias.toml", "trimsweep", "--corner", corner, "--samples", str(samples)]
+    print("montecarlo:", " ".join(command), flush=True)
+    subprocess.run(command, check=True, stdout=subprocess.DEVNULL)
+    folder = pathlib.Path("build/signoff/bias.sim.trimsweep/spec/trimsweep")
+    logs = [folder / f"{corner}_sample_{sample}" / "run.log" for sample in range(1, samples + 1)]
+    return [read_figures(log.read_text(), CURRENTS) for log in logs]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    args = parser.parse_args()
+
+    # report one corner a line
+    print(f"{'corner':<10} {'dies':>4} {'mean uA':>8} {'sigma %':>8} {'misses':>6}")
+    for corner in args.corners.split(","):
+        result = spread(simulate(corner, args.samples))
+        print(f"{corner:<10} {args.samples:>4} {result['mean_ua']:>8.3f} {result['sigma_pct']:>8.3f} {len(result['misses']):>6}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
