@@ -1,0 +1,37 @@
+* Two-stage Miller OTA
+.subckt ota vdd vss inp inn out
+
+* Bias the sink from the core diode node through a low-pass near 110 kHz
+* Straight from na, the sink would close a positive loop through the core
+* (pg down, na up, more sink current, pg further down) that crosses unity near
+* 4 MHz. The capacitor is MIM because a MOS capacitor of this size leaks enough
+* gate current to pull the bias node down through the filter resistor.
+xrf1 inn rf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrf2 rf1 bias vss sky130_fd_pr__res_high_po w=0.35 l=250
+xcf bias vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+* Tail, a tenth of the branch current
+* Its gate is inn (na), so the OTA is off whenever the core is off.
+xtail tail inn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Input pair, long and narrow to hold gm near 3 uS
+xinn diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinp first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Mirror load
+xlda diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xldb first diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Second stage, half the branch current
+* The driver is 13 load units, 1.3 times what balances the sink, so pg is
+* pulled up if the first stage runs out of headroom at high current. Following
+* pg, the driver still carries less than the sink, so the output keeps pulling
+* pg down while the core is waking up.
+xdrv out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=4 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xsink out bias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* Miller capacitor with nulling resistor
+xrz first cz vss sky130_fd_pr__res_high_po w=0.69 l=105
+xcc cz out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+.ends ota
