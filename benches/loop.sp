@@ -78,7 +78,7 @@ rti314 ti314 si314 1k
 vti314 si314 0 {vdd*(floor(31/16)-2*floor(31/32))}
 
 .control
-save v(oav0) v(pgv0) v(oav31) v(pgv31) vinji0#branch vinji31#branch
+save v(oav0) v(pgv0) v(oav31) v(pgv31) vinji0#branch vinji31#branch vrgv0#branch vrgi0#branch vrgv31#branch vrgi31#branch
 
 * Check that every core runs before the loop is linearized
 op
