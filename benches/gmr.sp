@@ -51,7 +51,7 @@ while code < 32
   alterparam code = $&code
   reset
   dc temp 27 27 1
-  let const.error = abs(-1e6*i(vm)[0] - target)
+  let const.error = abs(-1e6*mean(i(vm)) - target)
   if error < best_error
     let const.best = code
     let const.best_error = error
