@@ -11,11 +11,12 @@ xmp3d vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58
 xmrc vbn vbc mirror vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmrm mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* cascode bias replica at half current
+* cascode bias from a half-current replica
 * The mirror copy carries 5 uA on the full-current gate, so it sits in triode
-* a few tens of mV up. The small diode above it runs far denser than the sink
-* cascode, and its extra Vgs sets the mirror drain near 0.19 V. Both track the
-* sink devices over process and temperature.
+* about 40 mV up. The 1/1 diode above it runs 40 times denser than the
+* sink cascode, and its extra Vgs puts the mirror drains near 0.24 V at 27 C,
+* about 0.1 V over Vdsat. Both devices follow the sink's own over process and
+* temperature, so vbc moves by under 70 mV across the three corners.
 xmp4a vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp4b vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbc vbc vbc replica vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
