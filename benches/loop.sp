@@ -91,7 +91,7 @@ foreach core v0 i0 v31 i31
   end
 end
 
-ac dec 40 10 1g
+ac dec 40 0.01 1g
 
 foreach code 0 31
   * Combine the two injections, T = (Tv Ti - 1)/(Tv + Ti + 2)
@@ -109,8 +109,16 @@ foreach code 0 31
     quit 1
   end
   meas ac phase_ugf find phase at=ugf
-  meas ac gain_dc find gain at=10
-  let pm = 180 + phase_ugf
+  meas ac gain_dc find gain at=0.01
+  meas ac phase_dc find phase at=0.01
+
+  * Refuse a loop that is positive at dc, whatever its phase at crossover
+  let turns = floor((phase_dc + 180)/360)
+  if abs(phase_dc - 360*turns) > 90
+    echo "loop: positive feedback at dc at code $code"
+    quit 1
+  end
+  let pm = 180 + phase_ugf - 360*turns
   let ugf_mhz = ugf/1e6
   let gain_db = 20*log10(gain_dc)
   echo "code $code, dc loop gain $&gain_db dB"
