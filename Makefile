@@ -30,9 +30,16 @@ signoff:
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# Record the untrimmed spread of 30 fixed-seed dies at tt
+# Record the untrimmed spread of 30 fixed-seed dies at each corner
 montecarlo: $(PYTHON)
 	$(PYTHON) scripts/montecarlo.py --samples 30
+
+# Record the runs behind the design review, failures too
+records: montecarlo
+	-$(SIGNOFF) sim $(CONFIG) loop trimsweep --corner tt,slow_cold,fast_hot
+	-$(SIGNOFF) sim $(CONFIG) trimsweep --corner tt --at vdd=1.62,1.8,1.98
+	-$(SIGNOFF) sim $(CONFIG) pad_floor gates --corner fast_hot
+	-$(SIGNOFF) sim $(CONFIG) clients --corner slow_cold
 
 clean:
 	rm -rf build

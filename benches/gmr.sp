@@ -25,6 +25,9 @@ rtr4 tr4d t4 1k
 * The array's ground end is brought out through a meter, so R = V(ns)/I(rgnd).
 xcore vdd 0 pg pg ns rgnd t0 t1 t2 t3 t4 bias_core
 vrgnd rgnd 0 0
+* Guide the operating point to the running state, because the plain solver
+* falls back to a transient from the zero-current state.
+.nodeset v(pg)={vdd-0.85} v(xcore.na)=0.82 v(xcore.nb)=0.82 v(ns)=0.12
 xdist vdd 0 pg vbn vbc dist
 ren en 0 1k
 ren_b en_bd en_b 1k
