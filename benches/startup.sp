@@ -1,76 +1,133 @@
-* Start-up from a supply ramp
-.include ../cells/bias_core.sp
+* Start-up of the whole circuit from a supply ramp, codes 0 and 31
+.include client.sp
+.include ../cells/bias_top.sp
 
-.param code_low=0 code_high=31
+* supply with a 10 us ramp
+vsup vsupf 0 pwl(0 0 10u {vdd})
+rsup vsupf vdd 1
 
-* Ramp the supply from zero in 10 us
-vdd vdd 0 pwl(0 0 10u {vdd})
+* trim pins of both parts follow the supply through 1 kOhm
+* Code 0 holds every trim pin low, code 31 holds every one high.
+etr trd 0 vdd 0 1
+rlow0 low0 0 1k
+rlow1 low1 0 1k
+rlow2 low2 0 1k
+rlow3 low3 0 1k
+rlow4 low4 0 1k
+rhigh0 trd high0 1k
+rhigh1 trd high1 1k
+rhigh2 trd high2 1k
+rhigh3 trd high3 1k
+rhigh4 trd high4 1k
 
-* Code 0 core with its distribution load
-vcorelow vdd vddlow 0
-xlow vddlow 0 pglow pglow nslow rglow tlow0 tlow1 tlow2 tlow3 tlow4 bias_core
-xdlow vdd 0 pglow vbnlow vbclow dist
-vrglow rglow 0 0
-rtlow0 tlow0 slow0 1k
-rtlow1 tlow1 slow1 1k
-rtlow2 tlow2 slow2 1k
-rtlow3 tlow3 slow3 1k
-rtlow4 tlow4 slow4 1k
-vtlow0 slow0 0 {vdd*(floor(code_low/1)-2*floor(code_low/2))}
-vtlow1 slow1 0 {vdd*(floor(code_low/2)-2*floor(code_low/4))}
-vtlow2 slow2 0 {vdd*(floor(code_low/4)-2*floor(code_low/8))}
-vtlow3 slow3 0 {vdd*(floor(code_low/8)-2*floor(code_low/16))}
-vtlow4 slow4 0 {vdd*(floor(code_low/16)-2*floor(code_low/32))}
+* test mode off, output 0 selected
+rtestlow testlow 0 1k
+rsellow0 sellow0 0 1k
+rsellow1 sellow1 0 1k
+rsellow2 sellow2 0 1k
+rtesthigh testhigh 0 1k
+rselhigh0 selhigh0 0 1k
+rselhigh1 selhigh1 0 1k
+rselhigh2 selhigh2 0 1k
 
-* Code 31 core with its distribution load
-vcorehigh vdd vddhigh 0
-xhigh vddhigh 0 pghigh pghigh nshigh rghigh thigh0 thigh1 thigh2 thigh3 thigh4 bias_core
-xdhigh vdd 0 pghigh vbnhigh vbchigh dist
-vrghigh rghigh 0 0
-rthigh0 thigh0 shigh0 1k
-rthigh1 thigh1 shigh1 1k
-rthigh2 thigh2 shigh2 1k
-rthigh3 thigh3 shigh3 1k
-rthigh4 thigh4 shigh4 1k
-vthigh0 shigh0 0 {vdd*(floor(code_high/1)-2*floor(code_high/2))}
-vthigh1 shigh1 0 {vdd*(floor(code_high/2)-2*floor(code_high/4))}
-vthigh2 shigh2 0 {vdd*(floor(code_high/4)-2*floor(code_high/8))}
-vthigh3 shigh3 0 {vdd*(floor(code_high/8)-2*floor(code_high/16))}
-vthigh4 shigh4 0 {vdd*(floor(code_high/16)-2*floor(code_high/32))}
+* tester's force line on each pad
+vpadlow padflow 0 0.8
+rpadlow padflow padlow 100
+cpadlow padlow 0 2p
+vpadhigh padfhigh 0 0.8
+rpadhigh padfhigh padhigh 100
+cpadhigh padhigh 0 2p
+
+* code 0 part
+xlow vddlow 0 low0 low1 low2 low3 low4 testlow sellow0 sellow1 sellow2
++ outlow0 outlow1 outlow2 outlow3 outlow4 outlow5 outlow6 outlow7 padlow bias_top
+
+* code 31 part
+xhigh vddhigh 0 high0 high1 high2 high3 high4 testhigh selhigh0 selhigh1 selhigh2
++ outhigh0 outhigh1 outhigh2 outhigh3 outhigh4 outhigh5 outhigh6 outhigh7 padhigh bias_top
+
+* clients, each behind its meter
+vmlow0 outlow0 clow0 0
+vmlow1 outlow1 clow1 0
+vmlow2 outlow2 clow2 0
+vmlow3 outlow3 clow3 0
+vmlow4 outlow4 clow4 0
+vmlow5 outlow5 clow5 0
+vmlow6 outlow6 clow6 0
+vmlow7 outlow7 clow7 0
+xcllow0 clow0 vdd client
+xcllow1 clow1 vdd client
+xcllow2 clow2 vdd client
+xcllow3 clow3 vdd client
+xcllow4 clow4 vdd client
+xcllow5 clow5 vdd client
+xcllow6 clow6 vdd client
+xcllow7 clow7 vdd client
+vmhigh0 outhigh0 chigh0 0
+vmhigh1 outhigh1 chigh1 0
+vmhigh2 outhigh2 chigh2 0
+vmhigh3 outhigh3 chigh3 0
+vmhigh4 outhigh4 chigh4 0
+vmhigh5 outhigh5 chigh5 0
+vmhigh6 outhigh6 chigh6 0
+vmhigh7 outhigh7 chigh7 0
+xclhigh0 chigh0 vdd client
+xclhigh1 chigh1 vdd client
+xclhigh2 chigh2 vdd client
+xclhigh3 chigh3 vdd client
+xclhigh4 chigh4 vdd client
+xclhigh5 chigh5 vdd client
+xclhigh6 chigh6 vdd client
+xclhigh7 chigh7 vdd client
+
+* supply meters of the two parts, clients excluded
+vdlow vdd vddlow 0
+vdhigh vdd vddhigh 0
 
 .control
-save vrglow#branch vrghigh#branch vcorelow#branch vcorehigh#branch
+save i(vdlow) i(vdhigh) i(vmlow0) i(vmlow1) i(vmlow2) i(vmlow3) i(vmlow4) i(vmlow5) i(vmlow6) i(vmlow7)
++ i(vmhigh0) i(vmhigh1) i(vmhigh2) i(vmhigh3) i(vmhigh4) i(vmhigh5) i(vmhigh6) i(vmhigh7)
 tran 10n 60u 0 10n
 
 foreach side low high
-  * Take the final current as the mean of the last 5 us
-  let final_$side = 0
-  meas tran final_$side avg i(vrg$side) from=55u to=60u
-  if final_$side le 0
-    echo "startup: no final current for code_$side"
-    quit 1
-  end
+  let settle = 0
+  let final_sum = 0
+  foreach k 0 1 2 3 4 5 6 7
+    * Take the final current as the mean of the last 5 us
+    let final = 0
+    meas tran final avg i(vm$side$k) from=55u to=60u
+    let final = -final
+    if final le 1e-6
+      echo "startup: output $k of the code_$side part carries no current"
+      quit 1
+    end
 
-  * Find the last sample outside the 1% band
-  let current = i(vrg$side)
-  let outside = (current gt 1.01*final_$side) | (current lt 0.99*final_$side)
-  let settle = vecmax(outside*time)*1e6
-  if settle ge 55
-    echo "startup: code_$side has not settled by 55 us"
+    * Find the last sample outside the 1% band
+    let current = -i(vm$side$k)
+    let outside = (current gt 1.01*final) | (current lt 0.99*final)
+    let leaves = vecmax(outside*time)*1e6
+    if leaves ge 55
+      echo "startup: output $k of the code_$side part has not settled by 55 us"
+      quit 1
+    end
+    if leaves gt settle
+      let settle = leaves
+    end
+    let final_sum = final_sum + final
   end
-  let final_ua = final_$side*1e6
-  echo "code_$side current $&final_ua uA"
+  let final_ua = final_sum/8*1e6
+  echo "code_$side mean output $&final_ua uA"
   echo "settle_us = $&settle"
 
-  * Average the core supply over the settled window
-  let idle_$side = 0
-  meas tran idle_$side avg i(vcore$side) from=55u to=60u
-  if idle_$side le 0
-    echo "startup: no idle current for code_$side"
+  * Average the part's own supply current over the settled window
+  let idle = 0
+  meas tran idle avg i(vd$side) from=55u to=60u
+  if idle le 0
+    echo "startup: no supply current for the code_$side part"
     quit 1
   end
-  let idle_ua = idle_$side*1e6
-  echo "core_idle_ua = $&idle_ua"
+  let idle_ua = idle*1e6
+  echo "idle_ua = $&idle_ua"
 end
 .endc
 .end

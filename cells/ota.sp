@@ -10,9 +10,12 @@ xrf1 inn rf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrf2 rf1 bias vss sky130_fd_pr__res_high_po w=0.35 l=250
 xcf bias vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
-* Tail, a tenth of the branch current
-* Its gate is inn (na), so the OTA is off whenever the core is off.
-xtail tail inn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tail, about a sixth of the branch current
+* Its gate is inn (na), so the OTA is off whenever the core is off. The lvt
+* device still carries a tenth of its final current with na 0.25 V short of
+* its final level, where a standard device carries a fortieth, so the first
+* stage does not starve during start-up.
+xtail tail inn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Input pair, long and narrow to hold gm near 3 uS
 xinn diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,12 +26,15 @@ xlda diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=
 xldb first diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Second stage, half the branch current
-* The driver is 13 load units, 1.3 times what balances the sink, so pg is
-* pulled up if the first stage runs out of headroom at high current. Following
-* pg, the driver still carries less than the sink, so the output keeps pulling
-* pg down while the core is waking up.
+* The driver is 13 load units, about 1.3 times what balances the sink, so pg
+* is pulled up if the first stage runs out of headroom at high current.
+* Following pg, the driver still carries less than the sink, so the output
+* keeps pulling pg down while the core is waking up.
+* The sink is a long lvt device rather than a copy of M1. It pulls pg down
+* with several times the current of a copy while na is still low, and its
+* lower gm/I weakens the positive path through na.
 xdrv out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=4 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xsink out bias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsink out bias vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Miller capacitor with nulling resistor
 xrz first cz vss sky130_fd_pr__res_high_po w=0.69 l=105
