@@ -6,7 +6,7 @@ import pathlib
 FIXED_UNITS = 74
 UNIT = "sky130_fd_pr__res_high_po w=5.73 l=1.14"
 SWITCH_FINGER_W = 10
-SWITCH_FINGERS = {0: 28, 1: 14, 2: 7, 3: 4, 4: 2}
+SWITCH_FINGERS = {0: 36, 1: 18, 2: 9, 3: 5, 4: 3}
 
 
 def switch(name, drain, gate, source):

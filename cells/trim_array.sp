@@ -97,6 +97,7 @@ xrs4_16 s4_15 s4_16 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
 * Switch of bit 4, under 2.5% of its segment at 1.62 V
 xsw4_1 f74 t4 s4_16 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw4_2 f74 t4 s4_16 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw4_3 f74 t4 s4_16 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Segment of bit 3, 8 units
 xrs3_1 s4_16 s3_1 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
@@ -112,6 +113,7 @@ xsw3_1 s4_16 t3 s3_8 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20
 xsw3_2 s4_16 t3 s3_8 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw3_3 s4_16 t3 s3_8 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw3_4 s4_16 t3 s3_8 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw3_5 s4_16 t3 s3_8 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Segment of bit 2, 4 units
 xrs2_1 s3_8 s2_1 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
@@ -126,6 +128,8 @@ xsw2_4 s3_8 t2 s2_4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 xsw2_5 s3_8 t2 s2_4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw2_6 s3_8 t2 s2_4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw2_7 s3_8 t2 s2_4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw2_8 s3_8 t2 s2_4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw2_9 s3_8 t2 s2_4 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Segment of bit 1, 2 units
 xrs1_1 s2_4 s1_1 vss sky130_fd_pr__res_high_po w=5.73 l=1.14
@@ -145,6 +149,10 @@ xsw1_11 s2_4 t1 s1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20
 xsw1_12 s2_4 t1 s1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw1_13 s2_4 t1 s1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw1_14 s2_4 t1 s1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw1_15 s2_4 t1 s1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw1_16 s2_4 t1 s1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw1_17 s2_4 t1 s1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw1_18 s2_4 t1 s1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Segment of bit 0, 1 units
 xrs0_1 s1_2 bot vss sky130_fd_pr__res_high_po w=5.73 l=1.14
@@ -177,5 +185,13 @@ xsw0_25 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 xsw0_26 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw0_27 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw0_28 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw0_29 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw0_30 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw0_31 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw0_32 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw0_33 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw0_34 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw0_35 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw0_36 s1_2 t0 bot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends trim_array
