@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write cells/trim_array.sp, the switched-segment trim resistor."""
+# Trim array netlist writer
 
 import pathlib
 
@@ -17,8 +17,8 @@ def switch(name, drain, gate, source):
             f"w={w} l=0.15 ad={area} as={area} pd={perimeter} ps={perimeter}")
 
 
-def main():
-    lines = ["* Trim resistor array", ".subckt trim_array top bot t0 t1 t2 t3 t4 vss", ""]
+def netlist():
+    lines = ["* Trim resistor array", "* Written by trim_array.py: edit the generator, not this file", ".subckt trim_array top bot t0 t1 t2 t3 t4 vss", ""]
 
     print(f"writing {FIXED_UNITS} fixed units")
     lines.append(f"* Fixed string, {FIXED_UNITS} units")
@@ -46,8 +46,12 @@ def main():
         lines.append("")
 
     lines.append(".ends trim_array")
+    return "\n".join(lines) + "\n"
+
+
+def main():
     target = pathlib.Path(__file__).with_suffix(".sp")
-    target.write_text("\n".join(lines) + "\n")
+    target.write_text(netlist())
     print(f"wrote {target}")
 
 

@@ -1,4 +1,5 @@
 * Trim resistor array
+* Written by trim_array.py: edit the generator, not this file
 .subckt trim_array top bot t0 t1 t2 t3 t4 vss
 
 * Fixed string, 74 units
