@@ -1,14 +1,16 @@
 * Two-stage Miller OTA
 .subckt ota vdd vss inp inn out
 
-* Bias the sink from the core diode node through a low-pass near 110 kHz
+* Bias the sink from the core diode node through a low-pass near 220 kHz
 * Straight from na, the sink would close a positive loop through the core
 * (pg down, na up, more sink current, pg further down) that crosses unity near
 * 4 MHz. The capacitor is MIM because a MOS capacitor of this size leaks enough
 * gate current to pull the bias node down through the filter resistor.
+* The pole is held this low because near 400 kHz the loop margin at slow_cold
+* falls to about 53 degrees.
 xrf1 inn rf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
 xrf2 rf1 bias vss sky130_fd_pr__res_high_po w=0.35 l=250
-xcf bias vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcf bias vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * Tail, about a sixth of the branch current
 * Its gate is inn (na), so the OTA is off whenever the core is off. The lvt
