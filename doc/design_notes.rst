@@ -35,8 +35,10 @@ Core
      - res_high_po 5.73/1.14, near 135 Ω
      - 74 fixed units plus 1, 2, 4, 8 and 16 switched units
    * - Trim switches
-     - nfet_01v8 fingers of 10/0.15 (28, 14, 7, 4 and 2 for bits 0 to 4)
-     - on-resistance near 2.2 % of each segment at 1.62 V
+     - nfet_01v8 fingers of 10/0.15 (36, 18, 9, 5 and 3 for bits 0 to 4)
+     - on-resistance at most 2.15 % of its segment at ss, resistor low,
+       1.62 V and 27 C (scratch sweep of each switch with the bits below it
+       off), 2.00 % at 0 C
 
 cells/trim_array.sp is written by cells/trim_array.py.
 
@@ -91,10 +93,12 @@ OTA's offset in it, has not been measured yet (see Records).
 Loop
 ----
 
-The OTA has an nfet_01v8_lvt input pair (1/10) on a tail whose gate is na,
-so the amplifier is off whenever the core is off and runs at about a tenth
-of the branch current. Its second stage is a pfet_01v8_lvt driver against an
-NMOS sink biased from na through a 500 kΩ, 2.9 pF low-pass. Cc is a
+The OTA has an nfet_01v8_lvt input pair (1/10) on an nfet_01v8_lvt tail
+(1/10) whose gate is na, so the amplifier is off whenever the core is off.
+Its second stage is a pfet_01v8_lvt driver against an nfet_01v8_lvt sink
+(3/10) biased from na through a 500 kΩ, 2.9 pF low-pass. The tail and sink
+are low-threshold devices, so they keep about a tenth of their final current
+while na is still low during start-up. Cc is a
 2.9 pF MIM with a 50 kΩ nulling resistor. The loop bench breaks the loop at
 the oa/pg strap by double injection, with the core's and the distribution's
 loads on both sides, and refuses a loop that is positive at dc.
@@ -106,14 +110,14 @@ loads on both sides, and refuses a loop that is positive at dc.
      - Phase margin, code 0 / 31 (deg)
      - Unity gain, code 0 / 31 (MHz)
    * - tt
-     - 77.6 / 92.3
-     - 0.41 / 0.90
+     - 84.4 / 96.1
+     - 0.61 / 1.18
    * - slow_cold
-     - 76.9 / 90.1
-     - 0.50 / 1.08
+     - 83.3 / 93.0
+     - 0.72 / 1.39
    * - fast_hot
-     - 79.6 / 97.2
-     - 0.35 / 0.73
+     - 83.7 / 98.0
+     - 0.48 / 0.90
 
 Run: ``signoff sim signoff/bias.toml loop --corner tt,slow_cold,fast_hot``.
 
@@ -122,11 +126,32 @@ Start-up
 
 The start-up senses na between a long pfet_01v8 pull-up and an nfet_01v8
 pull-down, and pulls pg low through a weak nfet while na is low. It draws no
-static current once the core runs. The startup bench ramps the supply in
-10 us and reports when the current stays within 1 % of its final value. The
-first cut settles in 17.9 / 17.4 us at tt (codes 0 / 31), 24.4 / 23.5 us at
-slow_cold and 17.0 / 16.2 us at fast_hot, so the row is missed at
-slow_cold and stands in signoff/pending.
+static current once the core runs. The startup bench ramps the supply of two
+whole parts, at codes 0 and 31, in 10 us, and reports the latest time that
+any of the sixteen outputs leaves its 1 % band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling, code 0 / 31 (us)
+     - Supply current of the part, code 0 / 31 (uA)
+   * - tt
+     - 14.98 / 13.81
+     - 29.9 / 57.0
+   * - slow_cold
+     - 15.03 / 14.25
+     - 35.7 / 69.3
+   * - fast_hot
+     - 15.23 / 13.43
+     - 29.7 / 57.8
+
+Run: ``signoff sim signoff/bias.toml startup --corner
+tt,slow_cold,fast_hot``. The first cut, with standard-threshold tail and
+sink, settled in 25.0 us at slow_cold on the same bench. The plan's 12 us
+target is still missed by 1.4 to 3.2 us. No latch was found at ss and 27 C
+or at ff and 0 C at codes 0, 16, 23, 28 and 31, or at the three corners at
+codes 16, 23 and 28 (scratch transients in plain ngspice, not a bench).
 
 Distribution and outputs
 ------------------------
@@ -241,6 +266,21 @@ Bias node 0.23 V low
 
 Start-up slowed to 26 us
    The tail was filtered too. Its gate went back on na.
+
+Start-up took 24.4 us at slow_cold
+   The OTA's tail and sink were copies of M1, so at na near 0.57 V (ss, 0 C)
+   they carried about a fortieth of their final current, and pg slewed at
+   5 to 40 mV/us. A stronger kick can't help, because Cc drags the
+   first-stage node down and turns the driver on. Long lvt devices for the
+   tail and sink keep a tenth of their current there, and the part settles
+   in 15.2 us at worst.
+
+Phase margin of 44 degrees with a 100 kΩ sink filter
+   The positive path through na came back. The filter stays at 500 kΩ.
+
+A doubled tail slowed start-up to 21 us
+   The second-stage sink, not the first stage, limits the slew of pg. The
+   tail stays at 1/10.
 
 Loop bench in the wrong state
    The operating point reached a wrong state through ngspice's transient
