@@ -18,12 +18,12 @@ Core
      - Size
      - Reason
    * - MP1, MP2, MP3
-     - four pfet_01v8_lvt 4/4 each (64 um²)
-     - matching, Vsg near 0.8 V at 10 uA. The long-channel pfet_01v8 needs
+     - four pfet_01v8_lvt 8/8 each (256 um²)
+     - matching, Vov 0.34 V at 10 uA. The long-channel pfet_01v8 needs
        more than 1.4 V of Vsg at 10 uA and can't be used.
    * - M1
-     - nfet_01v8 5/5
-     - Vov 0.29 V at 10 uA, 25 um²
+     - nfet_01v8 8/8
+     - Vov 0.28 V at 10 uA, 64 um²
    * - M2
      - four separate M1 units
      - K = 4
@@ -59,36 +59,70 @@ at 27 C and each corner's supply.
      - Steps (%)
      - Span margin (%)
    * - tt
-     - 7.067
-     - 9.590
-     - 13.831
-     - 1.72 to 2.78
-     - 29.3
+     - 7.047
+     - 9.556
+     - 13.747
+     - 1.71 to 2.76
+     - 29.5
    * - slow_cold (ss, res low, 1.62 V)
-     - 9.507
-     - 13.177
-     - 19.357
-     - 1.84 to 2.89
-     - 4.93
+     - 9.408
+     - 13.017
+     - 19.062
+     - 1.83 to 2.86
+     - 5.92
    * - fast_hot (ff, res high, 1.98 V)
-     - 5.599
-     - 7.461
-     - 10.542
-     - 1.62 to 2.64
-     - 5.42
+     - 5.611
+     - 7.479
+     - 10.557
+     - 1.62 to 2.63
+     - 5.57
 
-The untrimmed current at code 16 spans 0.78 to 1.37 of tt, a ratio of 1.77.
-A fit of log I against log(N − code) over all 32 codes at tt gives an
-exponent of −1.98 with N = 108, and the 1/R² law through code 16 fits every
-code within 1.4 % with N = 108.5. The local exponent runs from −1.81 at
-code 0 to −2.10 at code 31 (scratch fit on the same sweep), so M2 sits
-closer to strong inversion than the plan's −1.6. N0 was first 72, which gave
-a 2.99 % top step at slow_cold, and was raised to 74. The nominal die trims
-at code 18.
+The untrimmed current at code 16 spans 0.78 to 1.36 of tt, a ratio of 1.74.
+The first core (MP units 4/4, M1 units 5/5) was measured the same way before
+any tuning: 7.067, 9.590 and 13.831 uA at tt, 9.507, 13.177 and 19.357 uA at
+slow_cold, and 5.599, 7.461 and 10.542 uA at fast_hot. On that sweep a fit
+of log I against log(N − code) over all 32 codes at tt gives an exponent of
+−1.98 with N = 108, and the local exponent runs from −1.81 at code 0 to
+−2.10 at code 31, so M2 sits closer to strong inversion than the plan's
+−1.6. N0 was first 72, which gave a 2.99 % top step at slow_cold, and was
+raised to 74. On the present core the 1/R² law through code 16 fits every
+code within 1.3 % with N = 109, which is the tester's effective unit count.
+The nominal die trims at code 18.
 
-The span margin of 4.9 % at slow_cold covers three sigma of untrimmed
-mismatch only if the per-die sigma is 1.6 % or less. That sigma, with the
-OTA's offset in it, has not been measured yet (see Records).
+Run: the sweeps above are from ``signoff run signoff/bias.toml``, and the
+first core's from ``signoff sim signoff/bias.toml trimsweep --corner
+tt,slow_cold,fast_hot``.
+
+Untrimmed mismatch
+------------------
+
+Each die's untrimmed current must stay inside the code range, so three
+sigma of the per-die spread must fit inside the span margins of slow_cold and
+fast_hot. The first core (MP units 4/4, M1 units 5/5) gave a sigma of
+2.26 % at code 16 on 10 samples at tt, against a budget of 1.5 %. The
+sensitivities were measured on single devices in scratch runs at code 16:
+1.22 % per mV of threshold offset in MP1 or MP2, 1.35 % per mV in M1 or the
+M2 group and 0.147 % per mV at the OTA's input. The OTA's offset of 2.8 mV
+sigma moves the current by only 0.41 %, because the OTA only equalizes the
+drains of MP1 and MP2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sigma of code-16 current
+   * - first core, 10 samples
+     - 2.26 %
+   * - OTA input pair four times larger, 10 samples
+     - 2.23 %
+   * - MP units 6/6, M units 8/8, 30 scratch samples
+     - 1.44 %, too close to the budget
+   * - MP units 8/8, M units 8/8, 30 samples
+     - 1.19 %, kept
+
+The chosen core holds a sigma of 1.19 % at tt, so three sigma (3.6 %) lies
+inside the span margins of 5.9 % at slow_cold and 5.6 % at fast_hot. The
+fourfold gate area on pg lowered the phase margin to 62 to 74 degrees.
 
 Loop
 ----
@@ -96,7 +130,7 @@ Loop
 The OTA has an nfet_01v8_lvt input pair (1/10) on an nfet_01v8_lvt tail
 (1/10) whose gate is na, so the amplifier is off whenever the core is off.
 Its second stage is a pfet_01v8_lvt driver against an nfet_01v8_lvt sink
-(3/10) biased from na through a 500 kΩ, 2.9 pF low-pass. The tail and sink
+(3/10) biased from na through a 500 kΩ, 1.45 pF low-pass (near 220 kHz). The tail and sink
 are low-threshold devices, so they keep about a tenth of their final current
 while na is still low during start-up. Cc is a
 2.9 pF MIM with a 50 kΩ nulling resistor. The loop bench breaks the loop at
@@ -110,16 +144,17 @@ loads on both sides, and refuses a loop that is positive at dc.
      - Phase margin, code 0 / 31 (deg)
      - Unity gain, code 0 / 31 (MHz)
    * - tt
-     - 84.4 / 96.1
-     - 0.61 / 1.18
+     - 64.0 / 71.6
+     - 0.48 / 0.89
    * - slow_cold
-     - 83.3 / 93.0
-     - 0.72 / 1.39
+     - 62.0 / 68.5
+     - 0.57 / 1.06
    * - fast_hot
-     - 83.7 / 98.0
-     - 0.48 / 0.90
+     - 63.8 / 74.3
+     - 0.38 / 0.69
 
-Run: ``signoff sim signoff/bias.toml loop --corner tt,slow_cold,fast_hot``.
+Run: ``signoff run signoff/bias.toml``. The unity-gain frequency at code 0
+lies below the plan's 0.5 MHz at tt and fast_hot.
 
 Start-up
 --------
@@ -137,19 +172,20 @@ any of the sixteen outputs leaves its 1 % band.
      - Settling, code 0 / 31 (us)
      - Supply current of the part, code 0 / 31 (uA)
    * - tt
-     - 14.98 / 13.81
-     - 29.9 / 57.0
+     - 13.16 / 12.71
+     - 29.5 / 56.1
    * - slow_cold
-     - 15.03 / 14.25
-     - 35.7 / 69.3
+     - 11.61 / 12.18
+     - 35.1 / 67.6
    * - fast_hot
-     - 15.23 / 13.43
-     - 29.7 / 57.8
+     - 13.34 / 13.31
+     - 29.5 / 57.2
 
-Run: ``signoff sim signoff/bias.toml startup --corner
-tt,slow_cold,fast_hot``. The first cut, with standard-threshold tail and
-sink, settled in 25.0 us at slow_cold on the same bench. The plan's 12 us
-target is still missed by 1.4 to 3.2 us. No latch was found at ss and 27 C
+Run: ``signoff run signoff/bias.toml``. The first cut, with
+standard-threshold tail and sink, settled in 25.0 us at slow_cold on the
+same bench. The plan's 12 us target is still missed by up to 1.3 us. The
+supply current of the part includes the logic and the eight sinks' gates,
+with the clients excluded, so it is not the core current row's figure. No latch was found at ss and 27 C
 or at ff and 0 C at codes 0, 16, 23, 28 and 31, or at the three corners at
 codes 16, 23 and 28 (scratch transients in plain ngspice, not a bench).
 
@@ -179,8 +215,8 @@ while en is low and the pad gate while en is high.
      - 0.035
      - 0.107
    * - Output mismatch sigma, 30 samples (%)
-     - 0.493
-     - 0.488
+     - 0.494
+     - 0.492
      - 0.414
    * - Gate drop at 1.62 V over 0.4 to 1.2 V (mV)
      - 8.5
@@ -191,8 +227,7 @@ while en is low and the pad gate while en is high.
      - 100
      - 90
 
-Pad and mismatch are from ``signoff sim signoff/bias.toml pad`` and
-``mismatch --samples 30`` at each corner. The gate drop and the output
+Pad and mismatch are from ``signoff run signoff/bias.toml``. The gate drop and the output
 resistance are from the gates record bench at 1.62 V and a scratch sweep.
 Just above the pad floor, between 0.40 and 0.45 V at fast_hot, the output
 resistance falls to about 35 MΩ, under the plan's 50 MΩ budget. The pad row
@@ -209,11 +244,14 @@ Records
      - Run
      - Result
    * - R2
-     - ``make montecarlo`` (30 fixed-seed dies at each corner)
-     - not run yet
+     - ``make montecarlo``: 30 fixed-seed dies at each corner, trim sweep
+       at 27 C
+     - Sigma of the code-16 current 1.187 % at tt (mean 9.577 uA), 1.180 %
+       at slow_cold (13.046 uA) and 1.172 % at fast_hot (7.495 uA). No die
+       at any corner has a code range that misses 10 uA.
    * - R3
      - ``signoff sim signoff/bias.toml loop --corner tt,slow_cold,fast_hot``
-     - margin 76.9 to 97.2 degrees, unity gain 0.35 to 1.08 MHz (table
+     - margin 62.0 to 74.3 degrees, unity gain 0.38 to 1.06 MHz (table
        above). The unity gain at code 0 lies below the plan's 0.5 MHz at
        tt and fast_hot.
    * - R4
@@ -224,21 +262,23 @@ Records
        saturation margin and the cascode 0.067 V.
    * - R5
      - ``signoff sim signoff/bias.toml clients --corner slow_cold``,
-       11.7 uA untrimmed
-     - Client nodes 0.706 V (pfet_01v8 4/0.15), 0.366 V (8/1), 0.335 V
-       (32/4), 0.702 V (lvt 16/4) and 0.731 V (bench client, lvt 4/1). The
-       current moves by 0.02 to 0.08 % against an output held at 1 V. The
+       11.57 uA untrimmed at code 16
+     - Client nodes 0.707 V (pfet_01v8 4/0.15), 0.367 V (8/1), 0.336 V
+       (32/4) and 0.70 to 0.73 V for the two lvt diodes (16/4 and the bench
+       client, 4/1). The current moves by 0.02 to 0.08 % against an output
+       held at 1 V. The
        long-channel diodes sit below the 0.4 V compliance. The bench client
        sits at 0.731, 1.053 and 1.415 V at slow_cold, tt and fast_hot.
    * - R6
      - ``signoff sim signoff/bias.toml trimsweep --corner
        tt,slow_cold,fast_hot``
-     - table under Untrimmed spread and trim law
+     - table under Untrimmed spread and trim law. Range I31/I0 is 1.95 at
+       tt, 2.03 at slow_cold and 1.88 at fast_hot.
    * - R7
      - ``signoff sim signoff/bias.toml trimsweep --corner tt --at
        vdd=1.62,1.8,1.98``
-     - The code-31 branch current is 13.812, 13.831 and 13.841 uA at 1.62,
-       1.8 and 1.98 V, a move of −0.14 % and +0.07 % from 1.8 V, within the
+     - The code-31 branch current is 13.734, 13.747 and 13.755 uA at 1.62,
+       1.8 and 1.98 V, a move of −0.09 % and +0.06 % from 1.8 V, within the
        0.25 % budget of the switches.
 
 Design failures
@@ -281,6 +321,16 @@ Phase margin of 44 degrees with a 100 kΩ sink filter
 A doubled tail slowed start-up to 21 us
    The second-stage sink, not the first stage, limits the slew of pg. The
    tail stays at 1/10.
+
+Phase margin fell to 62 degrees with the larger mirrors
+   Four times the gate area on pg lowers the OTA's output pole. The margin
+   stays above the 60 degree target, so it was accepted.
+
+Settling of 14 to 15 us after the mirror change
+   The sink filter's 1.45 us time constant showed as a slow tail after a
+   3 % overshoot. The filter capacitor was halved (pole near 220 kHz).
+   A 400 kHz filter settled in 10.3 to 11.6 us but left 53.5 degrees at
+   slow_cold, because it strengthens the positive path through na.
 
 Loop bench in the wrong state
    The operating point reached a wrong state through ngspice's transient

@@ -37,9 +37,10 @@ the design notes.
        19 %, which the beta multiplier amplifies about 2.4 times, and no
        locked row sees it.
      - serious
-     - MP1 to MP3 are 64 um² each with L of 4 um and Vov above 0.25 V, M1
-       and M2 units are 20 um² or more, and the per-die sigma budget is
-       1.5 %. The trim range covers the corners and three sigma.
+     - MP1 to MP3 are four pfet_01v8_lvt 8/8 each (256 um², Vov 0.34 V), and
+       M1 and the M2 units are nfet_01v8 8/8 (64 um²). The per-die sigma
+       budget is 1.5 %, and the trim range covers the corners and three
+       sigma.
      - ``make montecarlo``: 30 fixed-seed dies at tt, code 0, 16 and 31,
        with the share of dies whose code range misses 10 uA at slow_cold and
        fast_hot.
@@ -94,8 +95,11 @@ the design notes.
        the current by 1 %, so the die sigma grows to about 1.8 % and the range
        needed grows to 2.08.
      - serious
-     - The OTA offset is counted in the 1.5 % budget, Rab is near 300 kΩ with
-       a larger input pair, and N0 is set for a top step of at most 2.95 % at
-       the worst corner.
+     - The OTA offset is counted in the 1.5 % budget and Rab is near 300 kΩ.
+       The offset was measured at 2.8 mV sigma, which moves the current by
+       only 0.41 %, because the OTA only equalizes the drains of MP1 and MP2.
+       A four times larger input pair changed the die sigma from 2.26 to
+       2.23 %, so the pair was kept and the core devices were enlarged
+       instead. N0 is 74, for a top step of 2.86 % at slow_cold.
      - ``make montecarlo`` with the OTA's mismatch included, and the
        trimsweep bench at the three corners.

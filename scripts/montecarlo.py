@@ -40,12 +40,18 @@ def spread(dies, target=TARGET_UA):
 
 def simulate(corner, samples):
     """Run the trim sweep on fixed-seed dies at one corner, and read each die's log."""
-    command = ["signoff", "sim", "signoff/bias.toml", "trimsweep", "--corner", corner, "--samples", str(samples)]
+    # The part is trimmed at 27 C, so its code range is judged there at every corner.
+    command = ["signoff", "sim", "signoff/bias.toml", "trimsweep", "--corner", corner, "--at", "temp=27", "--samples", str(samples)]
     print("montecarlo:", " ".join(command), flush=True)
     subprocess.run(command, check=True, stdout=subprocess.DEVNULL)
     folder = pathlib.Path("build/signoff/bias.sim.trimsweep/spec/trimsweep")
-    logs = [folder / f"{corner}_sample_{sample}" / "run.log" for sample in range(1, samples + 1)]
-    return [read_figures(log.read_text(), CURRENTS) for log in logs]
+    dies = []
+    for sample in range(1, samples + 1):
+        logs = sorted(folder.glob(f"{corner}_temp_27*_sample_{sample}/run.log"))
+        if len(logs) != 1:
+            raise FileNotFoundError(f"expected one log of sample {sample} at {corner} in {folder}, found {len(logs)}")
+        dies.append(read_figures(logs[0].read_text(), CURRENTS))
+    return dies
 
 
 def main():

@@ -22,24 +22,26 @@ Every figure below is from schematic transistors with junction areas and estimat
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Trimmed output against 10 uA, 27 C, supply 1.62 to 1.98 V | at most 3 % | 0.874 % | slow_cold, 1.62 V | met |
-| The same, stretch | at most 2 % | 0.874 % | slow_cold, 1.62 V | met |
-| gm·R drift from 0 to 110 C | at most 10 % | see below | | met |
-| Smallest trim step | at least 0.8 % | 1.616 % | fast_hot | met |
-| Largest trim step | at most 3 % | 2.887 % | slow_cold | met |
-| Span margin of codes 0 to 31 around 10 uA | at least 0 % | 4.93 % | slow_cold | met |
-| Output mismatch sigma, 30 samples | at most 1.5 % | 0.493 % | tt | met |
+| Trimmed output against 10 uA, 27 C, supply 1.62 to 1.98 V | at most 3 % | 0.477 % | fast_hot, 1.98 V | met |
+| The same, stretch | at most 2 % | 0.477 % | fast_hot, 1.98 V | met |
+| gm·R drift from 0 to 110 C | at most 10 % | 3.02 % | fast_hot | met |
+| Smallest trim step | at least 0.8 % | 1.617 % | fast_hot | met |
+| Largest trim step | at most 3 % | 2.864 % | slow_cold | met |
+| Span margin of codes 0 to 31 around 10 uA | at least 0 % | 5.57 % | fast_hot | met |
+| Output mismatch sigma, 30 samples | at most 1.5 % | 0.494 % | tt | met |
 | Pad against client, pad 0.4 to 1.2 V | at most 1 % | 0.107 % | fast_hot | met |
-| Loop phase margin, codes 0 and 31 | at least 55 deg | 76.9 deg | slow_cold | met |
-| Start-up after a 10 us ramp, codes 0 and 31 | at most 20 us | 24.5 us | slow_cold | missed |
-| Core supply current, outputs excluded | at most 80 uA | 38.8 uA | tt | met |
-| Whole circuit trimmed through the pad, tt | at most 3 % | 0.508 % | tt | met |
-| Whole circuit trimmed through the pad, every corner | at most 3 % | 0.874 % | slow_cold | met |
+| Loop phase margin, codes 0 and 31 | at least 55 deg | 62.0 deg | slow_cold, code 0 | met |
+| Start-up after a 10 us ramp, codes 0 and 31 | at most 20 us | 13.3 us | fast_hot | met |
+| Core supply current, outputs excluded | at most 80 uA | 39.5 uA | tt | met |
+| Whole circuit trimmed through the pad, tt | at most 3 % | 0.027 % | tt | met |
+| Whole circuit trimmed through the pad, every corner | at most 3 % | 0.477 % | fast_hot | met |
 | Model against transistors | at most 2 % | | | not built |
 | Logic bench failures, reset unknowns | 0 | | | not built |
 | Flow violations and slack | 0, at least 0 ns | | | not built |
 
-The gm·R drift is 2.97 % at tt, 2.88 % at slow_cold and 3.06 % at fast_hot (`signoff sim signoff/bias.toml gmr --corner tt,slow_cold,fast_hot`). Every open item and its reason is in [signoff/pending](signoff/pending).
+The tester's procedure chose codes 18, 3 and 29 at tt, slow_cold and fast_hot, in two pad readings each, and each was also the best code of its corner.
+
+Every open item and its reason is in [signoff/pending](signoff/pending). The design-review records (Monte Carlo of the untrimmed spread, pad floor, client diodes, supply at code 31) are in the design notes.
 
 ## Pins
 
