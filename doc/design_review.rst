@@ -48,9 +48,9 @@ the design notes.
      - The loop cannot be held as planned. Large PMOS devices put the nb
        pole below 1 MHz with some 40 dB of core gain.
      - serious
-     - Rab between na and nb sets the core gain and the nb pole without
-       moving any DC figure. The OTA's first stage runs near 1 uA with Cc
-       of 2 to 3 pF.
+     - Rab (near 300 kΩ) between na and nb sets the core gain and the nb
+       pole without moving any DC figure. The OTA's tail is biased from na,
+       and Cc is 2.9 pF with a nulling resistor.
      - The loop bench at codes 0 and 31 at every corner, printing the
        unity-gain frequency beside the margin. The startup bench at
        slow_cold.
