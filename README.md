@@ -18,7 +18,7 @@ The beta multiplier (bgm) runs equal currents in its two branches, and the OTA h
 
 ## Results
 
-Every figure below is from schematic transistors with junction areas and estimated wire loads. None is from an extracted layout or from the model, because neither exists yet. The run is `signoff run signoff/bias.toml` (SIGNOFF OPEN), at the three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C).
+Every figure below is from schematic transistors with junction areas. The benches built on bias_top (trim, top, pad, mismatch, start-up and supply) also carry its estimated wire loads, while the loop, trim-sweep and gm·R benches instantiate the core without them. No figure is from an extracted layout or from the model, because neither exists yet. The run is `signoff run signoff/bias.toml` (SIGNOFF OPEN), at the three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
