@@ -122,7 +122,7 @@ drains of MP1 and MP2.
 
 The chosen core holds a sigma of 1.19 % at tt, so three sigma (3.6 %) lies
 inside the span margins of 5.9 % at slow_cold and 5.6 % at fast_hot. The
-fourfold gate area on pg lowered the phase margin to 62 to 74 degrees.
+fourfold gate area on pg lowered the phase margin to 61.5 to 73.6 degrees.
 
 Loop
 ----
@@ -135,7 +135,8 @@ are low-threshold devices, so they keep about a tenth of their final current
 while na is still low during start-up. Cc is a
 2.9 pF MIM with a 50 kΩ nulling resistor. The loop bench breaks the loop at
 the oa/pg strap by double injection, with the core's and the distribution's
-loads on both sides, and refuses a loop that is positive at dc.
+loads and the estimated wire loads on both sides, and refuses a loop that is
+positive at dc.
 
 .. list-table::
    :header-rows: 1
@@ -144,13 +145,13 @@ loads on both sides, and refuses a loop that is positive at dc.
      - Phase margin, code 0 / 31 (deg)
      - Unity gain, code 0 / 31 (MHz)
    * - tt
-     - 64.0 / 71.6
-     - 0.48 / 0.89
+     - 63.5 / 70.8
+     - 0.48 / 0.88
    * - slow_cold
-     - 62.0 / 68.5
+     - 61.5 / 67.7
      - 0.57 / 1.06
    * - fast_hot
-     - 63.8 / 74.3
+     - 63.3 / 73.6
      - 0.38 / 0.69
 
 Run: ``signoff run signoff/bias.toml``. The unity-gain frequency at code 0
@@ -251,7 +252,7 @@ Records
        at any corner has a code range that misses 10 uA.
    * - R3
      - ``signoff sim signoff/bias.toml loop --corner tt,slow_cold,fast_hot``
-     - margin 62.0 to 74.3 degrees, unity gain 0.38 to 1.06 MHz (table
+     - margin 61.5 to 73.6 degrees, unity gain 0.38 to 1.06 MHz (table
        above). The unity gain at code 0 lies below the plan's 0.5 MHz at
        tt and fast_hot.
    * - R4
@@ -322,7 +323,7 @@ A doubled tail slowed start-up to 21 us
    The second-stage sink, not the first stage, limits the slew of pg. The
    tail stays at 1/10.
 
-Phase margin fell to 62 degrees with the larger mirrors
+Phase margin fell to 61.5 degrees with the larger mirrors
    Four times the gate area on pg lowers the OTA's output pole. The margin
    stays above the 60 degree target, so it was accepted.
 

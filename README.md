@@ -18,7 +18,7 @@ The beta multiplier (bgm) runs equal currents in its two branches, and the OTA h
 
 ## Results
 
-Every figure below is from schematic transistors with junction areas. The benches built on bias_top (trim, top, pad, mismatch, start-up and supply) also carry its estimated wire loads, while the loop, trim-sweep and gm·R benches instantiate the core without them. No figure is from an extracted layout or from the model, because neither exists yet. The run is `signoff run signoff/bias.toml` (SIGNOFF OPEN), at the three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C).
+Every figure below is from schematic transistors with junction areas and estimated wire loads. No figure is from an extracted layout or from the model, because neither exists yet. The run is `signoff run signoff/bias.toml` (SIGNOFF OPEN), at the three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below is from schematic transistors with junction areas. The benche
 | Span margin of codes 0 to 31 around 10 uA | at least 0 % | 5.57 % | fast_hot | met |
 | Output mismatch sigma, 30 samples | at most 1.5 % | 0.494 % | tt | met |
 | Pad against client, pad 0.4 to 1.2 V | at most 1 % | 0.107 % | fast_hot | met |
-| Loop phase margin, codes 0 and 31 | at least 55 deg | 62.0 deg | slow_cold, code 0 | met |
+| Loop phase margin, codes 0 and 31 | at least 55 deg | 61.5 deg | slow_cold, code 0 | met |
 | Start-up after a 10 us ramp, codes 0 and 31 | at most 20 us | 13.3 us | fast_hot | met |
 | Core supply current, outputs excluded | at most 80 uA | 39.5 uA | tt | met |
 | Whole circuit trimmed through the pad, tt | at most 3 % | 0.027 % | tt | met |
