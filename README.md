@@ -72,7 +72,7 @@ Run the sign-off at every corner and the project's own tests:
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bgm, ota, startup, trim_array (written by trim_array.py), bias_core, dist, sink, bias_ctrl (kit standard cells) and bias_top |
+| cells/ | one SPICE subcircuit a block: bgm, ota, startup, trim_array (written by trim_array.py), bias_core, dist, sink, bias_ctrl (kit standard cells) and bias_top, and core_wires, the estimated wire loads of the core |
 | benches/ | ngspice testbenches, one a figure group, and record benches in benches/records/ |
 | signoff/ | the configuration, the locked limits and the open items |
 | scripts/ | the Monte Carlo record of the untrimmed spread |
