@@ -82,6 +82,7 @@ let best = 0
 let best_error = 1e9
 let chosen_error = 0
 let supply = 1.8
+let shown = 0
 
 * read the pad as the tester does, at most six times
 while chosen < 0
@@ -171,6 +172,22 @@ while trial <= chosen + 1
       let const.worst = worst/target*100
       if trial = chosen
         let const.chosen_error = worst
+        let const.shown = -1e6*iout0
+        echo out0_ua = $&shown
+        let const.shown = -1e6*iout1
+        echo out1_ua = $&shown
+        let const.shown = -1e6*iout2
+        echo out2_ua = $&shown
+        let const.shown = -1e6*iout3
+        echo out3_ua = $&shown
+        let const.shown = -1e6*iout4
+        echo out4_ua = $&shown
+        let const.shown = -1e6*iout5
+        echo out5_ua = $&shown
+        let const.shown = -1e6*iout6
+        echo out6_ua = $&shown
+        let const.shown = -1e6*iout7
+        echo out7_ua = $&shown
       end
       if worst < best_error
         let const.best = trial
