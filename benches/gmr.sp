@@ -41,7 +41,7 @@ xcl client vdd client
 
 * unit nfet fed through a PMOS mirror of the client
 xcopy unit client vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit unit unit 0 0 sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xunit unit unit 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 save i(vm) i(vrgnd) v(ns) @m.xunit.msky130_fd_pr__nfet_01v8[gm]
