@@ -8,8 +8,12 @@
 * gate current to pull the bias node down through the filter resistor.
 * The pole is held this low because near 400 kHz the loop margin at slow_cold
 * falls to about 53 degrees.
-xrf1 inn rf1 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xrf2 rf1 bias vss sky130_fd_pr__res_high_po w=0.35 l=250
+* Five equal straight units, so the strip fits the core without a bend
+xrf1 inn rf1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf5 rf4 bias vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcf bias vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * Tail, about a sixth of the branch current

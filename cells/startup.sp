@@ -1,5 +1,5 @@
 * Start-up
-.subckt startup vdd vss na pg
+.subckt startup vdd vss na pg sense
 
 * Sense na with a weak, high-threshold pull-up against a strong pull-down
 * The pull-up is a long pfet_01v8 because its threshold near 1 V keeps it
