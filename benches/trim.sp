@@ -64,7 +64,7 @@ save i(vpad) i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
 * I ~ 1/(neff - code)^2 gives the first guess, and readings correct it.
 * Every state vector is made here, before the first analysis, so that it
 * lives in the const plot and each later plot sees it.
-let neff = 109
+let neff = 112
 let target = 10
 let code = 16
 let next = 16

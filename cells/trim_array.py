@@ -3,8 +3,8 @@
 
 import pathlib
 
-FIXED_UNITS = 74
-UNIT = "sky130_fd_pr__res_high_po w=5.73 l=1.14"
+FIXED_UNITS = 77
+UNIT = "sky130_fd_pr__res_high_po w=5.73 l=1.055"
 SWITCH_FINGER_W = 10
 SWITCH_FINGERS = {0: 36, 1: 18, 2: 9, 3: 5, 4: 3}
 

@@ -2,11 +2,15 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who saw only the
-specification and the plan, and worked concrete cases by hand from the kit's
-model files. A second set of cases was found later by reading the same two
-documents. The table keeps every fault that held, with its fix and the run
-that covers it. Runs are named by their command, and their results are in
-the design notes.
+specification and the plan. They worked each case as an analytic calculation
+on the kit's model files and simulated nothing. A second set of cases (C1)
+was found later by reading the same two documents. The sections of the plan
+on the drawn core, the model and the logic were reviewed once more in the same
+way (R8 to R12), from the specification, the plan, the landed cells and
+benches, the sign-off command's help and the kit's res_high_po model, Magic
+tech file and KLayout deck. The table keeps every fault that held, with its
+fix and the run that covers it. Runs are named by their command, and their
+results are in the design notes.
 
 .. list-table::
    :header-rows: 1
