@@ -24,12 +24,17 @@ xcf bias vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xtail tail inn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Input pair, long and narrow to hold gm near 3 uS
-xinn diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinp first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each side is two 0.5/10 halves, so the pair is drawn in common centroid.
+xinna diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinnb diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinpa first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinpb first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Mirror load
-xlda diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xldb first diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mirror load, two 0.5/8 halves a side in common centroid
+xldaa diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xldab diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xldba first diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xldbb first diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Second stage, half the branch current
 * The driver is 13 load units, about 1.3 times what balances the sink, so pg
