@@ -1,0 +1,247 @@
+# MOS devices and tie rings
+
+from layers import (DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA1, MET2, NWELL, NSDM, PSDM, NPC,
+                    LVTN, box, snap)
+
+# Device kinds: implant, n-well, low-threshold marker
+DEVICES = {
+    "nfet_01v8": (NSDM, False, False),
+    "nfet_01v8_lvt": (NSDM, False, True),
+    "pfet_01v8": (PSDM, True, False),
+    "pfet_01v8_lvt": (PSDM, True, True),
+}
+
+# Rules (um)
+SD = 0.29
+CUT = 0.17
+LICON_SPACE = 0.17
+MCON_SPACE = 0.19
+VIA = 0.15
+VIA_SPACE = 0.17
+VIA_ENCLOSURE = 0.085
+STRAP = 0.28
+ENDCAP = 0.13
+IMPLANT_ENCLOSURE = 0.125
+WELL_ENCLOSURE = 0.18
+LVT_ENCLOSURE = 0.18
+RING = 0.41
+
+# Gate contact row above the diffusion
+# The row sits 0.30 um off the diffusion, which covers licon.14 (0.19), the
+# 0.235 um to p+ diffusion and the npc spacing to the diffusion contacts.
+GATE_ROW = 0.30
+GATE_M1 = (0.25, 0.52)
+JOIN_GAP = 0.40
+JOIN_BAR = 0.30
+GATE_END = 0.60
+
+
+class Shapes:
+    """Boxes drawn in a device's own frame, placed once complete."""
+
+    def __init__(self):
+        self.items = []
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.items.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+        return self.items[-1][1]
+
+
+class Device:
+    """Placed device in cell coordinates.
+
+    terminals holds the metal-1 strap of each source and drain from the left,
+    gate the gate's metal-1 boxes, source and drain the joining bars (or
+    None), extent the outline with implants and well, drawn the outline
+    without them.
+    """
+
+    def __init__(self):
+        self.terminals = []
+        self.gate = []
+        self.source = None
+        self.drain = None
+        self.diffusion = None
+        self.extent = None
+        self.drawn = None
+
+
+def fill(low, high, size, space):
+    """Start coordinates of cuts centred in [low, high], at least one."""
+    count = max(1, int((high - low + space + 1e-9) // (size + space)))
+    start = (low + high) / 2 - (count * size + (count - 1) * space) / 2
+    return [snap(start + index * (size + space)) for index in range(count)]
+
+
+def outline(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def grow(b, margin):
+    return (b[0] - margin, b[1] - margin, b[2] + margin, b[3] + margin)
+
+
+def vias(cell, x1, y1, x2, y2):
+    """Fill a metal-1 to metal-2 overlap with via1 cuts, both metals drawn."""
+    box(cell, MET1, x1, y1, x2, y2)
+    box(cell, MET2, x1, y1, x2, y2)
+    for x in fill(x1 + VIA_ENCLOSURE, x2 - VIA_ENCLOSURE, VIA, VIA_SPACE):
+        for y in fill(y1 + VIA_ENCLOSURE, y2 - VIA_ENCLOSURE, VIA, VIA_SPACE):
+            box(cell, VIA1, x, y, x + VIA, y + VIA)
+
+
+def mos(cell, device, w, l, fingers=1, x=0.0, y=0.0, gate="top", join=False):
+    """Draw a MOS device of parallel fingers sharing diffusion.
+
+    (x, y) is the lower left corner of the diffusion. Terminals alternate
+    from the left, source first. The gate fingers meet in a poly bar with
+    its contact row on the side named by gate ("top" or "bottom"). With join,
+    the sources meet in a metal-1 bar on the far side from the gate, the
+    drains in a metal-1 bar beyond the gate row, and the gate is reached on
+    metal 1 at both ends of its row.
+    """
+    implant, well, low = DEVICES[device]
+    shapes = Shapes()
+    length = (fingers + 1) * SD + fingers * l
+    pitch = SD + l
+    device_box = shapes.add(DIFF, 0, 0, length, w)
+
+    # Source and drain contacts
+    centres = [SD / 2 + index * pitch for index in range(fingers + 1)]
+    licons = fill(0.04, w - 0.04, CUT, LICON_SPACE)
+    straps = []
+    for centre in centres:
+        left = snap(centre - CUT / 2)
+        for bottom in licons:
+            shapes.add(LICON, left, bottom, left + CUT, bottom + CUT)
+        li_low, li_high = licons[0] - 0.08, licons[-1] + CUT + 0.08
+        if li_high - li_low < 0.36:
+            middle = (li_low + li_high) / 2
+            li_low, li_high = snap(middle - 0.18), snap(middle + 0.18)
+        shapes.add(LI, left, li_low, left + CUT, li_high)
+        m1_low, m1_high = min(0, li_low), max(w, li_high)
+        for bottom in fill(max(li_low, m1_low + 0.06), min(li_high, m1_high - 0.06), CUT, MCON_SPACE):
+            shapes.add(MCON, left, bottom, left + CUT, bottom + CUT)
+        straps.append([snap(centre - STRAP / 2), m1_low, snap(centre + STRAP / 2), m1_high])
+
+    # Gate fingers and the poly bar
+    gates = [SD + index * pitch for index in range(fingers)]
+    bar_low, bar_high = w + GATE_ROW - 0.08, w + GATE_ROW + CUT + 0.08
+    for left in gates:
+        shapes.add(POLY, left, -ENDCAP, left + l, bar_high)
+    bar_left, bar_right = gates[0], gates[-1] + l
+    if join:
+        bar_left, bar_right = -GATE_END, length + GATE_END
+    elif bar_right - bar_left < CUT + 0.1:
+        middle = (bar_left + bar_right) / 2
+        bar_left, bar_right = snap(middle - 0.135), snap(middle + 0.135)
+    shapes.add(POLY, bar_left, bar_low, bar_right, bar_high)
+
+    # Gate contact row
+    row = w + GATE_ROW
+    gate_licons = fill(bar_left + 0.05, bar_right - 0.05, CUT, LICON_SPACE)
+    for left in gate_licons:
+        shapes.add(LICON, left, row, left + CUT, row + CUT)
+    shapes.add(NPC, gate_licons[0] - 0.1, row - 0.1, gate_licons[-1] + CUT + 0.1, row + CUT + 0.1)
+    li_left, li_right = gate_licons[0] - 0.08, gate_licons[-1] + CUT + 0.08
+    shapes.add(LI, li_left, row - 0.02, li_right, row + CUT + 0.02)
+    if join:
+        spans = [(li_left, li_left + 0.40), (li_right - 0.40, li_right)]
+    else:
+        spans = [(li_left, li_right)]
+    gate_metal = []
+    for span_left, span_right in spans:
+        mcons = fill(span_left + 0.06, span_right - 0.06, CUT, MCON_SPACE)
+        metal_left, metal_right = mcons[0] - 0.06, mcons[-1] + CUT + 0.06
+        if metal_right - metal_left < 0.32:
+            middle = (metal_left + metal_right) / 2
+            metal_left, metal_right = snap(middle - 0.16), snap(middle + 0.16)
+        for left in mcons:
+            shapes.add(MCON, left, row, left + CUT, row + CUT)
+        gate_metal.append(shapes.add(MET1, metal_left, w + GATE_M1[0], metal_right, w + GATE_M1[1]))
+
+    # Source and drain bars
+    source_bar = drain_bar = None
+    if join:
+        source_bar = (centres[0] - STRAP / 2, -JOIN_GAP - JOIN_BAR, centres[-1 if fingers % 2 == 0 else -2] + STRAP / 2, -JOIN_GAP)
+        top = w + GATE_M1[1] + 0.18
+        drain_bar = (centres[1] - STRAP / 2, top, centres[-1 if fingers % 2 == 1 else -2] + STRAP / 2, top + JOIN_BAR)
+        for index, strap in enumerate(straps):
+            if index % 2 == 0:
+                strap[1] = source_bar[1]
+            else:
+                strap[3] = drain_bar[3]
+        shapes.add(MET1, *source_bar)
+        shapes.add(MET1, *drain_bar)
+    for strap in straps:
+        shapes.add(MET1, *strap)
+
+    # Implant, well and threshold marker
+    drawn = outline([item[1] for item in shapes.items])
+    shapes.add(implant, *grow(device_box, IMPLANT_ENCLOSURE))
+    if low:
+        shapes.add(LVTN, *grow(device_box, LVT_ENCLOSURE))
+    if well:
+        shapes.add(NWELL, *grow(device_box, WELL_ENCLOSURE))
+
+    # Place in the cell
+    flip = gate == "bottom"
+
+    def place(b):
+        if flip:
+            b = (b[0], w - b[3], b[2], w - b[1])
+        return (snap(b[0] + x), snap(b[1] + y), snap(b[2] + x), snap(b[3] + y))
+
+    for layer, b in shapes.items:
+        box(cell, layer, *place(b))
+    placed = Device()
+    placed.terminals = [place(strap) for strap in straps]
+    placed.gate = [place(b) for b in gate_metal]
+    placed.source = place(source_bar) if source_bar else None
+    placed.drain = place(drain_bar) if drain_bar else None
+    placed.diffusion = place(device_box)
+    placed.extent = place(outline([item[1] for item in shapes.items]))
+    placed.drawn = place(drawn)
+    return placed
+
+
+def ring(cell, well, x1, y1, x2, y2, width=RING):
+    """Draw a tap ring round the box (x1, y1, x2, y2), which is its inner edge.
+
+    well "p" draws a substrate tap ring, "n" an n-well tap ring with the
+    n-well over the ring and everything inside it. Returns the four metal-1
+    sides and the ring's outer extent including implant and well.
+    """
+    implant = PSDM if well == "p" else NSDM
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    sides = [
+        (outer[0], outer[1], outer[2], y1),
+        (outer[0], y2, outer[2], outer[3]),
+        (outer[0], y1, x1, y2),
+        (x2, y1, outer[2], y2),
+    ]
+    for side in sides:
+        for layer in (TAP, LI, MET1):
+            box(cell, layer, *side)
+        box(cell, implant, *grow(side, IMPLANT_ENCLOSURE))
+    extent = grow(outer, IMPLANT_ENCLOSURE)
+    if well == "n":
+        extent = grow(outer, WELL_ENCLOSURE)
+        box(cell, NWELL, *extent)
+
+    # Contact rows, clear of the corners
+    margin = (width - CUT) / 2
+    for side in sides[:2]:
+        bottom = snap(side[1] + margin)
+        for left in fill(side[0] + margin, side[2] - margin, CUT, LICON_SPACE):
+            box(cell, LICON, left, bottom, left + CUT, bottom + CUT)
+        for left in fill(side[0] + margin, side[2] - margin, CUT, MCON_SPACE):
+            box(cell, MCON, left, bottom, left + CUT, bottom + CUT)
+    for side in sides[2:]:
+        left = snap(side[0] + margin)
+        for bottom in fill(y1 + CUT - margin + 0.05, y2 - CUT + margin - 0.05, CUT, LICON_SPACE):
+            box(cell, LICON, left, bottom, left + CUT, bottom + CUT)
+        for bottom in fill(y1 + MCON_SPACE - margin + 0.05, y2 - MCON_SPACE + margin - 0.05, CUT, MCON_SPACE):
+            box(cell, MCON, left, bottom, left + CUT, bottom + CUT)
+    return sides, extent
