@@ -1,5 +1,7 @@
 # MOS devices and tie rings
 
+import klayout.db as db
+
 from layers import (DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA1, MET2, NWELL, NSDM, PSDM, NPC,
                     LVTN, box, snap)
 
@@ -245,3 +247,117 @@ def ring(cell, well, x1, y1, x2, y2, width=RING):
         for bottom in fill(y1 + MCON_SPACE - margin + 0.05, y2 - MCON_SPACE + margin - 0.05, CUT, MCON_SPACE):
             box(cell, MCON, left, bottom, left + CUT, bottom + CUT)
     return sides, extent
+
+
+# Group helpers
+
+PAD = 0.6
+BUS = 0.4
+
+
+def dummy(cell, device, w, l, x, y, gate="top"):
+    """Draw a one-finger dummy whose gate is strapped to its left terminal."""
+    unit = mos(cell, device, w, l, 1, x, y, gate)
+    strap, metal = unit.terminals[0], unit.gate[0]
+    if gate == "top":
+        box(cell, MET1, strap[0], strap[1], strap[2], metal[3])
+    else:
+        box(cell, MET1, strap[0], metal[1], strap[2], strap[3])
+    box(cell, MET1, strap[0], metal[1], metal[0] + 0.1, metal[3])
+    return unit
+
+
+def cover(cell, devices, layer, margin):
+    """Draw one layer box over the diffusions of a row, so that no narrow gaps remain."""
+    box(cell, layer, *grow(outline([unit.diffusion for unit in devices]), margin))
+
+
+def extend(cell, strap, y):
+    """Stretch a metal-1 strap to the height y."""
+    box(cell, MET1, strap[0], min(strap[1], y), strap[2], max(strap[3], y))
+
+
+def tap(cell, strap, x, y):
+    """Drop one via1 column onto a strap at height y, with a metal-2 landing of width BUS."""
+    centre = (strap[0] + strap[2]) / 2
+    vias(cell, centre - 0.16, y - BUS / 2, centre + 0.16, y + BUS / 2)
+
+
+def bus(cell, straps, y):
+    """Join straps on a horizontal metal-2 bus at height y through via1."""
+    for strap in straps:
+        tap(cell, strap, 0, y)
+    left = min(strap[0] for strap in straps) - 0.02
+    right = max(strap[2] for strap in straps) + 0.02
+    box(cell, MET2, left, y - BUS / 2, right, y + BUS / 2)
+    return (left, y - BUS / 2, right, y + BUS / 2)
+
+
+def stub(cell, x, y_from, y_to):
+    """Draw a metal-2 run of pad width from y_from to a pad ending at y_to."""
+    box(cell, MET2, x - PAD / 2, min(y_from, y_to), x + PAD / 2, max(y_from, y_to))
+    low = y_to if y_to < y_from else y_to - PAD
+    return (x - PAD / 2, low, x + PAD / 2, low + PAD)
+
+
+def gate_pad(cell, metal, x, up=True):
+    """Stack a metal-2 pad on a gate's metal-1 bar, growing away from the device."""
+    if up:
+        pad = (x - PAD / 2, metal[1], x + PAD / 2, metal[1] + PAD)
+    else:
+        pad = (x - PAD / 2, metal[3] - PAD, x + PAD / 2, metal[3])
+    vias(cell, *pad)
+    return pad
+
+
+def finish(cell, ports, supplies):
+    """Move the cell's lower left corner to the origin and return its ports as DBoxes."""
+    bounds = cell.dbbox()
+    dx, dy = -bounds.left, -bounds.bottom
+    cell.transform(db.Trans(db.Vector(int(round(dx * 1000)), int(round(dy * 1000)))))
+    result = {}
+    for net, boxes in ports.items():
+        result[net] = [(MET2, db.DBox(b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)) for b in boxes]
+    for net, boxes in supplies.items():
+        result[net] = [(MET1, db.DBox(b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)) for b in boxes]
+    return result
+
+
+def enclose(boxes, margin):
+    return grow(outline(boxes), margin)
+
+
+# Mirror MP1 and MP2
+
+def mirror_p(layout):
+    cell = layout.create_cell("mirror_p")
+    device, w, l = "pfet_01v8_lvt", 8, 8
+    gap = 0.5
+
+    # Draw the row D A B B A A B B A D
+    left = dummy(cell, device, w, l, 0, 0)
+    x = left.diffusion[2] + gap
+    row = mos(cell, device, w, l, 8, x, 0)
+    right = dummy(cell, device, w, l, row.diffusion[2] + gap, 0)
+    units = [left, row, right]
+    for layer, margin in ((PSDM, IMPLANT_ENCLOSURE), (LVTN, LVT_ENCLOSURE), (NWELL, WELL_ENCLOSURE)):
+        cover(cell, units, layer, margin)
+
+    # Join the drains on metal 2
+    t = row.terminals
+    na = bus(cell, [t[0], t[4], t[8]], 0.75 * w)
+    nb = bus(cell, [t[2], t[6]], 0.25 * w)
+    gate = row.gate[0]
+    top = gate[1] + PAD
+    pads = {
+        "na": [stub(cell, (t[4][0] + t[4][2]) / 2, na[1], top)],
+        "nb": [stub(cell, (t[2][0] + t[2][2]) / 2, nb[3], -0.3 - PAD)],
+        "pg": [gate_pad(cell, gate, (t[2][0] + t[2][2]) / 2 + (l + SD) / 2)],
+    }
+
+    # Tie the sources and dummies to the n-well ring
+    inner = enclose([unit.extent for unit in units] + [b for boxes in pads.values() for b in boxes], 0.35)
+    sides, _ = ring(cell, "n", *inner)
+    for strap in [t[1], t[3], t[5], t[7]] + left.terminals + right.terminals:
+        extend(cell, strap, inner[1])
+    return cell, finish(cell, pads, {"vdd": sides})
