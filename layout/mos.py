@@ -361,3 +361,42 @@ def mirror_p(layout):
     for strap in [t[1], t[3], t[5], t[7]] + left.terminals + right.terminals:
         extend(cell, strap, inner[1])
     return cell, finish(cell, pads, {"vdd": sides})
+
+
+# Mirror M1 and M2
+
+def mirror_n(layout):
+    cell = layout.create_cell("mirror_n")
+    device, w, l = "nfet_01v8", 8, 8
+    gap = 0.5
+
+    # Draw the row D M2 M2 M1 M2 M2 D, each M2 pair on its own diffusion
+    units = [dummy(cell, device, w, l, 0, 0)]
+    for fingers in (2, 1, 2):
+        units.append(mos(cell, device, w, l, fingers, units[-1].diffusion[2] + gap, 0))
+    units.append(dummy(cell, device, w, l, units[-1].diffusion[2] + gap, 0))
+    left, diode, right = units[1:4]
+    cover(cell, units, NSDM, IMPLANT_ENCLOSURE)
+
+    # Join the gates and the diode's drain
+    gate = (left.gate[0][0], left.gate[0][1], right.gate[0][2], left.gate[0][3])
+    box(cell, MET1, *gate)
+    extend(cell, diode.terminals[0], gate[1] + 0.1)
+
+    # Join the M2 drains and sources on metal 2
+    nb = bus(cell, [left.terminals[1], right.terminals[1]], 0.75 * w)
+    ns = bus(cell, [left.terminals[0], left.terminals[2], right.terminals[0], right.terminals[2]], 0.25 * w)
+    top = gate[1] + PAD
+    middle = lambda strap: (strap[0] + strap[2]) / 2
+    pads = {
+        "na": [gate_pad(cell, gate, (diode.diffusion[0] + diode.diffusion[2]) / 2)],
+        "nb": [stub(cell, middle(left.terminals[1]), nb[1], top)],
+        "ns": [stub(cell, middle(left.terminals[2]), ns[3], -0.3 - PAD)],
+    }
+
+    # Tie M1's source and the dummies to the substrate ring
+    inner = enclose([unit.extent for unit in units] + [b for boxes in pads.values() for b in boxes], 0.35)
+    sides, _ = ring(cell, "p", *inner)
+    for strap in [diode.terminals[1]] + units[0].terminals + units[-1].terminals:
+        extend(cell, strap, inner[1])
+    return cell, finish(cell, pads, {"vss": sides})
