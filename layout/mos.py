@@ -93,12 +93,42 @@ def vias(cell, x1, y1, x2, y2):
             box(cell, VIA1, x, y, x + VIA, y + VIA)
 
 
+def gate_row(shapes, left, right, side, w, ends):
+    """Contact a stretch of gate poly on side "t" or "b" up to metal 1.
+
+    With ends, metal 1 covers only the two ends of the row. Returns the
+    metal-1 boxes and the x extent of the licons.
+    """
+    row = w + GATE_ROW if side == "t" else -GATE_ROW - CUT
+    metal_low, metal_high = (w + GATE_M1[0], w + GATE_M1[1]) if side == "t" else (-GATE_M1[1], -GATE_M1[0])
+    licons = fill(left + 0.05, right - 0.05, CUT, LICON_SPACE)
+    for start in licons:
+        shapes.add(LICON, start, row, start + CUT, row + CUT)
+    li_left, li_right = licons[0] - 0.08, licons[-1] + CUT + 0.08
+    shapes.add(LI, li_left, row - 0.02, li_right, row + CUT + 0.02)
+    spans = [(li_left, li_left + 0.40), (li_right - 0.40, li_right)] if ends else [(li_left, li_right)]
+    metal = []
+    for span_left, span_right in spans:
+        mcons = fill(span_left + 0.06, span_right - 0.06, CUT, MCON_SPACE)
+        metal_left, metal_right = mcons[0] - 0.06, mcons[-1] + CUT + 0.06
+        if metal_right - metal_left < 0.32:
+            middle = (metal_left + metal_right) / 2
+            metal_left, metal_right = snap(middle - 0.16), snap(middle + 0.16)
+        for start in mcons:
+            shapes.add(MCON, start, row, start + CUT, row + CUT)
+        metal.append(shapes.add(MET1, metal_left, metal_low, metal_right, metal_high))
+    return metal, (licons[0], licons[-1] + CUT)
+
+
 def mos(cell, device, w, l, fingers=1, x=0.0, y=0.0, gate="top", join=False):
     """Draw a MOS device of parallel fingers sharing diffusion.
 
     (x, y) is the lower left corner of the diffusion. Terminals alternate
     from the left, source first. The gate fingers meet in a poly bar with
-    its contact row on the side named by gate ("top" or "bottom"). With join,
+    its contact row on the side named by gate ("top" or "bottom"). A gate
+    string of one letter a finger ("t" or "b", as "tbbt") instead contacts
+    each finger on its own side, and for long fingers leaves room for the
+    straps to pass the contacts. With join,
     the sources meet in a metal-1 bar on the far side from the gate, the
     drains in a metal-1 bar beyond the gate row, and the gate is reached on
     metal 1 at both ends of its row.
@@ -127,41 +157,38 @@ def mos(cell, device, w, l, fingers=1, x=0.0, y=0.0, gate="top", join=False):
             shapes.add(MCON, left, bottom, left + CUT, bottom + CUT)
         straps.append([snap(centre - STRAP / 2), m1_low, snap(centre + STRAP / 2), m1_high])
 
-    # Gate fingers and the poly bar
+    # Gate fingers and their contact rows
     gates = [SD + index * pitch for index in range(fingers)]
-    bar_low, bar_high = w + GATE_ROW - 0.08, w + GATE_ROW + CUT + 0.08
-    for left in gates:
-        shapes.add(POLY, left, -ENDCAP, left + l, bar_high)
-    bar_left, bar_right = gates[0], gates[-1] + l
-    if join:
-        bar_left, bar_right = -GATE_END, length + GATE_END
-    elif bar_right - bar_left < CUT + 0.1:
-        middle = (bar_left + bar_right) / 2
-        bar_left, bar_right = snap(middle - 0.135), snap(middle + 0.135)
-    shapes.add(POLY, bar_left, bar_low, bar_right, bar_high)
-
-    # Gate contact row
-    row = w + GATE_ROW
-    gate_licons = fill(bar_left + 0.05, bar_right - 0.05, CUT, LICON_SPACE)
-    for left in gate_licons:
-        shapes.add(LICON, left, row, left + CUT, row + CUT)
-    shapes.add(NPC, gate_licons[0] - 0.1, row - 0.1, gate_licons[-1] + CUT + 0.1, row + CUT + 0.1)
-    li_left, li_right = gate_licons[0] - 0.08, gate_licons[-1] + CUT + 0.08
-    shapes.add(LI, li_left, row - 0.02, li_right, row + CUT + 0.02)
-    if join:
-        spans = [(li_left, li_left + 0.40), (li_right - 0.40, li_right)]
-    else:
-        spans = [(li_left, li_right)]
+    reach = GATE_ROW + CUT + 0.08
     gate_metal = []
-    for span_left, span_right in spans:
-        mcons = fill(span_left + 0.06, span_right - 0.06, CUT, MCON_SPACE)
-        metal_left, metal_right = mcons[0] - 0.06, mcons[-1] + CUT + 0.06
-        if metal_right - metal_left < 0.32:
-            middle = (metal_left + metal_right) / 2
-            metal_left, metal_right = snap(middle - 0.16), snap(middle + 0.16)
-        for left in mcons:
-            shapes.add(MCON, left, row, left + CUT, row + CUT)
-        gate_metal.append(shapes.add(MET1, metal_left, w + GATE_M1[0], metal_right, w + GATE_M1[1]))
+    if gate in ("top", "bottom"):
+        for left in gates:
+            shapes.add(POLY, left, -ENDCAP, left + l, w + reach)
+        bar_left, bar_right = gates[0], gates[-1] + l
+        if join:
+            bar_left, bar_right = -GATE_END, length + GATE_END
+        elif bar_right - bar_left < CUT + 0.1:
+            middle = (bar_left + bar_right) / 2
+            bar_left, bar_right = snap(middle - 0.135), snap(middle + 0.135)
+        shapes.add(POLY, bar_left, w + GATE_ROW - 0.08, bar_right, w + reach)
+        gate_metal, span = gate_row(shapes, bar_left, bar_right, "t", w, join)
+        shapes.add(NPC, span[0] - 0.1, w + GATE_ROW - 0.1, span[1] + 0.1, w + GATE_ROW + CUT + 0.1)
+    else:
+        # Contact each finger on its own side, inset so that straps pass
+        inset = 0.2 if l >= 0.77 else 0.0
+        spans = {}
+        for left, side in zip(gates, gate):
+            if side == "t":
+                shapes.add(POLY, left, -ENDCAP, left + l, w + reach)
+            else:
+                shapes.add(POLY, left, -reach, left + l, w + ENDCAP)
+            metal, span = gate_row(shapes, left + inset, left + l - inset, side, w, False)
+            gate_metal += metal
+            spans.setdefault(side, []).append(span)
+        for side, found in spans.items():
+            row = w + GATE_ROW if side == "t" else -GATE_ROW - CUT
+            low, high = min(span[0] for span in found), max(span[1] for span in found)
+            shapes.add(NPC, low - 0.1, row - 0.1, high + 0.1, row + CUT + 0.1)
 
     # Source and drain bars
     source_bar = drain_bar = None
