@@ -427,3 +427,95 @@ def mirror_n(layout):
     for strap in [diode.terminals[1]] + units[0].terminals + units[-1].terminals:
         extend(cell, strap, inner[1])
     return cell, finish(cell, pads, {"vss": sides})
+
+
+def middle(b):
+    return (b[0] + b[2]) / 2
+
+
+def via_on(cell, x, y):
+    """Land a metal-1 vertical at x on a metal-2 track at height y."""
+    vias(cell, x - 0.16, y - BUS / 2, x + 0.16, y + BUS / 2)
+
+
+def rise(cell, x, y_from, y_to):
+    """Draw a metal-1 vertical of strap width from y_from to y_to."""
+    box(cell, MET1, x - STRAP / 2, min(y_from, y_to), x + STRAP / 2, max(y_from, y_to))
+
+
+def track(cell, x1, x2, y):
+    """Draw a horizontal metal-2 track between x1 and x2."""
+    box(cell, MET2, min(x1, x2) - 0.16, y - BUS / 2, max(x1, x2) + 0.16, y + BUS / 2)
+
+
+def top_pad(cell, x, y_from, y_pad):
+    """Run metal 1 up from y_from at x to a metal-2 pad whose bottom is y_pad."""
+    rise(cell, x, y_from, y_pad + PAD)
+    pad = (x - PAD / 2, y_pad, x + PAD / 2, y_pad + PAD)
+    vias(cell, *pad)
+    return pad
+
+
+# OTA input pair, tail and second-stage sink
+
+def ota_n(layout):
+    cell = layout.create_cell("ota_n")
+    device = "nfet_01v8_lvt"
+    gap = 1.0
+
+    # Draw D A B B A D, then the tail and the sink
+    # The pair is four halves of 0.5/10, A (xinn) contacted above and B (xinp) below.
+    units = [dummy(cell, device, 0.5, 10, 0, 0)]
+    pair = mos(cell, device, 0.5, 10, 4, units[-1].diffusion[2] + 0.5, 0, gate="tbbt")
+    units.append(pair)
+    units.append(dummy(cell, device, 0.5, 10, pair.diffusion[2] + 0.5, 0))
+    tail = mos(cell, device, 1, 10, 1, units[-1].diffusion[2] + gap, 0, gate="t")
+    sink = mos(cell, device, 3, 10, 1, tail.diffusion[2] + gap, 0, gate="t")
+    units += [tail, sink]
+    cover(cell, units, NSDM, IMPLANT_ENCLOSURE)
+    cover(cell, units, LVTN, LVT_ENCLOSURE)
+    t = pair.terminals
+    a_left, b_left, b_right, a_right = pair.gate
+
+    # Route the top channel: diode and na tracks, pads above them
+    roof = max(unit.drawn[3] for unit in units)
+    diode_y, na_y = roof + 0.6, roof + 1.4
+    pad_y = na_y + 0.6
+    for strap in (t[0], t[4]):
+        rise(cell, middle(strap), strap[3], diode_y)
+        via_on(cell, middle(strap), diode_y)
+    track(cell, middle(t[0]), middle(t[4]), diode_y)
+    for metal in (a_left, a_right, tail.gate[0]):
+        rise(cell, middle(metal), metal[3], na_y)
+        via_on(cell, middle(metal), na_y)
+    track(cell, middle(a_left), middle(tail.gate[0]), na_y)
+    via_on(cell, middle(b_left), diode_y)
+    via_on(cell, middle(b_right), na_y)
+    pads = {
+        "diode": [top_pad(cell, middle(b_left), diode_y, pad_y)],
+        "na": [top_pad(cell, middle(b_right), na_y, pad_y)],
+        "first": [top_pad(cell, middle(t[2]), t[2][3], pad_y)],
+        "oa": [top_pad(cell, middle(sink.terminals[1]), sink.terminals[1][3], pad_y)],
+        "bias": [top_pad(cell, middle(sink.gate[0]), sink.gate[0][3], pad_y)],
+    }
+
+    # Route the bottom channel: tail and nb tracks
+    tail_y, nb_y = -1.2, -2.0
+    for strap in (t[1], t[3], tail.terminals[1]):
+        rise(cell, middle(strap), strap[1], tail_y)
+        via_on(cell, middle(strap), tail_y)
+    track(cell, middle(t[1]), middle(tail.terminals[1]), tail_y)
+    for metal in (b_left, b_right):
+        rise(cell, middle(metal), metal[1], nb_y)
+        via_on(cell, middle(metal), nb_y)
+    track(cell, middle(b_left), middle(b_right), nb_y)
+    x = middle(b_left)
+    pads["nb"] = [(x - PAD / 2, nb_y - PAD, x + PAD / 2, nb_y)]
+    box(cell, MET2, *pads["nb"][0])
+
+    # Tie the dummies, the tail and the sink sources to the substrate ring
+    inner = enclose([unit.extent for unit in units] + [b for boxes in pads.values() for b in boxes], 0.35)
+    sides, _ = ring(cell, "p", *inner)
+    for strap in units[0].terminals + units[2].terminals + [tail.terminals[0], sink.terminals[0]]:
+        extend(cell, strap, inner[1])
+    return cell, finish(cell, pads, {"vss": sides})
