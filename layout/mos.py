@@ -519,3 +519,60 @@ def ota_n(layout):
     for strap in units[0].terminals + units[2].terminals + [tail.terminals[0], sink.terminals[0]]:
         extend(cell, strap, inner[1])
     return cell, finish(cell, pads, {"vss": sides})
+
+
+def bridge(cell, strap, metal):
+    """Strap a terminal to the gate bar beside it."""
+    box(cell, MET1, strap[0], min(strap[1], metal[1]), strap[2], max(strap[3], metal[3]))
+    box(cell, MET1, min(strap[0], metal[0] + 0.1), metal[1], max(strap[2], metal[2] - 0.1), metal[3])
+
+
+# OTA mirror load and driver
+
+def ota_p(layout):
+    cell = layout.create_cell("ota_p")
+    device = "pfet_01v8_lvt"
+    gap = 1.0
+
+    # Draw D A B B A D, then the driver with its gate below
+    # The load is four halves of 0.5/8, A (xlda) and B (xldb), on one gate bar.
+    units = [dummy(cell, device, 0.5, 8, 0, 0)]
+    load = mos(cell, device, 0.5, 8, 4, units[-1].diffusion[2] + 0.5, 0)
+    units.append(load)
+    units.append(dummy(cell, device, 0.5, 8, load.diffusion[2] + 0.5, 0))
+    driver = mos(cell, device, 6.5, 4, 1, units[-1].diffusion[2] + gap, 0, gate="bottom")
+    units.append(driver)
+    for layer, margin in ((PSDM, IMPLANT_ENCLOSURE), (LVTN, LVT_ENCLOSURE), (NWELL, WELL_ENCLOSURE)):
+        cover(cell, units, layer, margin)
+    t = load.terminals
+    gate = load.gate[0]
+
+    # Diode-connect the load at both ends
+    bridge(cell, t[0], gate)
+    bridge(cell, t[4], gate)
+
+    # Join first below the row, from the load to the driver's gate
+    first_y = -1.4
+    rise(cell, middle(t[2]), t[2][1], first_y)
+    via_on(cell, middle(t[2]), first_y)
+    rise(cell, middle(driver.gate[0]), driver.gate[0][1], first_y)
+    via_on(cell, middle(driver.gate[0]), first_y)
+    track(cell, middle(t[2]), middle(driver.gate[0]), first_y)
+    x = middle(t[2])
+    pads = {"first": [(x - PAD / 2, first_y - PAD, x + PAD / 2, first_y)]}
+    box(cell, MET2, *pads["first"][0])
+
+    # Bring diode and oa to pads above the row
+    roof = max(unit.drawn[3] for unit in units)
+    pad_y = roof + 0.4
+    pads["diode"] = [top_pad(cell, middle(load.diffusion) - (8 + SD) / 2, gate[3], pad_y)]
+    drain = driver.terminals[1]
+    pads["oa"] = [top_pad(cell, middle(drain), drain[3], pad_y)]
+
+    # Tie the sources and dummies to the n-well ring
+    inner = enclose([unit.extent for unit in units] + [b for boxes in pads.values() for b in boxes], 0.35)
+    sides, _ = ring(cell, "n", *inner)
+    for strap in [t[1], t[3]] + units[0].terminals + units[2].terminals:
+        extend(cell, strap, inner[1])
+    extend(cell, driver.terminals[0], inner[3])
+    return cell, finish(cell, pads, {"vdd": sides})
