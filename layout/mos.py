@@ -71,8 +71,12 @@ class Device:
 def fill(low, high, size, space):
     """Start coordinates of cuts centred in [low, high], at least one."""
     count = max(1, int((high - low + space + 1e-9) // (size + space)))
-    start = (low + high) / 2 - (count * size + (count - 1) * space) / 2
-    return [snap(start + index * (size + space)) for index in range(count)]
+    start = snap((low + high) / 2 - (count * size + (count - 1) * space) / 2)
+
+    # Step in whole nanometres, because rounding each cut alone can pull one 5 nm closer
+    step = int(round((size + space) * 1000))
+    origin = int(round(start * 1000))
+    return [(origin + index * step) / 1000 for index in range(count)]
 
 
 def outline(boxes):
@@ -187,8 +191,8 @@ def mos(cell, device, w, l, fingers=1, x=0.0, y=0.0, gate="top", join=False):
             spans.setdefault(side, []).append(span)
         for side, found in spans.items():
             row = w + GATE_ROW if side == "t" else -GATE_ROW - CUT
-            low, high = min(span[0] for span in found), max(span[1] for span in found)
-            shapes.add(NPC, low - 0.1, row - 0.1, high + 0.1, row + CUT + 0.1)
+            first, last = min(span[0] for span in found), max(span[1] for span in found)
+            shapes.add(NPC, first - 0.1, row - 0.1, last + 0.1, row + CUT + 0.1)
 
     # Source and drain bars
     source_bar = drain_bar = None
@@ -576,3 +580,51 @@ def ota_p(layout):
         extend(cell, strap, inner[1])
     extend(cell, driver.terminals[0], inner[3])
     return cell, finish(cell, pads, {"vdd": sides})
+
+
+# Start-up
+
+def startup(layout):
+    cell = layout.create_cell("startup")
+
+    # Draw the pull-down and the kick, then the pull-up above them
+    # The pull-up's drain lines up over the pull-down's, so that sense crosses
+    # the n-well ring in one straight metal-2 run.
+    pull_down = mos(cell, "nfet_01v8", 0.42, 4, 1, 0, 0, gate="t")
+    kick = mos(cell, "nfet_01v8", 0.42, 4, 1, pull_down.diffusion[2] + 1.0, 0, gate="t")
+    cover(cell, [pull_down, kick], NSDM, IMPLANT_ENCLOSURE)
+    sense = middle(pull_down.terminals[1])
+    x = sense - (SD + 20 + SD / 2)
+    pull_up = mos(cell, "pfet_01v8", 0.42, 20, 1, x, 3.0, gate="b")
+
+    # Feed sense to the kick's gate
+    bridge(cell, pull_down.terminals[1], kick.gate[0])
+
+    # Cross the n-well ring on metal 2 with sense and na
+    drain = pull_up.terminals[1]
+    via_on(cell, sense, (drain[1] + drain[3]) / 2)
+    via_on(cell, sense, (pull_down.terminals[1][1] + pull_down.terminals[1][3]) / 2)
+    box(cell, MET2, sense - 0.2, pull_down.terminals[1][1] + 0.01, sense + 0.2, drain[3] - 0.01)
+    gate = middle(pull_down.gate[0])
+    na = (gate - PAD / 2, pull_down.gate[0][1], gate + PAD / 2, pull_up.gate[0][1] + PAD)
+    vias(cell, gate - PAD / 2, pull_down.gate[0][1], gate + PAD / 2, pull_down.gate[0][1] + PAD)
+    vias(cell, gate - PAD / 2, pull_up.gate[0][1], gate + PAD / 2, pull_up.gate[0][1] + PAD)
+    box(cell, MET2, *na)
+
+    # Bring sense and pg to pads below the row
+    pad_y = -1.2
+    pads = {"na": [na]}
+    for net, strap in (("sense", pull_down.terminals[1]), ("pg", kick.terminals[1])):
+        rise(cell, middle(strap), strap[1], pad_y)
+        pads[net] = [(middle(strap) - PAD / 2, pad_y - PAD, middle(strap) + PAD / 2, pad_y)]
+        vias(cell, *pads[net][0])
+
+    # Tie the pull-up in its n-well ring and the rest to the substrate ring
+    well_inner = enclose([pull_up.extent], 0.35)
+    well_sides, well = ring(cell, "n", *well_inner)
+    extend(cell, pull_up.terminals[0], well_inner[3])
+    inner = enclose([pull_down.extent, kick.extent, well] + pads["sense"] + pads["pg"], 0.35)
+    sides, _ = ring(cell, "p", *inner)
+    for strap in (pull_down.terminals[0], kick.terminals[0]):
+        extend(cell, strap, inner[1])
+    return cell, finish(cell, pads, {"vdd": well_sides, "vss": sides})
