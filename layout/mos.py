@@ -1,4 +1,4 @@
-# MOS devices and tie rings
+# MOS devices, tie rings and transistor groups
 
 import klayout.db as db
 
@@ -289,12 +289,7 @@ BUS = 0.4
 def dummy(cell, device, w, l, x, y, gate="top"):
     """Draw a one-finger dummy whose gate is strapped to its left terminal."""
     unit = mos(cell, device, w, l, 1, x, y, gate)
-    strap, metal = unit.terminals[0], unit.gate[0]
-    if gate == "top":
-        box(cell, MET1, strap[0], strap[1], strap[2], metal[3])
-    else:
-        box(cell, MET1, strap[0], metal[1], strap[2], strap[3])
-    box(cell, MET1, strap[0], metal[1], metal[0] + 0.1, metal[3])
+    bridge(cell, unit.terminals[0], unit.gate[0])
     return unit
 
 
@@ -308,16 +303,10 @@ def extend(cell, strap, y):
     box(cell, MET1, strap[0], min(strap[1], y), strap[2], max(strap[3], y))
 
 
-def tap(cell, strap, x, y):
-    """Drop one via1 column onto a strap at height y, with a metal-2 landing of width BUS."""
-    centre = (strap[0] + strap[2]) / 2
-    vias(cell, centre - 0.16, y - BUS / 2, centre + 0.16, y + BUS / 2)
-
-
 def bus(cell, straps, y):
     """Join straps on a horizontal metal-2 bus at height y through via1."""
     for strap in straps:
-        tap(cell, strap, 0, y)
+        via_on(cell, middle(strap), y)
     left = min(strap[0] for strap in straps) - 0.02
     right = max(strap[2] for strap in straps) + 0.02
     box(cell, MET2, left, y - BUS / 2, right, y + BUS / 2)
@@ -352,6 +341,40 @@ def finish(cell, ports, supplies):
     for net, boxes in supplies.items():
         result[net] = [(MET1, db.DBox(b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)) for b in boxes]
     return result
+
+
+def middle(b):
+    return (b[0] + b[2]) / 2
+
+
+def via_on(cell, x, y):
+    """Land a metal-1 vertical at x on a metal-2 track at height y."""
+    vias(cell, x - 0.16, y - BUS / 2, x + 0.16, y + BUS / 2)
+
+
+def rise(cell, x, y_from, y_to):
+    """Draw a metal-1 vertical of strap width from y_from to y_to."""
+    box(cell, MET1, x - STRAP / 2, min(y_from, y_to), x + STRAP / 2, max(y_from, y_to))
+
+
+def track(cell, x1, x2, y):
+    """Draw a horizontal metal-2 track between x1 and x2."""
+    box(cell, MET2, min(x1, x2) - 0.16, y - BUS / 2, max(x1, x2) + 0.16, y + BUS / 2)
+
+
+def top_pad(cell, x, y_from, y_pad):
+    """Run metal 1 up from y_from at x to a metal-2 pad whose bottom is y_pad."""
+    rise(cell, x, y_from, y_pad + PAD)
+    pad = (x - PAD / 2, y_pad, x + PAD / 2, y_pad + PAD)
+    vias(cell, *pad)
+    return pad
+
+
+def bridge(cell, strap, metal):
+    """Strap a terminal to the gate bar beside it."""
+    box(cell, MET1, strap[0], min(strap[1], metal[1]), strap[2], max(strap[3], metal[3]))
+    box(cell, MET1, min(strap[0], metal[0] + 0.1), metal[1], max(strap[2], metal[2] - 0.1), metal[3])
+
 
 
 def enclose(boxes, margin):
@@ -418,7 +441,6 @@ def mirror_n(layout):
     nb = bus(cell, [left.terminals[1], right.terminals[1]], 0.75 * w)
     ns = bus(cell, [left.terminals[0], left.terminals[2], right.terminals[0], right.terminals[2]], 0.25 * w)
     top = gate[1] + PAD
-    middle = lambda strap: (strap[0] + strap[2]) / 2
     pads = {
         "na": [gate_pad(cell, gate, (diode.diffusion[0] + diode.diffusion[2]) / 2)],
         "nb": [stub(cell, middle(left.terminals[1]), nb[1], top)],
@@ -431,33 +453,6 @@ def mirror_n(layout):
     for strap in [diode.terminals[1]] + units[0].terminals + units[-1].terminals:
         extend(cell, strap, inner[1])
     return cell, finish(cell, pads, {"vss": sides})
-
-
-def middle(b):
-    return (b[0] + b[2]) / 2
-
-
-def via_on(cell, x, y):
-    """Land a metal-1 vertical at x on a metal-2 track at height y."""
-    vias(cell, x - 0.16, y - BUS / 2, x + 0.16, y + BUS / 2)
-
-
-def rise(cell, x, y_from, y_to):
-    """Draw a metal-1 vertical of strap width from y_from to y_to."""
-    box(cell, MET1, x - STRAP / 2, min(y_from, y_to), x + STRAP / 2, max(y_from, y_to))
-
-
-def track(cell, x1, x2, y):
-    """Draw a horizontal metal-2 track between x1 and x2."""
-    box(cell, MET2, min(x1, x2) - 0.16, y - BUS / 2, max(x1, x2) + 0.16, y + BUS / 2)
-
-
-def top_pad(cell, x, y_from, y_pad):
-    """Run metal 1 up from y_from at x to a metal-2 pad whose bottom is y_pad."""
-    rise(cell, x, y_from, y_pad + PAD)
-    pad = (x - PAD / 2, y_pad, x + PAD / 2, y_pad + PAD)
-    vias(cell, *pad)
-    return pad
 
 
 # OTA input pair, tail and second-stage sink
@@ -523,12 +518,6 @@ def ota_n(layout):
     for strap in units[0].terminals + units[2].terminals + [tail.terminals[0], sink.terminals[0]]:
         extend(cell, strap, inner[1])
     return cell, finish(cell, pads, {"vss": sides})
-
-
-def bridge(cell, strap, metal):
-    """Strap a terminal to the gate bar beside it."""
-    box(cell, MET1, strap[0], min(strap[1], metal[1]), strap[2], max(strap[3], metal[3]))
-    box(cell, MET1, min(strap[0], metal[0] + 0.1), metal[1], max(strap[2], metal[2] - 0.1), metal[3])
 
 
 # OTA mirror load and driver
