@@ -32,8 +32,8 @@ Core
      - sets the impedance at nb, so the core gain and the nb pole stay
        where the OTA can hold the loop
    * - Trim unit
-     - res_high_po 5.73/1.14, near 135 Ω
-     - 74 fixed units plus 1, 2, 4, 8 and 16 switched units
+     - res_high_po 5.73/1.055, near 131 Ω
+     - 77 fixed units plus 1, 2, 4, 8 and 16 switched units
    * - Trim switches
      - nfet_01v8 fingers of 10/0.15 (36, 18, 9, 5 and 3 for bits 0 to 4)
      - on-resistance at most 2.15 % of its segment at ss, resistor low,
@@ -59,23 +59,23 @@ at 27 C and each corner's supply.
      - Steps (%)
      - Span margin (%)
    * - tt
-     - 7.047
-     - 9.556
-     - 13.747
-     - 1.71 to 2.76
-     - 29.5
+     - 7.143
+     - 9.603
+     - 13.633
+     - 1.67 to 2.65
+     - 28.6
    * - slow_cold (ss, res low, 1.62 V)
-     - 9.408
-     - 13.017
-     - 19.062
-     - 1.83 to 2.86
-     - 5.92
+     - 9.539
+     - 13.074
+     - 18.880
+     - 1.78 to 2.75
+     - 4.62
    * - fast_hot (ff, res high, 1.98 V)
-     - 5.611
-     - 7.479
-     - 10.557
-     - 1.62 to 2.63
-     - 5.57
+     - 5.685
+     - 7.516
+     - 10.478
+     - 1.58 to 2.52
+     - 4.78
 
 The untrimmed current at code 16 spans 0.78 to 1.36 of tt, a ratio of 1.74.
 The first core (MP units 4/4, M1 units 5/5) was measured the same way before
@@ -85,13 +85,16 @@ of log I against log(N − code) over all 32 codes at tt gives an exponent of
 −1.98 with N = 108, and the local exponent runs from −1.81 at code 0 to
 −2.10 at code 31, so M2 sits closer to strong inversion than the plan's
 −1.6. N0 was first 72, which gave a 2.99 % top step at slow_cold, and was
-raised to 74. On the present core the 1/R² law through code 16 fits every
-code within 1.3 % with N = 109, which is the tester's effective unit count.
-The nominal die trims at code 18.
+raised to 74. With 74 units of 5.73/1.14 the top step was 2.86 % at
+slow_cold, above the plan's 2.8 % budget. The fixed string is now 77 shorter
+units of 5.73/1.055, which keeps the span nearly where it was and brings the
+top step to 2.75 %. The local exponent of the present core is −1.91 at tt,
+−2.02 at slow_cold and −1.81 at fast_hot. The 1/R² law through code 16 fits
+every code within 1.23 % with N = 112, which is the tester's effective unit
+count (N = 109 left 2.14 %). The nominal die trims at code 18.
 
-Run: the sweeps above are from ``signoff run signoff/bias.toml``, and the
-first core's from ``signoff sim signoff/bias.toml trimsweep --corner
-tt,slow_cold,fast_hot``.
+Run: every sweep above is from ``signoff sim signoff/bias.toml trimsweep
+--corner tt,slow_cold,fast_hot``, on the schematic core.
 
 Untrimmed mismatch
 ------------------
@@ -121,7 +124,9 @@ drains of MP1 and MP2.
      - 1.19 %, kept
 
 The chosen core holds a sigma of 1.19 % at tt, so three sigma (3.6 %) lies
-inside the span margins of 5.9 % at slow_cold and 5.6 % at fast_hot. The
+inside the span margins of 4.6 % at slow_cold and 4.8 % at fast_hot. These
+Monte Carlo figures were taken with the 74-unit array and were not rerun
+after the change to 77 units. The
 fourfold gate area on pg lowered the phase margin to 61.5 to 73.6 degrees.
 
 Loop
