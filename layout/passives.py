@@ -9,8 +9,9 @@ import klayout.db as db
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "cells"))
 
-from layers import (BOUNDARY, CAPM, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, POLY, POLYRES, PSDM, RPM, TAP,
-                    VIA1, VIA2, VIA3, box, cuts, snap)
+import mos
+import trim_array as trim_netlist
+from layers import CAPM, TAP, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, POLY, POLYRES, PSDM, RPM, VIA1, VIA2, VIA3, box, cuts, snap
 
 # res_high_po heads
 # The head runs 2.16 um past the resistor body, as Magic's extend rule asks,
@@ -29,11 +30,19 @@ RPM_WIDTH = 1.27
 
 # Gaps between resistor units, side by side and end to end
 SIDE_GAP = 0.48
-END_GAP = 0.52
+END_GAP = 0.4
 
-# Tie ring and cut rules
-RING_WIDTH = 0.6
+# Trim array
+UNIT_W, UNIT_L = (float(word.split("=")[1]) for word in trim_netlist.UNIT.split()[1:])
+TRIM_COLUMNS = 12
+TRIM_ROWS = (trim_netlist.FIXED_UNITS + sum(2 ** bit for bit in trim_netlist.SWITCH_FINGERS)) // TRIM_COLUMNS
+SWITCH_PITCH = 12.6
+SWITCH_TRACK = 0.6
+
+# Clearance from resistor poly to the tie ring
 RING_CLEARANCE = 1.2
+
+# Cut rules
 MCON_SIZE, MCON_SPACE, MCON_INSET = 0.17, 0.19, 0.06
 VIA_SIZE, VIA_SPACE, VIA_INSET = 0.15, 0.17, 0.1
 VIA2_SIZE, VIA2_SPACE, VIA2_INSET = 0.2, 0.2, 0.1
@@ -111,32 +120,6 @@ def res_high_po(cell, x, y, w, l, vertical=False, implants=True):
     return poly, heads
 
 
-def tie_ring(cell, outer, width=RING_WIDTH):
-    """Draw a substrate tap ring inside the outer box, contacted up to metal 1."""
-    inner = grow(outer, -width)
-    sides = [dbox(outer.left, outer.bottom, outer.right, inner.bottom),
-             dbox(outer.left, inner.top, outer.right, outer.top),
-             dbox(outer.left, inner.bottom, inner.left, inner.top),
-             dbox(inner.right, inner.bottom, outer.right, inner.top)]
-    for side in sides:
-        for layer in (TAP, LI, MET1):
-            fill(cell, layer, side)
-        fill(cell, PSDM, grow(side, 0.125))
-        margin = (width - 0.17) / 2
-        if side.width() > side.height():
-            cut_area = grow(side, -margin - 0.1, -margin)
-        else:
-            cut_area = grow(side, -margin, -margin - 0.3)
-        cuts(cell, LICON, cut_area.left, cut_area.bottom, cut_area.right, cut_area.top, 0.17, 0.17)
-        cuts(cell, MCON, cut_area.left, cut_area.bottom, cut_area.right, cut_area.top, MCON_SIZE, MCON_SPACE)
-    return sides
-
-
-def via_column(cell, area):
-    """Join metal 1 to metal 2 over an area."""
-    via1s(cell, area)
-
-
 def trim_units(cell, origin):
     """Place the trim units in a serpentine with a ring of dummies.
 
@@ -184,3 +167,136 @@ def trim_units(cell, origin):
     for index in range(len(heads) - 1):
         fill(cell, MET1, heads[index][1] + heads[index + 1][0])
     return heads, outline
+
+
+def tap_strip(cell, area):
+    """Draw a straight substrate tap strip contacted up to metal 1."""
+    for layer in (TAP, LI, MET1):
+        fill(cell, layer, area)
+    fill(cell, PSDM, grow(area, mos.IMPLANT_ENCLOSURE))
+    margin = (area.width() - 0.17) / 2
+    cuts(cell, LICON, area.left + margin, area.bottom + 0.3, area.right - margin, area.top - 0.3, 0.17, 0.17)
+    cuts(cell, MCON, area.left + margin, area.bottom + 0.3, area.right - margin, area.top - 0.3, MCON_SIZE, MCON_SPACE)
+
+
+def junction(heads, index):
+    """Metal 1 joining unit index to the next one."""
+    return heads[index][1] + heads[index + 1][0]
+
+
+def trim_array(layout):
+    cell = layout.create_cell("trim_array")
+    total = TRIM_COLUMNS * TRIM_ROWS
+    bits = sorted(trim_netlist.SWITCH_FINGERS)
+    assert total == trim_netlist.FIXED_UNITS + sum(2 ** bit for bit in bits)
+    heads, outline = trim_units(cell, (0, 0))
+    pitch_x = 2 * HEAD + UNIT_L + END_GAP
+
+    def gap_centre(column):
+        return outline.left + (column + 1) * pitch_x - END_GAP / 2
+
+    # switches stacked beside the ground end, bit 0 lowest
+    # Neighbouring switches share a node, so every other one is flipped and
+    # the facing bars are joined in one wide metal-1 bar.
+    switch_x = outline.right + 3.5
+    base_y = 1.5
+    devices = []
+    for bit in bits:
+        gate = "top" if bit % 2 == 0 else "bottom"
+        device = mos.mos(cell, "nfet_01v8", trim_netlist.SWITCH_FINGER_W, 0.15, trim_netlist.SWITCH_FINGERS[bit],
+                         switch_x, base_y + bit * SWITCH_PITCH, gate=gate, join=True)
+        devices.append(device)
+    widths = [device.diffusion[2] - switch_x for device in devices]
+    facing = [(device.drain, device.source) if bit % 2 == 0 else (device.source, device.drain)
+              for bit, device in zip(bits, devices)]
+    source = devices[0].source
+    bars = [dbox(source[0], source[1] - 0.7, source[2], source[3])]
+    for bit in bits[:-1]:
+        below, above = facing[bit][0], facing[bit + 1][1]
+        bars.append(dbox(max(below[0], above[0]), below[1], min(below[2], above[2]), above[3]))
+    drain = devices[-1].drain
+    bars.append(dbox(drain[0], drain[1], drain[2], drain[3] + 0.7))
+    for bar in bars:
+        fill(cell, MET1, bar)
+
+    # substrate strip between the resistors and the switches
+    tap_strip(cell, dbox(outline.right + RING_CLEARANCE, outline.bottom - RING_CLEARANCE,
+                         outline.right + RING_CLEARANCE + mos.RING, outline.top + RING_CLEARANCE))
+
+    # gate tracks down the right side, bit 0 innermost
+    track_x = switch_x + max(widths) + 2.0
+    tracks = []
+    for bit, device in zip(bits, devices):
+        gate = device.gate[-1]
+        middle = (gate[1] + gate[3]) / 2
+        fill(cell, MET1, dbox(gate[0], gate[1], gate[2] + 1.0, gate[3]))
+        pad = dbox(gate[2] + 0.1, middle - 0.25, gate[2] + 1.0, middle + 0.25)
+        via1s(cell, pad)
+        left = track_x + bit * 1.0
+        fill(cell, MET2, dbox(pad.left, pad.bottom, left + SWITCH_TRACK, pad.top))
+        tracks.append(dbox(left, 0, left + SWITCH_TRACK, pad.top))
+
+    # taps from the string to the switch bars, nested so that none cross
+    # Each tap turns up further right than the tap above it.
+    rows = TRIM_ROWS + 2
+    pitch_y = UNIT_W + SIDE_GAP
+
+    def band(row):
+        bottom = outline.bottom + (rows - 1 - row) * pitch_y
+        return bottom + 0.3, bottom + UNIT_W - 0.3
+
+    ends = [trim_netlist.FIXED_UNITS - 1]
+    for bit in reversed(bits[1:]):
+        ends.append(ends[-1] + 2 ** bit)
+    taps = {}
+    for index, turn in zip(ends, (5, 6, 7, 9, 11)):
+        node = junction(heads, index)
+        row = 1 + index // TRIM_COLUMNS
+        low, high = band(row)
+        taps[index] = (node, low, high, gap_centre(turn))
+    names = ["f77", "s4_16", "s3_8", "s2_4", "s1_2"]
+    for name, index, bar in zip(names, ends, reversed(bars[1:])):
+        node, low, high, turn = taps[index]
+        via1s(cell, dbox(node.left + 0.2, low, node.right - 0.2, high))
+        fill(cell, MET2, dbox(node.left + 0.2, low, turn + 1.5, high))
+        fill(cell, MET2, dbox(turn - 1.5, min(low, bar.bottom), turn + 1.5, max(high, bar.top)))
+        fill(cell, MET2, dbox(turn - 1.5, bar.bottom, switch_x + 2.0, bar.top))
+        via1s(cell, dbox(switch_x + 0.2, bar.bottom, switch_x + 2.0, bar.top))
+
+    # ground end to the lowest bar
+    last = heads[-1][1]
+    low, high = band(TRIM_ROWS)
+    high = min(high, bars[1].bottom - 0.6)
+    via1s(cell, dbox(last.left + 0.1, low, last.right - 0.1, high))
+    fill(cell, MET2, dbox(last.left + 0.1, bars[0].bottom, last.right - 0.1, high))
+    fill(cell, MET2, dbox(last.left + 0.1, bars[0].bottom, switch_x + 2.3, bars[0].top))
+    via1s(cell, dbox(switch_x + 0.2, bars[0].bottom, switch_x + 2.3, bars[0].top))
+
+    # substrate ring round the whole group
+    inner = dbox(outline.left - RING_CLEARANCE, outline.bottom - RING_CLEARANCE,
+                 tracks[-1].right + 0.8, outline.top + RING_CLEARANCE)
+    sides, _ = mos.ring(cell, "p", inner.left, inner.bottom, inner.right, inner.top)
+    bottom_edge = inner.bottom - mos.RING
+    top_edge = inner.top + mos.RING
+
+    # ports at the edges
+    first = heads[0][0]
+    via1s(cell, dbox(first.left + 0.1, first.bottom + 0.3, first.right - 0.1, first.top - 0.3))
+    fill(cell, MET2, dbox(first.left + 0.1, first.bottom + 0.3, first.right - 0.1, top_edge))
+    ports = {"ns": [(MET2, dbox(first.left + 0.1, top_edge - 1.0, first.right - 0.1, top_edge))]}
+    bot = dbox(switch_x + 0.3, bottom_edge, switch_x + 2.3, bars[0].top)
+    fill(cell, MET2, bot)
+    ports["rgnd"] = [(MET2, dbox(bot.left, bottom_edge, bot.right, bottom_edge + 1.0))]
+    for bit, track in zip(bits, tracks):
+        fill(cell, MET2, dbox(track.left, bottom_edge, track.right, track.top))
+        ports[f"t{bit}"] = [(MET2, dbox(track.left, bottom_edge, track.right, bottom_edge + 1.0))]
+    ports["vss"] = [(MET1, dbox(*side)) for side in sides]
+    return origin(cell, ports)
+
+
+def origin(cell, ports):
+    """Move the cell's lower left corner to the origin and its ports with it."""
+    bounds = cell.dbbox()
+    shift = db.DVector(-bounds.left, -bounds.bottom)
+    cell.transform(db.DTrans(shift))
+    return cell, {net: [(layer, area.moved(shift)) for layer, area in points] for net, points in ports.items()}
