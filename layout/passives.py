@@ -300,3 +300,61 @@ def origin(cell, ports):
     shift = db.DVector(-bounds.left, -bounds.bottom)
     cell.transform(db.DTrans(shift))
     return cell, {net: [(layer, area.moved(shift)) for layer, area in points] for net, points in ports.items()}
+
+
+# Resistor strips
+
+STRIP_ROW_GAP = 1.0
+
+
+def strip_row(cell, bottom, w, l, units, from_right=False):
+    """Stack units as parallel strips joined at alternate ends, a dummy above and below.
+
+    The first unit is at the bottom, entered from the left unless from_right.
+    Returns the entry head of the first unit, the exit head of the last one
+    and the row's top edge."""
+    pitch = w + SIDE_GAP
+    along = 2 * HEAD + l
+    heads = []
+    for index in range(units + 2):
+        y = bottom + index * pitch
+        poly, pair = res_high_po(cell, 0, y, w, l, implants=False)
+        if index in (0, units + 1):
+            fill(cell, MET1, dbox(-RING_CLEARANCE, poly.bottom, along, poly.top))
+        else:
+            heads.append(pair if (len(heads) % 2 == 0) != from_right else pair[::-1])
+    for index in range(units - 1):
+        fill(cell, MET1, heads[index][1] + heads[index + 1][0])
+    return heads[0][0], heads[-1][1], bottom + (units + 2) * pitch - SIDE_GAP
+
+
+def resistor_strips(layout):
+    cell = layout.create_cell("resistor_strips")
+
+    # rows from the bottom: Rz, the filter resistor, Rab
+    first, cz, top = strip_row(cell, 0, 0.69, 105, 1)
+    bias, filter_na, top = strip_row(cell, top + STRIP_ROW_GAP, 0.35, 100, 5, from_right=True)
+    rab_na, nb, top = strip_row(cell, top + STRIP_ROW_GAP, 0.69, 105, 6)
+    poly = dbox(0, 0, 2 * HEAD + 105, top)
+    resistor_implants(cell, poly)
+
+    # substrate ring
+    inner = grow(poly, RING_CLEARANCE)
+    sides, _ = mos.ring(cell, "p", inner.left, inner.bottom, inner.right, inner.top)
+    bottom_edge, top_edge = inner.bottom - mos.RING, inner.top + mos.RING
+
+    # ports, each on its own slice of the head metal
+    def drop(head, left, right, edge):
+        area = dbox(head.left + left, head.bottom, head.left + right, head.top)
+        via1s(cell, area)
+        fill(cell, MET2, area + dbox(area.left, edge, area.right, edge))
+        low = edge if edge < head.bottom else edge - 1.0
+        return [(MET2, dbox(area.left, low, area.right, low + 1.0))]
+
+    ports = {"first": drop(first, 0.7, 1.5, bottom_edge), "cz": drop(cz, 0.7, 1.5, bottom_edge),
+             "bias": drop(bias, 0.2, 1.0, bottom_edge), "nb": drop(nb, 1.2, 2.0, top_edge)}
+    via1s(cell, dbox(filter_na.left + 0.1, filter_na.bottom, filter_na.left + 0.9, filter_na.top))
+    ports["na"] = drop(rab_na, 0.1, 0.9, top_edge)
+    fill(cell, MET2, dbox(filter_na.left + 0.1, filter_na.bottom, filter_na.left + 0.9, rab_na.top))
+    ports["vss"] = [(MET1, dbox(*side)) for side in sides]
+    return origin(cell, ports)
