@@ -358,3 +358,47 @@ def resistor_strips(layout):
     fill(cell, MET2, dbox(filter_na.left + 0.1, filter_na.bottom, filter_na.left + 0.9, rab_na.top))
     ports["vss"] = [(MET1, dbox(*side)) for side in sides]
     return origin(cell, ports)
+
+
+# MIM capacitors
+
+CAPM_M3_MARGIN = 0.14
+CAPM_VIA_MARGIN = 0.2
+BOTTOM_LANDING = 2.0
+
+
+def cap_mim_m3_1(cell, x, y, w, l):
+    """Draw one MIM from its lower-left capm corner, the top plate filled with via3 to metal 4.
+
+    Returns the metal 4 over the top plate and the metal 3 landing of the
+    bottom plate, which runs out below the capm."""
+    capm = dbox(x, y, x + w, y + l)
+    fill(cell, CAPM, capm)
+    bottom = dbox(x - CAPM_M3_MARGIN, y - CAPM_M3_MARGIN - BOTTOM_LANDING,
+                  x + w + CAPM_M3_MARGIN, y + l + CAPM_M3_MARGIN)
+    fill(cell, MET3, bottom)
+    inside = grow(capm, -CAPM_VIA_MARGIN)
+    cuts(cell, VIA3, inside.left, inside.bottom, inside.right, inside.top, VIA3_SIZE, VIA3_SPACE)
+    fill(cell, MET4, grow(capm, -0.05))
+    landing = dbox(bottom.left, bottom.bottom, bottom.right, y - CAPM_M3_MARGIN - 0.6)
+    return grow(capm, -0.05), landing
+
+
+def mim_group(layout, name, w, l, top_net, bottom_net):
+    cell = layout.create_cell(name)
+    top, landing = cap_mim_m3_1(cell, 0, 0, w, l)
+    ports = {top_net: [(MET4, top)], bottom_net: [(MET3, landing)]}
+    return origin(cell, ports)
+
+
+def miller_capacitor(layout):
+    return mim_group(layout, "miller_capacitor", 38, 38, "cz", "oa")
+
+
+def filter_capacitor(layout):
+    return mim_group(layout, "filter_capacitor", 27, 27, "bias", "vss")
+
+
+def capacitors(layout):
+    """Both MIMs, the Miller capacitor and the filter capacitor."""
+    return miller_capacitor(layout), filter_capacitor(layout)
