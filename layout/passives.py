@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "cells")
 
 import mos
 import trim_array as trim_netlist
-from layers import CAPM, TAP, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, POLY, POLYRES, PSDM, RPM, VIA1, VIA2, VIA3, box, cuts, snap
+from layers import CAPM, TAP, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, POLY, POLYRES, PSDM, RPM, VIA1, VIA3, box, cuts, snap
 
 # res_high_po heads
 # The head runs 2.16 um past the resistor body, as Magic's extend rule asks,
@@ -45,7 +45,6 @@ RING_CLEARANCE = 1.2
 # Cut rules
 MCON_SIZE, MCON_SPACE, MCON_INSET = 0.17, 0.19, 0.06
 VIA_SIZE, VIA_SPACE, VIA_INSET = 0.15, 0.17, 0.1
-VIA2_SIZE, VIA2_SPACE, VIA2_INSET = 0.2, 0.2, 0.1
 VIA3_SIZE, VIA3_SPACE, VIA3_INSET = 0.2, 0.2, 0.1
 
 
