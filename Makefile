@@ -1,11 +1,12 @@
 # rindle-bias
 
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/bias.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all run test signoff pytest venv montecarlo records clean
+.PHONY: all run test signoff pytest venv montecarlo records layout clean
 
 all: run
 
@@ -40,6 +41,9 @@ records: montecarlo
 	-$(SIGNOFF) sim $(CONFIG) trimsweep --corner tt --at vdd=1.62,1.8,1.98
 	-$(SIGNOFF) sim $(CONFIG) pad_floor gates --corner fast_hot
 	-$(SIGNOFF) sim $(CONFIG) clients --corner slow_cold
+
+# Draw the core's layout and its plot
+layout: ; $(PYTHON_EXE) layout/bias_core.py
 
 clean:
 	rm -rf build
