@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Bias core layout
 
 import os
@@ -18,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "bias_core.gds"
 PLOT = ROOT / "doc" / "bias_core_layout.png"
 
-# Wires: metal 3 runs vertical, metal 4 horizontal
+# Wire widths, metal 3 vertical and metal 4 horizontal
 DROP = 0.5
 TRACK = 0.6
 LANDING = 0.6
@@ -50,8 +49,8 @@ class Placed:
         self.box = cell.dbbox().transformed(trans)
         self.ports = {net: [(layer, area.transformed(trans)) for layer, area in points] for net, points in ports.items()}
 
-    def pad(self, net, index=0):
-        return self.ports[net][index][1]
+    def pad(self, net):
+        return self.ports[net][0][1]
 
     def side(self, net, which):
         """One side of a tie ring: "bottom", "top", "left" or "right"."""
@@ -111,9 +110,9 @@ def ring_via(cell, x, y, horizontal):
         mos.vias(cell, x - 0.16, y - 0.3, x + 0.16, y + 0.3)
 
 
-def strap(cell, ring_side, spine, y):
-    """Tie the left side of a ring to a metal-3 spine by a metal-2 run at height y."""
-    x = ring_side.center().x
+def strap(cell, ring_side, spine):
+    """Tie the left side of a ring to a metal-3 spine by a metal-2 run at its middle."""
+    x, y = ring_side.center().x, ring_side.center().y
     ring_via(cell, x, y, horizontal=False)
     box(cell, MET2, spine[0], y - 0.3, x + 0.16, y + 0.3)
     for offset in (-0.2, 0.2):
@@ -130,8 +129,7 @@ def draw(layout):
 
     # Place the trim array, the strips and the MOS rows from the bottom
     trim = Placed(top, passives.trim_array(layout), 0, 0)
-    strips_group = passives.resistor_strips(layout)
-    strips = Placed(top, strips_group, STRIPS_X, trim.box.top + GAP)
+    strips = Placed(top, passives.resistor_strips(layout), STRIPS_X, trim.box.top + GAP)
     row = strips.box.top + GAP
     ota_n = Placed(top, mos.ota_n(layout), ROW_X, row)
     start = Placed(top, mos.startup(layout), ota_n.box.right + GAP, row)
@@ -147,10 +145,10 @@ def draw(layout):
     height = mirror_p.box.top
     width = cc.box.right
 
-    # Channels and tracks
-    ch1 = (mirror_n.box.top + mirror_p.box.bottom) / 2
-    ch2 = (ota_p.box.top + mirror_n.box.bottom) / 2
-    ch4 = (strips.box.top + ota_n.box.bottom) / 2
+    # Choose the track heights
+    mirror_y = (mirror_n.box.top + mirror_p.box.bottom) / 2
+    ns_y = (ota_p.box.top + mirror_n.box.bottom) / 2
+    lower_y = (strips.box.top + ota_n.box.bottom) / 2
     first_y = ota_p.box.bottom - 0.6
     diode_y = ota_n.box.top - 0.3
     oa_y = ota_n.box.top - 2.5
@@ -166,14 +164,14 @@ def draw(layout):
 
     # Connect nb, from the mirror rows down to the OTA and Rab
     nb_link = mirror_n.pad("nb").center().x
-    tie(top, [mirror_n.pad("nb"), mirror_p.pad("nb")], ch1)
-    tie(top, [strips.pad("nb"), ota_n.pad("nb")], ch4, reach=[nb_link])
-    link(top, nb_link, ch4, ch1)
-    label(top, MET4, "nb", strips.pad("nb").center().x, ch4)
+    tie(top, [mirror_n.pad("nb"), mirror_p.pad("nb")], mirror_y)
+    tie(top, [strips.pad("nb"), ota_n.pad("nb")], lower_y, reach=[nb_link])
+    link(top, nb_link, lower_y, mirror_y)
+    label(top, MET4, "nb", strips.pad("nb").center().x, lower_y)
 
     # Connect ns to the top of the trim array, with its pin on the left edge
-    tie(top, [mirror_n.pad("ns"), trim.pad("ns")], ch2, reach=[0.3])
-    pin(top, MET4, "ns", 0, ch2 - TRACK / 2, 1.0, ch2 + TRACK / 2)
+    tie(top, [mirror_n.pad("ns"), trim.pad("ns")], ns_y, reach=[0.3])
+    pin(top, MET4, "ns", 0, ns_y - TRACK / 2, 1.0, ns_y + TRACK / 2)
 
     # Connect the OTA's inner nodes
     tie(top, [ota_p.pad("diode"), ota_n.pad("diode")], diode_y)
@@ -184,7 +182,7 @@ def draw(layout):
 
     # Connect bias from the sink's gate to the filter resistor and its capacitor
     bias = strips.pad("bias")
-    tie(top, [ota_n.pad("bias"), bias], ch4)
+    tie(top, [ota_n.pad("bias"), bias], lower_y)
     box(top, VIA3, bias.center().x - 0.1, strips_y - 0.1, bias.center().x + 0.1, strips_y + 0.1)
     plate = cf.pad("bias")
     box(top, MET4, bias.center().x - 0.3, plate.top - 1.0, bias.center().x + 0.3, strips_y + 0.3)
@@ -209,19 +207,22 @@ def draw(layout):
     tie(top, [gate, start.pad("pg")], pg_y)
     drop(top, gate.center().x, gate.center().y, height - 0.3)
     pin(top, MET3, "pg", gate.center().x - DROP / 2, height - 1.0, gate.center().x + DROP / 2, height)
-    label(top, MET2, "sense", start.pad("sense").center().x, start.pad("sense").center().y)
+
+    # Label the start-up's sense node for the benches
+    sense = start.pad("sense")
+    label(top, MET2, "sense", sense.center().x, sense.center().y)
 
     # Run the supply spines up the left edge
     box(top, MET3, VSS_SPINE[0], trim.box.top - 0.6, VSS_SPINE[1], mirror_n.box.top)
     box(top, MET3, VDD_SPINE[0], vdd_y - 0.3, VDD_SPINE[1], height)
-    pin(top, MET3, "vss", VSS_SPINE[0], ch4 - 0.5, VSS_SPINE[1], ch4 + 0.5)
+    pin(top, MET3, "vss", VSS_SPINE[0], lower_y - 0.5, VSS_SPINE[1], lower_y + 0.5)
     pin(top, MET3, "vdd", VDD_SPINE[0], height - 1.0, VDD_SPINE[1], height)
 
     # Tie the rings to the spines
     for group in (ota_n, mirror_n):
-        strap(top, group.side("vss", "left"), VSS_SPINE, group.side("vss", "left").center().y)
+        strap(top, group.side("vss", "left"), VSS_SPINE)
     for group in (ota_p, mirror_p):
-        strap(top, group.side("vdd", "left"), VDD_SPINE, group.side("vdd", "left").center().y)
+        strap(top, group.side("vdd", "left"), VDD_SPINE)
     ring_top = trim.side("vss", "top")
     ring_via(top, 2.6, ring_top.center().y, horizontal=True)
     box(top, MET2, VSS_SPINE[0], ring_top.center().y - 0.3, 2.9, ring_top.center().y + 0.3)
@@ -267,13 +268,12 @@ def plot(layout, top):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.show_layout(layout, False)
+    view.show_layout(layout, False)
     view.active_cellview().cell = top
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(PLOT), 512, 512)
-    return index
 
 
 def main():
