@@ -87,6 +87,7 @@ vdhigh vdd vddhigh 0
 .control
 save i(vdlow) i(vdhigh) i(vmlow0) i(vmlow1) i(vmlow2) i(vmlow3) i(vmlow4) i(vmlow5) i(vmlow6) i(vmlow7)
 + i(vmhigh0) i(vmhigh1) i(vmhigh2) i(vmhigh3) i(vmhigh4) i(vmhigh5) i(vmhigh6) i(vmhigh7)
++ xlow.xcore.sense xhigh.xcore.sense
 tran 10n 60u 0 10n
 
 foreach side low high
@@ -128,6 +129,15 @@ foreach side low high
   end
   let idle_ua = idle*1e6
   echo "idle_ua = $&idle_ua"
+
+  * Show that the kick is off in regulation
+  let sense = -999
+  meas tran sense avg v(x{$side}.xcore.sense) from=55u to=60u
+  if sense = -999
+    echo "startup: sense node of the code_$side part not measured"
+    quit 1
+  end
+  echo "sense_v = $&sense"
 end
 .endc
 .end
