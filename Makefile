@@ -2,10 +2,11 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/bias.toml
+CROSSINGS := benches/records/crossings.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all run test signoff pytest venv montecarlo records clean
+.PHONY: all run test signoff pytest venv montecarlo records crossings clean
 
 all: run
 
@@ -40,6 +41,10 @@ records: montecarlo
 	-$(SIGNOFF) sim $(CONFIG) trimsweep --corner tt --at vdd=1.62,1.8,1.98
 	-$(SIGNOFF) sim $(CONFIG) pad_floor gates --corner fast_hot
 	-$(SIGNOFF) sim $(CONFIG) clients --corner slow_cold
+
+# Run each block's shortest bench at the crossings of the ranges, and the power-up latch check
+crossings:
+	$(SIGNOFF) sim $(CROSSINGS) startup loop trim trimsweep pad gmr supply latch -j 2
 
 clean:
 	rm -rf build
