@@ -188,7 +188,9 @@ same bench. The plan's 12 us target is still missed by up to 1.3 us. The
 supply current of the part includes the logic and the eight sinks' gates,
 with the clients excluded, so it is not the core current row's figure. No latch was found at ss and 27 C
 or at ff and 0 C at codes 0, 16, 23, 28 and 31, or at the three corners at
-codes 16, 23 and 28 (scratch transients in plain ngspice, not a bench).
+codes 16, 23 and 28 in scratch transients. The latch record bench now
+repeats the check at ss and 27 C and at ff and 0 C (see Crossings of the
+ranges).
 
 Distribution and outputs
 ------------------------
@@ -281,6 +283,265 @@ Records
      - The code-31 branch current is 13.734, 13.747 and 13.755 uA at 1.62,
        1.8 and 1.98 V, a move of −0.09 % and +0.06 % from 1.8 V, within the
        0.25 % budget of the switches.
+
+Crossings of the ranges
+-----------------------
+
+The specification's corners pair slow transistors with the low resistor,
+the low supply and 0 C, and fast transistors with the opposite ends. The
+crossings pair each transistor corner with the other end of supply,
+temperature or passives. Each block's shortest bench was run once at each
+crossing with ``make crossings``, which runs ``signoff sim
+benches/records/crossings.toml startup loop trim trimsweep pad gmr supply
+latch -j 2``. The configuration lies outside signoff/, so CI does not run
+it, and its rows carry the specification's limits. The trim and trim-law
+rows are defined at 27 C, where the part is trimmed, so those benches take
+the crossing's process, passives and supply at 27 C. The gmr bench sweeps
+0 to 110 C by itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Resistor and capacitor
+     - Supply (V)
+     - Temperature (C)
+   * - ss_cold_high
+     - ss
+     - low
+     - 1.98
+     - 0
+   * - ff_hot_low
+     - ff
+     - high
+     - 1.62
+     - 110
+   * - ss_res_high
+     - ss
+     - high
+     - 1.8
+     - 27
+   * - ff_res_low
+     - ff
+     - low
+     - 1.8
+     - 27
+   * - ss_cold_typical
+     - ss
+     - typical
+     - 1.62
+     - 0
+
+Every row holds at every crossing, and no cell was changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_high
+     - ff_hot_low
+     - ss_res_high
+     - ff_res_low
+     - ss_cold_typical
+   * - Start-up settling, code 0 / 31 (us)
+     - at most 20
+     - 11.20 / 10.95
+     - 15.12 / 15.07
+     - 14.17 / 13.96
+     - 11.50 / 11.20
+     - 14.19 / 13.58
+   * - Kick gate in regulation, code 0 / 31 (mV)
+     - at most 100
+     - 9.2 / 2.7
+     - 2.5 / 0.4
+     - 5.0 / 1.3
+     - 2.4 / 0.3
+     - 0.14 / 0.02
+   * - Phase margin, code 0 / 31 (deg)
+     - at least 55
+     - 62.3 / 68.2
+     - 63.1 / 73.2
+     - 68.1 / 74.7
+     - 59.3 / 67.0
+     - 65.8 / 71.4
+   * - Unity gain, code 0 / 31 (MHz)
+     -
+     - 0.59 / 1.08
+     - 0.38 / 0.67
+     - 0.41 / 0.71
+     - 0.59 / 1.12
+     - 0.50 / 0.88
+   * - Trimmed output against 10 uA at 27 C (%)
+     - at most 3
+     - 0.857
+     - 0.131
+     - 0.006
+     - 0.038
+     - 0.554
+   * - Chosen code
+     -
+     - 3
+     - 29
+     - 28
+     - 4
+     - 17
+   * - Untrimmed code 0 / 31 at 27 C (uA)
+     -
+     - 9.539 / 18.93
+     - 5.685 / 10.47
+     - 5.801 / 10.75
+     - 9.295 / 18.34
+     - 7.225 / 13.81
+   * - Trim steps at 27 C (%)
+     - 0.8 to 3
+     - 1.79 to 2.76
+     - 1.58 to 2.52
+     - 1.59 to 2.54
+     - 1.77 to 2.75
+     - 1.67 to 2.65
+   * - Span margin at 27 C (%)
+     - at least 0
+     - 4.61
+     - 4.73
+     - 7.48
+     - 7.05
+     - 27.7
+   * - Pad against client, pad 0.4 to 1.2 V (%)
+     - at most 1
+     - 0.061
+     - 0.079
+     - 0.060
+     - 0.072
+     - 0.040
+   * - gm·R drift from 0 to 110 C (%)
+     - at most 10
+     - 2.79
+     - 2.98
+     - 2.92
+     - 2.80
+     - 2.87
+   * - Core supply current (uA)
+     - at most 80
+     - 47.7
+     - 39.7
+     - 31.8
+     - 52.4
+     - 36.2
+
+The narrowest figures are these:
+
+* The phase margin at ff_res_low, code 0, is 59.3 degrees, under the
+  plan's 60 degree target but above the 55 degree row. It is the lowest of
+  any corner run so far (61.5 degrees at slow_cold).
+* Start-up at ff_hot_low takes 15.1 us, 1.8 us longer than at fast_hot,
+  from which it differs only in its 1.62 V supply. It is still 4.9 us
+  inside the row.
+* The span margin at ss_cold_high is 4.61 %, the same as slow_cold at
+  27 C (4.62 % on the present core, ``signoff sim signoff/bias.toml
+  trimsweep --corner tt,slow_cold,fast_hot``, with 4.78 % at fast_hot),
+  because the code-0 current moves by less than 0.01 % between 1.62 and
+  1.98 V. Three sigma of the per-die spread (3.6 %) still fits inside it.
+* The trimmed error of 0.857 % at ss_cold_high is the code step. Near
+  code 3 a step is 1.8 %, the pad read 9.90 and 10.08 uA at codes 2 and 3,
+  and the part at 1.98 V carries 10.086 uA.
+
+The power-up latch check runs the latch bench in the same target. It ramps
+the supply of five parts at codes 0, 16, 23, 28 and 31 in 10 us and reads
+each part over 50 to 60 us. A running core holds na and nb together and
+carries current, while the high-current latch leaves them apart with pg near
+0.43 V and the zero-current state carries nothing. Every part came up
+running at every corner of the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst na against nb (mV)
+     - Output 0, code 0 to 31 (uA)
+     - Start-up settling, code 0 / 31 (us)
+   * - ss_room (ss, 1.8 V, 27 C)
+     - 0.31
+     - 7.24 to 13.85
+     - 13.45 / 13.13
+   * - ff_cold (ff, 1.8 V, 0 C)
+     - 0.27
+     - 6.43 to 11.96
+     - 13.03 / 12.23
+   * - ss_cold_high
+     - 0.34
+     - 8.58 to 16.58
+     - 11.20 / 10.95
+   * - ff_hot_low
+     - 0.47
+     - 7.20 to 14.01
+     - 15.12 / 15.07
+   * - ss_res_high
+     - 0.25
+     - 5.81 to 10.77
+     - 14.17 / 13.96
+   * - ff_res_low
+     - 0.40
+     - 9.31 to 18.38
+     - 11.50 / 11.20
+   * - ss_cold_typical
+     - 0.30
+     - 6.57 to 12.25
+     - 14.19 / 13.58
+
+The limits of the check are 5 mV between na and nb and at least 2 uA on
+output 0. The kick gate stays under 9.3 mV in regulation at every corner.
+
+Integration method
+------------------
+
+Trapezoidal integration can ring on a probe current after a switching edge
+while node voltages and window averages stay exact. The start-up figures of
+the whole circuit (startup.settle_us) and of the core (core.settle_us) are
+read from instantaneous probe currents, so both were run with the default
+method and with gear. The gear runs used scratch copies of
+signoff/bias.toml and signoff/core.toml whose [spice] options read
+``reltol=1e-4 method=gear``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - startup, trapezoidal, code 0 / 31 (us)
+     - startup, gear (us)
+     - core, trapezoidal (us)
+     - core, gear (us)
+   * - tt
+     - 13.165 / 12.735
+     - 13.165 / 12.735
+     - 12.955 / 12.535
+     - 12.965 / 12.545
+   * - slow_cold
+     - 12.402 / 12.212
+     - 12.405 / 12.205
+     - 11.595 / 12.065
+     - 11.595 / 12.065
+   * - fast_hot
+     - 13.355 / 13.325
+     - 13.365 / 13.335
+     - 13.055 / 13.015
+     - 13.065 / 13.025
+
+The runs were ``signoff sim signoff/bias.toml startup --corner
+tt,slow_cold,fast_hot`` and ``signoff sim signoff/core.toml core --corner
+tt,slow_cold,fast_hot --schematic``, each repeated on its gear copy. The
+two methods agree within one 10 ns output step, so no ringing reaches the
+1 % band and both benches keep the default method.
+
+The pad bench reads the client before the test-mode edge at 50 us and
+averages the pad current over 2 us at the end of each 5 us step, the first
+of them about 8 us after the edge. The trim and top benches average the pad
+and the outputs over 30 to 40 us of each transient, and the code and test
+mode change only between transients. At tt the pad figure is 0.0664 % and the
+trimmed figure 0.276, 0.322 and 0.356 % at 1.62, 1.8 and 1.98 V with
+either method (``signoff sim signoff/bias.toml pad trim --corner tt`` and
+its gear copy).
 
 Design failures
 ---------------
