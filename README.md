@@ -66,7 +66,7 @@ Run the sign-off at every corner and the project's own tests:
 
     make test
 
-`bash .ci/run` installs what the checks need and then runs `make test`. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst).
+`bash .ci/run` installs what the checks need and then runs `make test`. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI.
 
 ## Files
 
