@@ -3,10 +3,11 @@
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG := signoff/bias.toml
+CROSSINGS := benches/records/crossings.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all run test signoff pytest venv montecarlo records layout clean
+.PHONY: all run test signoff pytest venv montecarlo records crossings layout clean
 
 all: run
 
@@ -42,8 +43,13 @@ records: montecarlo
 	-$(SIGNOFF) sim $(CONFIG) pad_floor gates --corner fast_hot
 	-$(SIGNOFF) sim $(CONFIG) clients --corner slow_cold
 
+# Run each block's shortest bench at the crossings of the ranges, and the power-up latch check
+crossings:
+	$(SIGNOFF) sim $(CROSSINGS) startup loop trim trimsweep pad gmr supply latch -j 2
+
 # Draw the core's layout and its plot
-layout: ; $(PYTHON_EXE) layout/bias_core.py
+layout:
+	$(PYTHON_EXE) layout/bias_core.py
 
 clean:
 	rm -rf build
