@@ -20,20 +20,21 @@ $(PYTHON): requirements.txt
 venv: $(PYTHON)
 
 # Run the whole circuit at tt: power-up, trim through the pad, eight outputs
-run:
+run: layout
 	$(SIGNOFF) sim $(CONFIG) top --corner tt
 
 # Run the sign-off and the project's own tests
 test: signoff pytest
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # Record the untrimmed spread of 30 fixed-seed dies at each corner
-montecarlo: $(PYTHON)
+montecarlo: $(PYTHON) layout
 	$(PYTHON) scripts/montecarlo.py --samples 30
 
 # Record the runs behind the design review, failures too

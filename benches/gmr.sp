@@ -1,7 +1,6 @@
 * gm times R over temperature
 .include client.sp
 .include ../cells/bias_core.sp
-.include ../cells/core_wires.sp
 
 .param code=16
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
@@ -25,7 +24,6 @@ rtr4 tr4d t4 1k
 * core, reference and one sink on its client
 * The array's ground end is brought out through a meter, so R = V(ns)/I(rgnd).
 xcore vdd 0 pg pg ns rgnd t0 t1 t2 t3 t4 bias_core
-xwires pg ns xcore.na xcore.nb 0 core_wires
 vrgnd rgnd 0 0
 * Guide the operating point to the running state, because the plain solver
 * falls back to a transient from the zero-current state.

@@ -1,6 +1,5 @@
 * OTA loop gain by double injection
 .include ../cells/bias_core.sp
-.include ../cells/core_wires.sp
 
 vdd vdd 0 {vdd}
 
@@ -15,7 +14,6 @@ vdd vdd 0 {vdd}
 * Code 0, voltage injection
 xv0 vdd 0 oav0 pgv0 nsv0 rgv0 tv00 tv01 tv02 tv03 tv04 bias_core
 xdv0 vdd 0 pgv0 vbnv0 vbcv0 dist
-xwv0 pgv0 nsv0 xv0.na xv0.nb 0 core_wires
 vrgv0 rgv0 0 0
 vinjv0 pgv0 oav0 dc 0 ac 1
 rtv00 tv00 sv00 1k
@@ -32,7 +30,6 @@ vtv04 sv04 0 {vdd*(floor(0/16)-2*floor(0/32))}
 * Code 0, current injection
 xi0 vdd 0 oai0 pgi0 nsi0 rgi0 ti00 ti01 ti02 ti03 ti04 bias_core
 xdi0 vdd 0 pgi0 vbni0 vbci0 dist
-xwi0 pgi0 nsi0 xi0.na xi0.nb 0 core_wires
 vrgi0 rgi0 0 0
 vinji0 pgi0 oai0 dc 0
 iinji0 0 pgi0 dc 0 ac 1
@@ -50,7 +47,6 @@ vti04 si04 0 {vdd*(floor(0/16)-2*floor(0/32))}
 * Code 31, voltage injection
 xv31 vdd 0 oav31 pgv31 nsv31 rgv31 tv310 tv311 tv312 tv313 tv314 bias_core
 xdv31 vdd 0 pgv31 vbnv31 vbcv31 dist
-xwv31 pgv31 nsv31 xv31.na xv31.nb 0 core_wires
 vrgv31 rgv31 0 0
 vinjv31 pgv31 oav31 dc 0 ac 1
 rtv310 tv310 sv310 1k
@@ -67,7 +63,6 @@ vtv314 sv314 0 {vdd*(floor(31/16)-2*floor(31/32))}
 * Code 31, current injection
 xi31 vdd 0 oai31 pgi31 nsi31 rgi31 ti310 ti311 ti312 ti313 ti314 bias_core
 xdi31 vdd 0 pgi31 vbni31 vbci31 dist
-xwi31 pgi31 nsi31 xi31.na xi31.nb 0 core_wires
 vrgi31 rgi31 0 0
 vinji31 pgi31 oai31 dc 0
 iinji31 0 pgi31 dc 0 ac 1

@@ -1,12 +1,10 @@
 * Trim law over all 32 codes
 .include ../cells/bias_core.sp
-.include ../cells/core_wires.sp
 
 .param code=0
 
 vdd vdd 0 {vdd}
 xcore vdd 0 pg pg ns rgnd t0 t1 t2 t3 t4 bias_core
-xwires pg ns xcore.na xcore.nb 0 core_wires
 xdist vdd 0 pg vbn vbc dist
 vrgnd rgnd 0 0
 

@@ -1,6 +1,5 @@
 * Trimmed bias, eight outputs
 .include bias_core.sp
-.include core_wires.sp
 
 .subckt bias_top vdd vss trim0 trim1 trim2 trim3 trim4 test sel0 sel1 sel2
 + out0 out1 out2 out3 out4 out5 out6 out7 pad
@@ -26,8 +25,7 @@ xsink5 vdd vss vbn vbc en5 en_b5 out5 pad sink
 xsink6 vdd vss vbn vbc en6 en_b6 out6 pad sink
 xsink7 vdd vss vbn vbc en7 en_b7 out7 pad sink
 
-* estimated wire loads
-xwires pg ns xcore.na xcore.nb vss core_wires
+* estimated wire loads of the reference lines
 cwvbn vbn vss 60f
 cwvbc vbc vss 60f
 cwpad pad vss 80f

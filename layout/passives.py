@@ -275,6 +275,11 @@ def trim_array(layout):
     inner = dbox(outline.left - RING_CLEARANCE, outline.bottom - RING_CLEARANCE,
                  tracks[-1].right + 0.8, outline.top + RING_CLEARANCE)
     sides, _ = mos.ring(cell, "p", inner.left, inner.bottom, inner.right, inner.top)
+
+    # tie the dummy ring to the substrate ring
+    # Left alone, the dummies' metal is a net of its own that only
+    # capacitance reaches, and the operating point goes singular on it.
+    fill(cell, MET1, dbox(inner.left - mos.RING, outline.bottom, outline.left + 0.5, outline.top))
     bottom_edge = inner.bottom - mos.RING
     top_edge = inner.top + mos.RING
 
