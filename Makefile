@@ -45,7 +45,7 @@ records: montecarlo
 	-$(SIGNOFF) sim $(CONFIG) clients --corner slow_cold
 
 # Run each block's shortest bench at the crossings of the ranges, and the power-up latch check
-crossings:
+crossings: layout
 	$(SIGNOFF) sim $(CROSSINGS) startup loop trim trimsweep pad gmr supply latch -j 2
 
 # Draw the core's layout and its plot

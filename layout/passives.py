@@ -336,7 +336,7 @@ def resistor_strips(layout):
     cell = layout.create_cell("resistor_strips")
 
     # rows from the bottom: Rz, the filter resistor, Rab
-    first, cz, top = strip_row(cell, 0, 0.69, 105, 1)
+    first, cz, top = strip_row(cell, 0, 0.5, 105, 1)
     bias, filter_na, top = strip_row(cell, top + STRIP_ROW_GAP, 0.35, 100, 5, from_right=True)
     rab_na, nb, top = strip_row(cell, top + STRIP_ROW_GAP, 0.69, 105, 6)
     poly = dbox(0, 0, 2 * HEAD + 105, top)
