@@ -4,9 +4,11 @@ Design notes
 rindle-bias is a beta multiplier on res_high_po whose two branch nodes are
 held equal by a two-stage Miller OTA. MP3 copies the branch current into a
 wide-swing cascode reference, and eight cascoded sinks copy that reference
-1:1. Every figure below is from schematic transistors, simulated by
-``signoff sim`` or ``signoff run`` on signoff/bias.toml, unless it says
-otherwise. No part of the design is drawn yet.
+1:1. The core (bgm, ota, startup and trim_array) is drawn and extracted,
+and every row of signoff/bias.toml simulates the extracted core with dist,
+the sinks and the decoder on schematic transistors with their estimated wire
+loads. Figures marked schematic were taken before the core was drawn or with
+``--schematic``.
 
 Core
 ----
@@ -132,15 +134,16 @@ fourfold gate area on pg lowered the phase margin to 61.5 to 73.6 degrees.
 Loop
 ----
 
-The OTA has an nfet_01v8_lvt input pair (1/10) on an nfet_01v8_lvt tail
+The OTA has an nfet_01v8_lvt input pair (1/10, two 0.5/10 halves a side) on an nfet_01v8_lvt tail
 (1/10) whose gate is na, so the amplifier is off whenever the core is off.
 Its second stage is a pfet_01v8_lvt driver against an nfet_01v8_lvt sink
 (3/10) biased from na through a 500 kΩ, 1.45 pF low-pass (near 220 kHz). The tail and sink
 are low-threshold devices, so they keep about a tenth of their final current
 while na is still low during start-up. Cc is a
-2.9 pF MIM with a 50 kΩ nulling resistor. The loop bench breaks the loop at
-the oa/pg strap by double injection, with the core's and the distribution's
-loads and the estimated wire loads on both sides, and refuses a loop that is
+2.9 pF MIM with a nulling resistor of about 70 kΩ (res_high_po 0.5/105),
+which puts the zero just under the second stage's pole. The loop bench
+breaks the loop at the oa/pg strap by double injection, with the extracted
+core and the distribution's loads on both sides, and refuses a loop that is
 positive at dc.
 
 .. list-table::
@@ -150,17 +153,25 @@ positive at dc.
      - Phase margin, code 0 / 31 (deg)
      - Unity gain, code 0 / 31 (MHz)
    * - tt
-     - 63.5 / 70.8
-     - 0.48 / 0.88
+     - 76.4 / 85.8
+     - 0.47 / 0.98
    * - slow_cold
-     - 61.5 / 67.7
-     - 0.57 / 1.06
+     - 73.0 / 82.4
+     - 0.52 / 1.07
    * - fast_hot
-     - 63.3 / 73.6
-     - 0.38 / 0.69
+     - 76.9 / 88.8
+     - 0.39 / 0.83
 
-Run: ``signoff run signoff/bias.toml``. The unity-gain frequency at code 0
-lies below the plan's 0.5 MHz at tt and fast_hot.
+Run: ``signoff run signoff/bias.toml``, extracted core. The unity-gain
+frequency at code 0 lies below the plan's 0.5 MHz at tt and fast_hot. With
+the first nulling resistor (0.69/105, about 48 kΩ) the margin was 61.8 to
+72.4 degrees on the extracted core and fell to 58.8 degrees at the crossing
+of fast transistors and low resistor (see Crossings of the ranges). A scratch
+copy of the loop bench that also printed the loop gain where the phase
+reaches −180 degrees gave these gain margins at that crossing, code 0 / 31,
+on the schematic core: 25.6 / 19.5 dB with 48 kΩ, 21.5 / 14.7 dB with 70 kΩ
+and 15.9 / 9.9 dB with 100 kΩ (0.35/105), which reached 88 degrees of phase
+margin. The 70 kΩ resistor was kept.
 
 Start-up
 --------
@@ -178,16 +189,19 @@ any of the sixteen outputs leaves its 1 % band.
      - Settling, code 0 / 31 (us)
      - Supply current of the part, code 0 / 31 (uA)
    * - tt
-     - 13.16 / 12.71
-     - 29.5 / 56.1
+     - 13.64 / 13.36
+     - 29.9 / 55.6
    * - slow_cold
-     - 11.61 / 12.18
-     - 35.1 / 67.6
+     - 12.93 / 12.85
+     - 35.5 / 66.9
    * - fast_hot
-     - 13.34 / 13.31
-     - 29.5 / 57.2
+     - 13.58 / 13.73
+     - 30.0 / 56.8
 
-Run: ``signoff run signoff/bias.toml``. The first cut, with
+Run: ``signoff run signoff/bias.toml``, extracted core. On the schematic
+core the same bench gives 13.11 / 12.89, 12.36 / 12.36 and 13.26 / 13.42 us
+(``signoff sim signoff/bias.toml startup --corner tt,slow_cold,fast_hot
+--schematic``), so the drawn wiring adds 0.2 to 0.6 us. The first cut, with
 standard-threshold tail and sink, settled in 25.0 us at slow_cold on the
 same bench. The plan's 12 us target is still missed by up to 1.3 us. The
 supply current of the part includes the logic and the eight sinks' gates,
@@ -240,6 +254,202 @@ resistance are from the gates record bench at 1.62 V and a scratch sweep.
 Just above the pad floor, between 0.40 and 0.45 V at fast_hot, the output
 resistance falls to about 35 MΩ, under the plan's 50 MΩ budget. The pad row
 is still met there.
+
+Layout
+------
+
+bias_core is drawn by layout/bias_core.py with klayout.db from the kit's
+layers. ``make layout`` writes build/layout/bias_core.gds and the plot
+doc/bias_core_layout.png. The devices come from layout/mos.py (MOS rows,
+dummies and tie rings) and layout/passives.py (res_high_po units, the trim
+array, the resistor strips and the MIMs), and bias_core.py places the groups
+at fixed coordinates and wires them on metal 3 (vertical) and metal 4
+(horizontal) over the groups. ``signoff run signoff/core.toml`` passes with
+zero DRC errors in the kit's KLayout deck and Magic's full rules, and an LVS
+match of 220 devices and 11 ports. The cell is 148.8 by 146.1 um
+(bias_core.area_um2 = 21,743), inside the plan's 150 by 150 um, and its
+extracted wiring is 1,281 fF (bias_core.wiring_fF).
+
+.. image:: bias_core_layout.png
+   :width: 400
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Size (um)
+     - Place
+   * - Trim array, 108 units and five switches
+     - 109.8 × 71.3
+     - bottom left
+   * - Cc (38 × 38 um) and Cf (27 × 27 um), MIM
+     - 38.3 × 40.3, 27.3 × 29.3
+     - bottom right, Cf above Cc
+   * - Rz, filter resistor and Rab
+     - 112.8 × 22
+     - across the middle
+   * - OTA input pair, tail and sink, with the start-up to its right
+     - 88.9 × 10.5, 29.2 × 8.1
+     - above the strips
+   * - OTA load and driver, M1/M2 row, MP1/MP2 row
+     - 59.4 × 11.5, 63.5 × 11.5, 87.0 × 11.6
+     - stacked upwards, MP1/MP2 at the top
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Metal and place
+   * - vss, vdd, pg
+     - metal 3
+   * - ns, oa
+     - metal 4, ns on the left edge and oa on the right
+   * - rgnd, t0 to t4
+     - metal 2 at the bottom edge
+   * - na, nb (labels only)
+     - metal 4
+   * - sense (label only)
+     - metal 2
+
+The matched groups follow the plan. MP1 and MP2 are one row
+D A B B A A B B A D in one n-well, and M1 and M2 one row D M2 M2 M1 M2 M2 D,
+each in its own tie ring. The OTA's input pair and its load are each a
+row D A B B A D of 0.5 um halves. Every dummy sits on its own diffusion with
+every terminal on its rail, so LVS drops it and the schematic stays as it is.
+Note that the gate spacing at the end of a row is therefore not the spacing
+inside it. The trim array is 12 by 9 units with the body along x, strung in
+a serpentine from the top left to the ground end at the bottom right, inside
+a full ring of dummy units tied to the substrate ring. The switches are
+stacked beside the ground-end rows with bit 0 lowest, and every other one is
+flipped so that neighbours share a node on one wide metal-1 bar. The taps to
+the switches run on metal 2 and are nested so that none cross. Rz, the
+filter resistor and Rab are three rows of straight strips with a dummy strip
+above and below each row, joined at alternate ends in metal 1. The MIMs have
+their top plate on metal 4 (cz and bias) and their bottom plate on a metal-3
+landing (oa and vss), and within 0.5 um of a MIM there is only its own metal
+3 and metal 4.
+
+Extraction moves only the transient and ac figures, because it adds
+capacitance and leaves every device and resistor as drawn. The table gives
+each row's worst figure on the schematic core (``signoff sim
+signoff/bias.toml BENCH --corner tt,slow_cold,fast_hot --schematic``) and on
+the extracted core (``signoff run signoff/bias.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted
+     - Where
+   * - Trimmed output against 10 uA (%)
+     - 0.854
+     - 0.854
+     - slow_cold, 1.98 V
+   * - gm·R drift (%)
+     - 2.939
+     - 2.939
+     - fast_hot
+   * - Trim steps (%)
+     - 1.576 to 2.748
+     - 1.576 to 2.748
+     - fast_hot, slow_cold
+   * - Span margin (%)
+     - 4.617
+     - 4.617
+     - slow_cold
+   * - Output mismatch sigma (%)
+     - 0.602
+     - 0.607
+     - tt
+   * - Pad against client (%)
+     - 0.107
+     - 0.107
+     - fast_hot
+   * - Phase margin (deg)
+     - 74.0
+     - 73.0
+     - slow_cold, code 0
+   * - Start-up (us)
+     - 13.42
+     - 13.73
+     - fast_hot
+   * - Core start-up, core alone (us)
+     - 13.09
+     - 13.40
+     - tt
+   * - Core current (uA)
+     - 39.67
+     - 39.67
+     - tt
+   * - Whole circuit through the pad (%)
+     - 0.825
+     - 0.825
+     - slow_cold
+
+The schematic column of the mismatch row was run before the nulling resistor
+changed, which leaves every DC figure as it was. The core row is from
+``signoff sim signoff/core.toml core --corner tt,slow_cold,fast_hot
+--schematic`` and ``signoff run signoff/core.toml``.
+
+Wiring resistance of the trim array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extraction holds capacitance only, so the drawn array's resistance was
+measured once with ``$PYTHON_EXE scripts/trim_resistance.py``. The script
+draws the array, extracts it with Magic's wire resistance (``signoff
+extract`` with ``parasitics = "rc"``), drives 10 uA into top at 27 C and
+each corner's process, resistor corner and gate supply, and compares the
+result with the schematic. Magic's network adds 5.56 Ω a unit in the heads,
+which the device model already holds, so that amount (measured on one unit
+extracted alone) is taken off once for every unit left in the string.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 16
+     - Code 31
+     - Span margin, schematic to drawn (%)
+   * - tt
+     - +10.9 Ω (0.077 %)
+     - +33.0 Ω (0.274 %)
+     - +40.0 Ω (0.395 %)
+     - 28.57 to 28.67
+   * - slow_cold
+     - +10.8 Ω (0.087 %)
+     - +32.7 Ω (0.310 %)
+     - +39.7 Ω (0.447 %)
+     - 4.62 to 4.78
+   * - fast_hot
+     - +10.9 Ω (0.069 %)
+     - +33.0 Ω (0.243 %)
+     - +40.2 Ω (0.354 %)
+     - 4.78 to 4.11
+
+The string adds about 0.10 Ω a unit, under the plan's 0.3 Ω. Most of the
+excess is on the switch side (taps, metal-1 straps and Magic's 185 Ω per
+n-diffusion contact), and it grows as switches close, from 13.2 Ω at code 1
+to 33.0 Ω at code 16 at tt. It lowers the span margin at fast_hot by 0.66
+points, which leaves 4.11 %. The span margins are rescaled from the
+trimsweep end currents with the exponents −1.91, −2.02 and −1.805, so the
+schematic column reads 4.780 % at fast_hot where the bench gives 4.784 %. This
+record was run on the array before the nulling resistor changed, which does
+not touch the array.
+
+Magic names the standard-width units by the kit's fixed-width models
+(res_high_po_5p73, _0p69 and _0p35). Under the models that signoff
+simulates, the trim sweep with the schematic's units renamed to
+res_high_po_5p73 gave the generic model's currents within 0.01 % at all
+three corners (scratch copy, ``signoff sim signoff/bias.toml trimsweep
+--corner tt,slow_cold,fast_hot --schematic``). The kit's plain ngspice
+library differs. Its 5p73 model gives a 1.055 um unit +1.8 %, −11 % and
++12 % against the generic model at tt, slow_cold and fast_hot, because its
+end resistance and its corner spread are larger. That spread would take the
+untrimmed current outside the code range at the resistor corners, so the
+trim range rests on the generic model's corners. This is an open point of
+the design (see the design review).
 
 Records
 -------
@@ -635,3 +845,34 @@ Pad ramp read 20 nA high
 vbc 40 mV low
    After the cascode change, the replica's 1/0.5 diode no longer matched.
    It is now 1/1.
+
+Phase margin of 58.8 degrees at fast transistors and low resistor
+   At the crossing ff, resistor low, 1.8 V and 27 C the margin at code 0 was
+   59.3 degrees on the schematic core and 58.8 on the extracted one, under
+   the plan's 60. The nulling resistor went from 48 to about 70 kΩ, and the
+   worst margin at the specification's corners rose from 61.8 to 73.0
+   degrees.
+
+Layout
+~~~~~~
+
+gm·R drift read 21.5 % on the extracted core
+   The trim array's dummy ring was joined round the ring in metal 1 but not
+   to the substrate ring, so its 46 units formed a net that only capacitance
+   reached. LVS drops shorted dummies and passed. The gmr bench's operating
+   point went singular on that net and fell back to a transient, and the
+   drift read 21.5 % at fast_hot and 20.1 % at slow_cold. A metal-1 bridge
+   now ties the ring to the substrate ring, and the drift reads 2.94 %.
+
+Magic's latch-up rule failed beside the trim switches
+   The switches were too far from a substrate tap (LU.2). A tap strip now
+   runs between the resistor block and the switches.
+
+Implant slivers between neighbouring devices
+   Devices placed side by side left gaps in nsdm, psdm, lvtn and npc that
+   failed their spacing rules. One box of each layer now covers a whole row.
+
+Contact rows one grid step too close
+   Rounding each cut's position on its own to the 5 nm grid pulled some
+   neighbours 5 nm closer than the cut spacing. Rows now step in whole
+   nanometres from one rounded start.

@@ -9,8 +9,10 @@ on the drawn core, the model and the logic were reviewed once more in the same
 way (R8 to R12), from the specification, the plan, the landed cells and
 benches, the sign-off command's help and the kit's res_high_po model, Magic
 tech file and KLayout deck. The table keeps every fault that held, with its
-fix and the run that covers it. Runs are named by their command, and their
-results are in the design notes.
+fix and the run that covers it. Rows L1 to L3 are repairs of the first
+landing, X1 was found at the crossings of the ranges, and X2 when the core
+was drawn and extracted. Runs are named by their command, and their results
+are in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -104,6 +106,110 @@ results are in the design notes.
        only 0.41 %, because the OTA only equalizes the drains of MP1 and MP2.
        A four times larger input pair changed the die sigma from 2.26 to
        2.23 %, so the pair was kept and the core devices were enlarged
-       instead. N0 is 74, for a top step of 2.86 % at slow_cold.
+       instead. N0 was 74, for a top step of 2.86 % at slow_cold, and is now
+       77 (see L3).
      - ``make montecarlo`` with the OTA's mismatch included, and the
        trimsweep bench at the three corners.
+   * - R8
+     - The model row passes whatever code the model predicts, because it
+       runs at each corner's own temperature and supply. At slow_cold a model
+       fed 0 C blocks predicts about code 9 while the tester, trimming at
+       27 C and 1.8 V, chooses code 3.
+     - blocking
+     - The model bench simulates the blocks at 27 C and 1.8 V to predict the
+       code, runs the product trim procedure on the whole circuit there, and
+       compares the trimmed current at the tester's code at the corner's own
+       temperature and supply.
+     - The model bench at the three corners with both codes printed, and a
+       model test whose known answer differs between 27 C and 0 C. Neither is
+       built yet, and both stand in signoff/pending (model, model_agreement).
+   * - R9
+     - The trim procedure never runs on a part that stays powered. A step
+       from code 16 to 29 at fast_hot moves the current 35 %, a reading
+       taken too early brackets the wrong code, and two equal readings
+       divide by zero.
+     - serious
+     - The procedure waits a settle time after every code change, the trim
+       bench keeps the part powered through each change, and the procedure
+       refuses a stale repeated reading and never divides by a zero
+       difference.
+     - The trim bench with the code stepped on a running part, and procedure
+       tests with a stale repeated reading and two equal readings. Neither is
+       built yet, and both stand in signoff/pending (trim_procedure).
+   * - R10
+     - A layout fault is judged on lost net names. Only nets labelled in the
+       top cell can be probed, and core_wires and the nodesets of gmr, loop
+       and trimsweep hang on xcore.na and xcore.nb.
+     - serious
+     - na, nb and sense are labelled on metal in the top cell of the drawn
+       core, and core_wires and the deck lines that loaded it are gone.
+     - ``signoff run signoff/bias.toml``, every row on the extracted core,
+       and its layout fault (the OTA's inputs swapped in the layout script),
+       which fails function_typical.
+   * - R11
+     - Capacitance-only extraction hides the strap resistance between trim
+       units, which could take the span margin at fast_hot to zero.
+     - serious
+     - Every head is filled with contacts under metal 1 and the units are
+       joined in metal 1. The string adds about 0.10 Ω a unit, and the
+       switch side up to 40 Ω at code 31, so the span margin at fast_hot
+       falls from 4.78 to 4.11 %.
+     - ``$PYTHON_EXE scripts/trim_resistance.py``, the drawn array's
+       resistance at every code against the schematic from Magic's
+       resistance extraction, with the span margins recomputed.
+   * - R12
+     - The filter resistor's two 0.35/250 units are longer than the cell and
+       can't be drawn straight.
+     - serious
+     - The filter resistor is five 0.35/100 units in series in ota.sp, drawn
+       as one row of straight strips.
+     - ``signoff sim signoff/bias.toml loop --corner tt,slow_cold,fast_hot``
+       after the change (61.6 to 73.6 degrees then), and the LVS of
+       ``signoff run signoff/core.toml``.
+   * - L1
+     - The plan review's cases were described as worked by hand, which did
+       not say what was computed, run or read.
+     - minor
+     - The introduction above says what the reviewers did.
+     - None needed.
+   * - L2
+     - Trapezoidal integration rings on a probe current after a switching
+       edge, and the start-up figures are read from instantaneous probe
+       currents.
+     - serious
+     - Both start-up benches were run with the default method and with gear.
+       They agree within one 10 ns step, so the default method stays. The
+       pad, trim and top benches read window averages.
+     - ``signoff sim signoff/bias.toml startup`` and ``signoff sim
+       signoff/core.toml core --schematic`` at the three corners, each on a
+       copy set to gear (Integration method in the design notes).
+   * - L3
+     - The thinnest margins were the top trim step (2.86 % against 3 %) and
+       the phase margin (61.5 degrees against 55), and extraction could take
+       them over the plan's budgets of 2.8 % and 60 degrees.
+     - serious
+     - The fixed string became 77 units of 5.73/1.055 (top step 2.748 %),
+       and the nulling resistor about 70 kΩ (worst margin 73.0 degrees). On
+       the extracted core both hold at every corner.
+     - ``signoff run signoff/bias.toml``, extracted core: trim_step_max
+       2.748 % at slow_cold, loop_phase_margin 73.0 degrees at slow_cold.
+   * - X1
+     - At the crossing of fast transistors and low resistor (1.8 V, 27 C)
+       the phase margin at code 0 was 59.3 degrees on the schematic core and
+       58.8 on the extracted one, under the plan's 60.
+     - minor
+     - The nulling resistor went from 48 to about 70 kΩ. Near 100 kΩ the
+       margin reached 88 degrees but the gain margin fell to 10 dB.
+     - ``make crossings`` (loop at ff_res_low).
+   * - X2
+     - Magic extracts the trim units as the kit's fixed-width
+       res_high_po_5p73. In the kit's plain ngspice library that model gives
+       a 1.055 um unit −11 % and +12 % against the generic model at the
+       resistor corners, which would take the untrimmed current out of the
+       code range. signoff's model set gives the same currents for both
+       names.
+     - open
+     - Not mended. The trim range rests on the generic model's corners, which
+       the design notes state.
+     - Scratch trim sweep with the units renamed (Layout in the design
+       notes).

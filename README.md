@@ -18,30 +18,35 @@ The beta multiplier (bgm) runs equal currents in its two branches, and the OTA h
 
 ## Results
 
-Every figure below is from schematic transistors with junction areas and estimated wire loads. No figure is from an extracted layout or from the model, because neither exists yet. The run is `signoff run signoff/bias.toml` (SIGNOFF OPEN), at the three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C).
+The core (bgm, ota, startup and trim_array) is drawn in layout/ and checked by `signoff run signoff/core.toml` (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and the core's own start-up row). It is 148.8 by 146.1 um (21,743 um²), with 1,281 fF of extracted wiring capacitance.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Trimmed output against 10 uA, 27 C, supply 1.62 to 1.98 V | at most 3 % | 0.477 % | fast_hot, 1.98 V | met |
-| The same, stretch | at most 2 % | 0.477 % | fast_hot, 1.98 V | met |
-| gm·R drift from 0 to 110 C | at most 10 % | 3.02 % | fast_hot | met |
-| Smallest trim step | at least 0.8 % | 1.617 % | fast_hot | met |
-| Largest trim step | at most 3 % | 2.864 % | slow_cold | met |
-| Span margin of codes 0 to 31 around 10 uA | at least 0 % | 5.57 % | fast_hot | met |
-| Output mismatch sigma, 30 samples | at most 1.5 % | 0.494 % | tt | met |
-| Pad against client, pad 0.4 to 1.2 V | at most 1 % | 0.107 % | fast_hot | met |
-| Loop phase margin, codes 0 and 31 | at least 55 deg | 61.5 deg | slow_cold, code 0 | met |
-| Start-up after a 10 us ramp, codes 0 and 31 | at most 20 us | 13.3 us | fast_hot | met |
-| Core supply current, outputs excluded | at most 80 uA | 39.5 uA | tt | met |
-| Whole circuit trimmed through the pad, tt | at most 3 % | 0.027 % | tt | met |
-| Whole circuit trimmed through the pad, every corner | at most 3 % | 0.477 % | fast_hot | met |
-| Model against transistors | at most 2 % | | | not built |
-| Logic bench failures, reset unknowns | 0 | | | not built |
-| Flow violations and slack | 0, at least 0 ns | | | not built |
+![bias_core layout](doc/bias_core_layout.png)
 
-The tester's procedure chose codes 18, 3 and 29 at tt, slow_cold and fast_hot, in two pad readings each, and each was also the best code of its corner.
+Every row of `signoff run signoff/bias.toml` (SIGNOFF OPEN) simulates the extracted core, with dist, the sinks and the decoder on schematic transistors with their estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C). The mismatch row runs 30 fixed-seed samples at each corner.
 
-Every open item and its reason is in [signoff/pending](signoff/pending). The design-review records (Monte Carlo of the untrimmed spread, pad floor, client diodes, supply at code 31) are in the design notes.
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Trimmed output against 10 uA, 27 C, supply 1.62 to 1.98 V | at most 3 % | 0.854 % | slow_cold, 1.98 V | extracted core | met |
+| The same, stretch | at most 2 % | 0.854 % | slow_cold, 1.98 V | extracted core | met |
+| gm·R drift from 0 to 110 C | at most 10 % | 2.94 % | fast_hot | extracted core | met |
+| Smallest trim step | at least 0.8 % | 1.576 % | fast_hot | extracted core | met |
+| Largest trim step | at most 3 % | 2.748 % | slow_cold | extracted core | met |
+| Span margin of codes 0 to 31 around 10 uA | at least 0 % | 4.62 % | slow_cold | extracted core | met |
+| Output mismatch sigma, 30 samples | at most 1.5 % | 0.607 % | tt | extracted core | met |
+| Pad against client, pad 0.4 to 1.2 V | at most 1 % | 0.107 % | fast_hot | extracted core | met |
+| Loop phase margin, codes 0 and 31 | at least 55 deg | 73.0 deg | slow_cold, code 0 | extracted core | met |
+| Start-up after a 10 us ramp, codes 0 and 31 | at most 20 us | 13.73 us | fast_hot, code 31 | extracted core | met |
+| Core supply current, outputs excluded | at most 80 uA | 39.7 uA | tt | extracted core | met |
+| Whole circuit trimmed through the pad, tt | at most 3 % | 0.327 % | tt | extracted core | met |
+| Whole circuit trimmed through the pad, every corner | at most 3 % | 0.825 % | slow_cold | extracted core | met |
+| Core alone, start-up at codes 0 and 31 (signoff/core.toml) | at most 20 us | 13.40 us | tt | extracted core | met |
+| Model against transistors | at most 2 % | | | | not built |
+| Logic bench failures, reset unknowns | 0 | | | | not built |
+| Flow violations and slack | 0, at least 0 ns | | | | not built |
+
+The tester's procedure, still run inside the deck, chose codes 18, 3 and 29 at tt, slow_cold and fast_hot in two to four pad readings. The design notes compare each row with the schematic core. Extraction moves only the phase margin (−1.0 degree) and the start-up (+0.3 us), because it adds capacitance and no resistance. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margin at fast_hot from 4.78 to 4.11 %.
+
+Every open item and its reason is in [signoff/pending](signoff/pending). The design-review records are in the design notes.
 
 ## Pins
 
@@ -56,7 +61,7 @@ Every open item and its reason is in [signoff/pending](signoff/pending). The des
 
 ## Using the project
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Python 3 with venv, make, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, KLayout with its Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3 in CI), Magic, netgen, Python 3 with venv, make, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 Run the whole circuit at tt (power-up, trim through the pad, then the eight output currents and the chosen trim code):
 
@@ -66,15 +71,16 @@ Run the sign-off at every corner and the project's own tests:
 
     make test
 
-`bash .ci/run` installs what the checks need and then runs `make test`. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI.
+Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bgm, ota, startup, trim_array (written by trim_array.py), bias_core, dist, sink, bias_ctrl (kit standard cells) and bias_top, and core_wires, the estimated wire loads of the core |
+| cells/ | one SPICE subcircuit a block: bgm, ota, startup, trim_array (written by trim_array.py), bias_core, dist, sink, bias_ctrl (kit standard cells) and bias_top |
+| layout/ | the core's layout script (bias_core.py, run by `make layout`) with its MOS and passive device groups |
 | benches/ | ngspice testbenches, one a figure group, and record benches in benches/records/ |
-| signoff/ | the configuration, the locked limits and the open items |
-| scripts/ | the Monte Carlo record of the untrimmed spread |
+| signoff/ | the configurations of the whole circuit (bias.toml) and of the drawn core (core.toml), the locked limits and the open items |
+| scripts/ | the Monte Carlo record of the untrimmed spread and the trim array's wiring resistance record |
 | tests/ | the project's own tests, planted faults in tests/faults/ |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the layout plot |
