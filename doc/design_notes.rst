@@ -548,7 +548,11 @@ the crossing's process, passives and supply at 27 C. The gmr bench sweeps
      - 1.62
      - 0
 
-Every row holds at every crossing, and no cell was changed.
+The first run, in the table below, was made on the schematic core before it
+was drawn, with the estimated wire loads, the first nulling resistor
+(48 kΩ) and the configuration listing bgm, ota, startup and trim_array as
+schematic cells. Every row held at every crossing, and no cell was changed
+for it.
 
 .. list-table::
    :header-rows: 1
@@ -647,9 +651,10 @@ Every row holds at every crossing, and no cell was changed.
 
 The narrowest figures are these:
 
-* The phase margin at ff_res_low, code 0, is 59.3 degrees, under the
-  plan's 60 degree target but above the 55 degree row. It is the lowest of
-  any corner run so far (61.5 degrees at slow_cold).
+* The phase margin at ff_res_low, code 0, was 59.3 degrees, under the
+  plan's 60 degree target but above the 55 degree row, and 58.8 degrees on
+  the extracted core. The nulling resistor was raised to about 70 kΩ (see
+  Loop), and the second run below gives 71.3 degrees there.
 * Start-up at ff_hot_low takes 15.1 us, 1.8 us longer than at fast_hot,
   from which it differs only in its 1.62 V supply. It is still 4.9 us
   inside the row.
@@ -707,6 +712,70 @@ running at every corner of the configuration.
 
 The limits of the check are 5 mV between na and nb and at least 2 uA on
 output 0. The kick gate stays under 9.3 mV in regulation at every corner.
+
+The second run is ``make crossings`` on the drawn core, after the nulling
+resistor changed: the configuration now simulates the extracted core, with
+dist, the sinks and the decoder on schematic transistors. Every row of the
+configuration is met, the latch check included (na within 0.39 mV of nb,
+output 0 at least 5.81 uA at all seven corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_res_high
+     - ff_res_low
+     - ss_cold_typical
+   * - Start-up, code 0 / 31 (us)
+     - 11.69 / 11.55
+     - 15.30 / 15.48
+     - 14.71 / 14.55
+     - 11.62 / 11.64
+     - 14.95 / 14.38
+   * - Phase margin, code 0 / 31 (deg)
+     - 73.6 / 83.0
+     - 76.4 / 88.6
+     - 81.0 / 90.4
+     - 71.3 / 81.5
+     - 78.3 / 86.7
+   * - Trimmed output at 27 C (%)
+     - 0.854
+     - 0.122
+     - 0.008
+     - 0.049
+     - 0.556
+   * - Trim steps at 27 C (%)
+     - 1.79 to 2.76
+     - 1.58 to 2.52
+     - 1.59 to 2.54
+     - 1.77 to 2.74
+     - 1.67 to 2.65
+   * - Span margin at 27 C (%)
+     - 4.61
+     - 4.73
+     - 7.48
+     - 7.04
+     - 27.7
+   * - Pad against client (%)
+     - 0.061
+     - 0.079
+     - 0.060
+     - 0.072
+     - 0.040
+   * - gm·R drift (%)
+     - 2.79
+     - 2.98
+     - 2.92
+     - 2.80
+     - 2.87
+   * - Core current (uA)
+     - 47.6
+     - 39.7
+     - 31.8
+     - 52.4
+     - 36.1
 
 Integration method
 ------------------
