@@ -455,6 +455,14 @@ def mirror_n(layout):
     return cell, finish(cell, pads, {"vss": sides})
 
 
+def centroid_row(cell, device, w, l, gate="top"):
+    """Draw four halves A B B A between two dummies, from the origin."""
+    left = dummy(cell, device, w, l, 0, 0)
+    pair = mos(cell, device, w, l, 4, left.diffusion[2] + 0.5, 0, gate=gate)
+    right = dummy(cell, device, w, l, pair.diffusion[2] + 0.5, 0)
+    return [left, pair, right], pair
+
+
 # OTA input pair, tail and second-stage sink
 
 def ota_n(layout):
@@ -464,10 +472,7 @@ def ota_n(layout):
 
     # Draw D A B B A D, then the tail and the sink
     # The pair is four halves of 0.5/10, A (xinn) contacted above and B (xinp) below.
-    units = [dummy(cell, device, 0.5, 10, 0, 0)]
-    pair = mos(cell, device, 0.5, 10, 4, units[-1].diffusion[2] + 0.5, 0, gate="tbbt")
-    units.append(pair)
-    units.append(dummy(cell, device, 0.5, 10, pair.diffusion[2] + 0.5, 0))
+    units, pair = centroid_row(cell, device, 0.5, 10, gate="tbbt")
     tail = mos(cell, device, 1, 10, 1, units[-1].diffusion[2] + gap, 0, gate="t")
     sink = mos(cell, device, 3, 10, 1, tail.diffusion[2] + gap, 0, gate="t")
     units += [tail, sink]
@@ -529,10 +534,7 @@ def ota_p(layout):
 
     # Draw D A B B A D, then the driver with its gate below
     # The load is four halves of 0.5/8, A (xlda) and B (xldb), on one gate bar.
-    units = [dummy(cell, device, 0.5, 8, 0, 0)]
-    load = mos(cell, device, 0.5, 8, 4, units[-1].diffusion[2] + 0.5, 0)
-    units.append(load)
-    units.append(dummy(cell, device, 0.5, 8, load.diffusion[2] + 0.5, 0))
+    units, load = centroid_row(cell, device, 0.5, 8)
     driver = mos(cell, device, 6.5, 4, 1, units[-1].diffusion[2] + gap, 0, gate="bottom")
     units.append(driver)
     for layer, margin in ((PSDM, IMPLANT_ENCLOSURE), (LVTN, LVT_ENCLOSURE), (NWELL, WELL_ENCLOSURE)):
