@@ -85,5 +85,14 @@ echo iout_110_ua = $&iout_110
 echo core_r_27 = $&core_r_27
 let drift_pct = vecmax(drift)
 echo drift_pct = $&drift_pct
+
+* List the curves in 10 C steps for the datasheet
+let temp_step = 0
+while temp_step le 110
+  let gmr_step = gmr[temp_step]
+  let iout_step = -1e6*i(vm)[temp_step]
+  echo "temperature $&temp_step C gmr $&gmr_step output $&iout_step uA"
+  let temp_step = temp_step + 10
+end
 .endc
 .end
