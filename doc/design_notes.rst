@@ -125,11 +125,11 @@ drains of MP1 and MP2.
    * - MP units 8/8, M units 8/8, 30 samples
      - 1.19 %, kept
 
-The chosen core holds a sigma of 1.19 % at tt, so three sigma (3.6 %) lies
-inside the span margins of 4.6 % at slow_cold and 4.8 % at fast_hot. These
-Monte Carlo figures were taken with the 74-unit array and were not rerun
-after the change to 77 units. The
-fourfold gate area on pg lowered the phase margin to 61.5 to 73.6 degrees.
+The chosen core holds a sigma of 1.18 % at tt on the drawn core, so three
+sigma (3.5 %) lies inside the span margins of 4.6 % at slow_cold and 4.1 %
+at fast_hot (the latter with the drawn array's wiring resistance, see
+Layout). The fourfold gate area on pg lowered the phase margin, which the
+nulling resistor later restored (see Loop).
 
 Loop
 ----
@@ -464,14 +464,17 @@ Records
    * - R2
      - ``make montecarlo``: 30 fixed-seed dies at each corner, trim sweep
        at 27 C
-     - Sigma of the code-16 current 1.187 % at tt (mean 9.577 uA), 1.180 %
-       at slow_cold (13.046 uA) and 1.172 % at fast_hot (7.495 uA). No die
-       at any corner has a code range that misses 10 uA.
+     - On the extracted core with the 77-unit array, sigma of the code-16
+       current 1.181 % at tt (mean 9.629 uA), 1.161 % at slow_cold
+       (13.107 uA) and 1.176 % at fast_hot (7.537 uA). No die at any corner
+       has a code range that misses 10 uA. The 74-unit schematic core gave
+       1.187, 1.180 and 1.172 %.
    * - R3
      - ``signoff sim signoff/bias.toml loop --corner tt,slow_cold,fast_hot``
-     - margin 61.5 to 73.6 degrees, unity gain 0.38 to 1.06 MHz (table
-       above). The unity gain at code 0 lies below the plan's 0.5 MHz at
-       tt and fast_hot.
+     - On the extracted core with the 70 kΩ nulling resistor, margin 73.0
+       to 88.8 degrees, unity gain 0.39 to 1.07 MHz (table under Loop). The
+       unity gain at code 0 lies below the plan's 0.5 MHz at tt and
+       fast_hot.
    * - R4
      - ``signoff sim signoff/bias.toml pad_floor --corner fast_hot``, code
        16, pad 0.30 to 0.50 V in 10 mV steps
