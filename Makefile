@@ -7,7 +7,7 @@ CROSSINGS := benches/records/crossings.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all run test signoff pytest venv montecarlo records crossings layout clean
+.PHONY: all run test signoff pytest venv montecarlo records crossings layout plots clean
 
 all: run
 
@@ -47,6 +47,10 @@ records: montecarlo
 # Run each block's shortest bench at the crossings of the ranges, and the power-up latch check
 crossings: layout
 	$(SIGNOFF) sim $(CROSSINGS) startup loop trim trimsweep pad gmr supply latch -j 2
+
+# Draw the datasheet's plots from the last sign-off run
+plots: $(PYTHON)
+	$(PYTHON) scripts/datasheet_plots.py
 
 # Draw the core's layout and its plot
 layout:
