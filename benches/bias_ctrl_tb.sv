@@ -1,0 +1,83 @@
+// Decoder testbench
+
+`timescale 1ns / 1ps
+
+module bias_ctrl_tb;
+
+    logic       test;
+    logic [2:0] sel;
+    logic [4:0] trim;
+    wire  [7:0] en;
+    wire  [7:0] en_b;
+    wire  [4:0] t;
+
+    int failures = 0;
+    int reset_unknown = 0;
+
+    bias_ctrl dut (
+        .test (test),
+        .sel  (sel),
+        .trim (trim),
+        .en   (en),
+        .en_b (en_b),
+        .t    (t)
+    );
+
+    // Count unknown enable bits
+    function automatic int unknown_enables();
+        int count = 0;
+        for (int i = 0; i < 8; i++) begin
+            if (en[i] !== 1'b0 && en[i] !== 1'b1)
+                count++;
+            if (en_b[i] !== 1'b0 && en_b[i] !== 1'b1)
+                count++;
+        end
+        return count;
+    endfunction
+
+    // Check one input combination
+    task automatic check(input logic [8:0] code);
+        logic [7:0] expected;
+
+        {test, sel, trim} = code;
+        #10;
+        expected = test ? 8'b1 << sel : 8'b0;
+        if (en !== expected || en_b !== ~expected || t !== trim) begin
+            failures++;
+            if (failures <= 8)
+                $display("fail: test %b sel %0d trim %0d gave en %b en_b %b t %b",
+                         test, sel, trim, en, en_b, t);
+        end
+    endtask
+
+    initial begin
+        int count;
+
+        // Power up with test low and sel and trim undriven
+        test = 1'b0;
+        sel  = 3'bz;
+        trim = 5'bz;
+        #20;
+        count = unknown_enables();
+        reset_unknown += count;
+        $display("reset: test low, sel and trim undriven, %0d unknown enables", count);
+
+        // Hold test low with sel and trim unknown
+        sel  = 3'bx;
+        trim = 5'bx;
+        #20;
+        count = unknown_enables();
+        reset_unknown += count;
+        $display("reset: test low, sel and trim unknown, %0d unknown enables", count);
+
+        // Run every input combination
+        for (int code = 0; code < 512; code++)
+            check(code[8:0]);
+        $display("table: 512 combinations, %0d failed", failures);
+
+        $display("failures = %0d", failures);
+        $display("reset_unknown = %0d", reset_unknown);
+        $finish;
+    end
+
+endmodule
