@@ -7,7 +7,7 @@ CROSSINGS := benches/records/crossings.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all run test signoff pytest venv montecarlo records crossings layout clean
+.PHONY: all run test signoff pytest venv montecarlo records crossings logic layout clean
 
 all: run
 
@@ -47,6 +47,10 @@ records: montecarlo
 # Run each block's shortest bench at the crossings of the ranges, and the power-up latch check
 crossings: layout
 	$(SIGNOFF) sim $(CROSSINGS) startup loop trim trimsweep pad gmr supply latch -j 2
+
+# Check the decoder and take it through the stock flow
+logic: layout
+	$(SIGNOFF) sim $(CONFIG) logic flow --corner tt
 
 # Draw the core's layout and its plot
 layout:

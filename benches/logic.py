@@ -21,7 +21,10 @@ STEP_NS = 20
 
 def run(command, log):
     """Run a tool in the log's folder, keep its output and stop the bench if it fails."""
-    result = subprocess.run(command, capture_output=True, text=True, cwd=log.parent)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, cwd=log.parent)
+    except FileNotFoundError:
+        sys.exit(f"logic: {command[0]} is not installed")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         sys.exit(f"logic: {command[0]} failed, see {log}")

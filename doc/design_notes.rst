@@ -255,6 +255,156 @@ Just above the pad floor, between 0.40 and 0.45 V at fast_hot, the output
 resistance falls to about 35 MΩ, under the plan's 50 MΩ budget. The pad row
 is still met there.
 
+Logic
+-----
+
+bias_ctrl decodes the test-mode pins into the sinks' gate enables and
+buffers the trim code onto the switch gates. While test is low every en is 0
+and every en_b is 1, so each sink feeds its client. While test is high only
+the sink selected by sel has en at 1, and its current goes to the pad. t
+follows trim in either mode. The circuit in every row is cells/bias_ctrl.sp
+(kit standard cells), and rtl/bias_ctrl.sv is its SystemVerilog with the same
+ports and function.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - test
+     - in
+     - 1 steers the selected output to the pad
+   * - sel[2:0]
+     - in
+     - output steered to the pad in test mode
+   * - trim[4:0]
+     - in
+     - trim code
+   * - en[7:0]
+     - out
+     - 1 closes the pad gate of that sink (en0 to en7 in the SPICE cell)
+   * - en_b[7:0]
+     - out
+     - complement of en, 1 closes the client gate
+   * - t[4:0]
+     - out
+     - trim code onto the switch gates, buffered to the full supply
+
+The RTL gates the decoded select with an AND of test rather than an if, so
+an unknown test shows as unknown enables in simulation instead of reading as
+low.
+
+The logic bench (benches/logic.py) checks three netlists against one truth
+table of all 512 combinations of test, sel and trim:
+
+* the RTL, with the testbench benches/bias_ctrl_tb.sv in Icarus,
+* a gate netlist that the bench maps itself with yosys onto the kit's
+  tt Liberty, with the same testbench and the kit's functional cell models,
+* the SPICE cell in ngspice at tt, stepped through every code at 20 ns a
+  code from 1 kΩ drivers with 1 ns edges. Each en and en_b line carries the
+  gates of one sink and each t line its switch fingers. An output counts as
+  0 below 0.2·vdd and as 1 above 0.8·vdd, 2 ns before the next code.
+
+The reset test runs first in the same testbench, on the RTL and on the gate
+netlist. It holds test low for 20 ns with sel and trim undriven (z), then
+for 20 ns with sel and trim unknown (x), and counts every en and en_b bit
+that is not 0 or 1 at the end of each step. t is left out of that count,
+because it follows an unknown trim by design. The bench synthesises its own
+gate netlist because benches share no results, and yosys maps the decoder in
+under a second where the flow takes a minute. The flow bench runs the same
+testbench on its own final netlist, with the flow's buffers and sizing, and
+prints no figure if that netlist fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Failed combinations
+     - Unknown enables after reset
+   * - RTL
+     - 0 (rtl_failures)
+     - 0 (rtl_reset_unknown)
+   * - yosys gate netlist
+     - 0 (gate_failures)
+     - 0 (gate_reset_unknown)
+   * - SPICE cell, tt
+     - 0 (spice_failures)
+     - not run
+   * - Sum
+     - 0 (logic.failures)
+     - 0 (logic.reset_unknown)
+
+Run: ``signoff sim signoff/bias.toml logic --corner tt``, about 35 s, of
+which the ngspice table takes 31 s on one thread.
+
+The flow script flow/run_flow.py runs the stock OpenROAD flow on sky130hd
+with flow/config.mk and flow/constraint.sdc in the bench's own folder, up
+to the final GDS and the flow's KLayout DRC. It then times the final design
+with its extracted parasitics by flow/report.tcl, once for each Liberty
+corner with only that corner loaded. The flow itself repairs both corners
+together (CORNERS = slow fast).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Slow corner
+     - sky130_fd_sc_hd__ss_100C_1v60
+   * - Fast corner
+     - sky130_fd_sc_hd__ff_n40C_1v95
+   * - Virtual clock
+     - 10 ns, with 2 ns of input and of output delay on every pin
+   * - Derate
+     - 0.95 early, 1.05 late
+   * - Pin drivers and loads
+     - buf_1 on every input, 0.17 pF on each enable, 0.65, 0.33, 0.17,
+       0.10 and 0.06 pF on t0 to t4
+   * - Die
+     - 60 by 60 um, because a die of 40 um leaves the met5 straps of the
+       kit's power grid no room
+   * - Threads
+     - 2 (NUM_CORES)
+
+The virtual clock only frames the pins. The tester waits 20 us after each
+change of test, sel or trim, so a pin-to-pin delay within 6 ns leaves a wide
+margin. The loads are the gate areas of one sink and of each trim switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Router DRC markers (route_markers)
+     - 0
+   * - KLayout DRC items on the final GDS (drc_items)
+     - 0
+   * - Antenna violations (antenna_violations)
+     - 0
+   * - Slew, capacitance and fanout misses at both corners (net_violations)
+     - 0
+   * - flow.violations, their sum
+     - 0
+   * - Setup and hold slack, slow corner (ns)
+     - 2.856 and 4.374
+   * - Setup and hold slack, fast corner (ns)
+     - 5.006 and 4.141
+   * - flow.slack_slow_ns, flow.slack_fast_ns
+     - 2.856, 4.141
+   * - Testbench failures on the final netlist
+     - 0
+
+Run: ``signoff sim signoff/bias.toml flow --corner tt`` (or ``make logic``
+for both benches), 57 s, of which the flow's make takes 48 s. The flow's own
+``make lvs`` fails as installed and is not run, and the flow's GDS is not
+placed in the chip, so there is no LVS of the decoder's layout.
+
+The planted fault tests/faults/select_bits_reversed.patch reads sel in
+reverse order. It fails logic_bench with 256 failed combinations, 128 on the
+RTL and 128 on the gate netlist (``signoff run signoff/bias.toml --only
+faults``). The SPICE cell does not change under the patch.
+
 Layout
 ------
 

@@ -29,7 +29,10 @@ def fail(message):
 def run(command, log, env=None):
     """Run a tool, keep its output in a log and stop the flow if it fails."""
     with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env, cwd=log.parent)
+        try:
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env, cwd=log.parent)
+        except FileNotFoundError:
+            fail(f"{command[0]} is not installed")
     if result.returncode != 0:
         fail(f"{pathlib.Path(command[0]).name} failed, see {log}")
     return log.read_text()

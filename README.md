@@ -41,8 +41,9 @@ Every row of `signoff run signoff/bias.toml` (SIGNOFF OPEN) simulates the extrac
 | Whole circuit trimmed through the pad, every corner | at most 3 % | 0.825 % | slow_cold | extracted core | met |
 | Core alone, start-up at codes 0 and 31 (signoff/core.toml) | at most 20 us | 13.40 us | tt | extracted core | met |
 | Model against transistors | at most 2 % | | | | not built |
-| Logic bench failures, reset unknowns | 0 | | | | not built |
-| Flow violations and slack | 0, at least 0 ns | | | | not built |
+| Logic bench failures, reset unknowns | 0 | 0 and 0 | Icarus, and ngspice at tt | RTL, yosys gate netlist, SPICE cell | met |
+| Flow violations | 0 | 0 | stock OpenROAD flow, sky130hd | flow's final netlist | met |
+| Flow slack with a 5 % derate, slow and fast Liberty | at least 0 ns | 2.856 and 4.141 ns | slow setup, fast hold | flow's final netlist | met |
 
 The tester's procedure, still run inside the deck, chose codes 18, 3 and 29 at tt, slow_cold and fast_hot in two to four pad readings. The design notes compare each row with the schematic core. Extraction moves only the phase margin (−1.0 degree) and the start-up (+0.3 us), because it adds capacitance and no resistance. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margin at fast_hot from 4.78 to 4.11 %.
 
@@ -61,7 +62,7 @@ Every open item and its reason is in [signoff/pending](signoff/pending). The des
 
 ## Using the project
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, KLayout with its Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3 in CI), Magic, netgen, Python 3 with venv, make, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, KLayout with its Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3 in CI), Magic, netgen, Icarus Verilog, yosys, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, make, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 Run the whole circuit at tt (power-up, trim through the pad, then the eight output currents and the chosen trim code):
 
@@ -71,7 +72,7 @@ Run the sign-off at every corner and the project's own tests:
 
     make test
 
-Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 160 s on 8 cores, of which the whole circuit's sign-off takes about 130 s and the core's 17 s. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI.
+Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 160 s on 8 cores, of which the whole circuit's sign-off takes about 130 s and the core's 17 s. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow.
 
 ## Files
 
@@ -79,7 +80,9 @@ Both commands draw the core first (`make layout` writes build/layout/bias_core.g
 |---|---|
 | cells/ | one SPICE subcircuit a block: bgm, ota, startup, trim_array (written by trim_array.py), bias_core, dist, sink, bias_ctrl (kit standard cells) and bias_top |
 | layout/ | the core's layout script (bias_core.py, run by `make layout`) with its MOS and passive device groups |
-| benches/ | ngspice testbenches, one a figure group, and record benches in benches/records/ |
+| benches/ | ngspice testbenches, one a figure group, the decoder's testbench and logic bench, and record benches in benches/records/ |
+| rtl/ | the decoder in SystemVerilog |
+| flow/ | the decoder's stock-flow configuration, constraints and script |
 | signoff/ | the configurations of the whole circuit (bias.toml) and of the drawn core (core.toml), the locked limits and the open items |
 | scripts/ | the Monte Carlo record of the untrimmed spread and the trim array's wiring resistance record |
 | tests/ | the project's own tests, planted faults in tests/faults/ |
