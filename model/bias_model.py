@@ -84,8 +84,6 @@ def check(parameters):
             raise ValueError(f"{name} must be positive, got {getattr(parameters, name)!r}")
     if parameters.fixed_units < 1:
         raise ValueError(f"fixed_units must be positive, got {parameters.fixed_units}")
-    if any(not value >= 0 for value in parameters.switch_ohm):
-        raise ValueError(f"switch_ohm must not be negative: {parameters.switch_ohm!r}")
     if not parameters.switch_threshold < TRIM_VDD - 0.5:
         raise ValueError(f"switch_threshold {parameters.switch_threshold!r} leaves the switches off")
     if not -3 < parameters.exponent < -1:
