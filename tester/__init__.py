@@ -1,0 +1,1 @@
+# Tester trim procedure
