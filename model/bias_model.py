@@ -22,7 +22,9 @@ class Parameters:
     reference_ohm: float
     reference_ua: float
     exponent: float
+    exponent_drift: tuple
     curvature: float
+    curvature_drift: tuple
     core_drift: tuple
     ratio: float
     ratio_drift: tuple
@@ -73,7 +75,7 @@ def number(name, value):
 
 def check(parameters):
     """Refuse a parameter set that no simulation of this core could give."""
-    for name in ("unit_drift", "switch_drift", "core_drift", "ratio_drift"):
+    for name in ("unit_drift", "switch_drift", "exponent_drift", "curvature_drift", "core_drift", "ratio_drift"):
         pair = getattr(parameters, name)
         if not isinstance(pair, tuple) or len(pair) != 2:
             raise ValueError(f"{name} needs two coefficients, got {pair!r}")
@@ -110,6 +112,13 @@ def drift(pair, temp):
     return math.exp(first * delta + second * delta * delta)
 
 
+def shift(pair, temp):
+    """Additive change against 27 C, a dT + b dT^2."""
+    first, second = pair
+    delta = temp - TRIM_TEMP
+    return first * delta + second * delta * delta
+
+
 def bits_of(code):
     if not (isinstance(code, int) and code in CODES):
         raise ValueError(f"trim code {code!r} is outside 0 to {CODES[-1]}")
@@ -131,7 +140,9 @@ def array_ohm(parameters, code, temp=TRIM_TEMP, vdd=TRIM_VDD):
 def core_ua(parameters, code, temp=TRIM_TEMP, vdd=TRIM_VDD):
     """Branch current as a power of the array resistance, ln I = ln I0 + n x + c x^2."""
     x = math.log(array_ohm(parameters, code, temp, vdd) / parameters.reference_ohm)
-    law = math.exp(parameters.exponent * x + parameters.curvature * x * x)
+    exponent = parameters.exponent + shift(parameters.exponent_drift, temp)
+    curvature = parameters.curvature + shift(parameters.curvature_drift, temp)
+    law = math.exp(exponent * x + curvature * x * x)
     return parameters.reference_ua * law * drift(parameters.core_drift, temp)
 
 
@@ -142,9 +153,11 @@ def output_ua(parameters, code, temp=TRIM_TEMP, vdd=TRIM_VDD):
     return core_ua(parameters, code, temp, vdd) * ratio * supply
 
 
-def local_exponent(parameters, code):
-    x = math.log(array_ohm(parameters, code) / parameters.reference_ohm)
-    return parameters.exponent + 2 * parameters.curvature * x
+def local_exponent(parameters, code, temp=TRIM_TEMP):
+    x = math.log(array_ohm(parameters, code, temp) / parameters.reference_ohm)
+    exponent = parameters.exponent + shift(parameters.exponent_drift, temp)
+    curvature = parameters.curvature + shift(parameters.curvature_drift, temp)
+    return exponent + 2 * curvature * x
 
 
 def tester_code(parameters, target=TARGET_UA):

@@ -11,6 +11,25 @@ CLIENT = ROOT / "benches" / "client.sp"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 CORE_CODES = (0, 8, 16, 24, 31)
+LAW_CODES = (0, 16, 31)
+
+# code held over temperature
+SWEEP = """
+alterparam code = {code}
+reset
+dc temp 0 110 1
+let branch = i(vrgnd)
+let out = -i(vm)
+let ohm = v(ns)/i(vrgnd)
+foreach degrees 0 27 55 110
+  let value = branch[$degrees]
+  echo temp_core_ua_{code}_$degrees = $&value
+  let value = out[$degrees]
+  echo temp_out_ua_{code}_$degrees = $&value
+  let value = ohm[$degrees]
+  echo temp_ohm_{code}_$degrees = $&value
+end
+"""
 
 # Mismatch sigmas in percent, core from make montecarlo (code 16, 30 dies) and
 # output from the mismatch row of signoff run, worst corner for every corner.
@@ -130,19 +149,7 @@ foreach index 0 2
   let value = ohm[$index]
   echo supply_ohm_$index = $&value
 end
-
-dc temp 0 110 1
-let branch = i(vrgnd)
-let out = -i(vm)
-let ohm = v(ns)/i(vrgnd)
-foreach degrees 0 27 55 110
-  let value = branch[$degrees]
-  echo temp_core_ua_$degrees = $&value
-  let value = out[$degrees]
-  echo temp_out_ua_$degrees = $&value
-  let value = ohm[$degrees]
-  echo temp_ohm_$degrees = $&value
-end
+TEMPERATURE_SWEEPS
 .endc
 .end
 """
@@ -235,6 +242,22 @@ def quadratic(low, middle, high, low_x=0.0, middle_x=27.0, high_x=110.0):
     return a, b
 
 
+def additive(low, middle, high, low_x=0.0, middle_x=27.0, high_x=110.0):
+    """Coefficients a, b of y - y_middle = a d + b d^2 with d = x - middle_x."""
+    return quadratic(math.exp(low - middle), 1.0, math.exp(high - middle), low_x, middle_x, high_x)
+
+
+def solve(rows, values):
+    """Three linear equations by Cramer's rule."""
+    def determinant(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+    whole = determinant(rows)
+    if abs(whole) < 1e-15:
+        raise ValueError("the three codes give no power law")
+    return [determinant([[*row[:k], value, *row[k + 1:]] for row, value in zip(rows, values)]) / whole for k in range(3)]
+
+
 def array(simulator):
     """Unit and switch resistances of the drawn array, at 27 C."""
     from_writer = fixed_units()
@@ -284,33 +307,32 @@ def fixed_units():
 def core(simulator):
     """Power law, drift, mirror ratio and supply term from the running core."""
     codes = " ".join(str(code) for code in CORE_CODES)
-    text = simulator.run("core", simulator.deck("Core", CORE.replace("CORE_CODES", codes), 27, 1.8))
+    sweeps = "".join(SWEEP.format(code=code) for code in LAW_CODES)
+    body = CORE.replace("CORE_CODES", codes).replace("TEMPERATURE_SWEEPS", sweeps)
+    text = simulator.run("core", simulator.deck("Core", body, 27, 1.8))
     names = [f"{kind}_{code}" for code in CORE_CODES for kind in ("core_ua", "out_ua", "core_ohm", "core_offset")]
     names += [f"supply_{kind}_{index}" for index in (0, 2) for kind in ("core_ua", "out_ua", "ohm")]
-    names += [f"temp_{kind}_{temp}" for temp in (0, 27, 55, 110) for kind in ("core_ua", "out_ua", "ohm")]
+    names += [f"temp_{kind}_{code}_{temp}" for code in LAW_CODES for temp in (0, 27, 55, 110)
+              for kind in ("core_ua", "out_ua", "ohm")]
     values = read_figures(text, names)
     for code in CORE_CODES:
         if not values[f"core_ua_{code}"] > 0 or abs(values[f"core_offset_{code}"]) > 5e-3:
             raise SimulationError(f"core: not in the running state at code {code}")
 
-    # power law through codes 0, 16 and 31
+    # power law through codes 0, 16 and 31 at each temperature
     reference_ohm, reference = values["core_ohm_16"], values["core_ua_16"]
-    low_x, low_y = (math.log(values[f"core_ohm_0"] / reference_ohm), math.log(values["core_ua_0"] / reference))
-    high_x, high_y = (math.log(values[f"core_ohm_31"] / reference_ohm), math.log(values["core_ua_31"] / reference))
-    curvature = (low_y / low_x - high_y / high_x) / (low_x - high_x)
-    exponent = low_y / low_x - curvature * low_x
+    laws = {temp: solve([[1, math.log(values[f"temp_ohm_{code}_{temp}"] / reference_ohm),
+                          math.log(values[f"temp_ohm_{code}_{temp}"] / reference_ohm) ** 2] for code in LAW_CODES],
+                        [math.log(values[f"temp_core_ua_{code}_{temp}"] / reference) for code in LAW_CODES])
+            for temp in (0, 27, 110)}
+    level, exponent, curvature = laws[27]
 
     def law(ohm):
         x = math.log(ohm / reference_ohm)
         return reference * math.exp(exponent * x + curvature * x * x)
 
-    # mobility drift, what the law leaves over temperature
-    left = [values[f"temp_core_ua_{temp}"] / law(values[f"temp_ohm_{temp}"]) for temp in (0, 27, 110)]
-    core_drift = quadratic(*left)
-
     # mirror and sink ratio, and its drift
-    ratios = [values[f"temp_out_ua_{temp}"] / values[f"temp_core_ua_{temp}"] for temp in (0, 27, 110)]
-    ratio_drift = quadratic(*ratios)
+    ratios = [values[f"temp_out_ua_16_{temp}"] / values[f"temp_core_ua_16_{temp}"] for temp in (0, 27, 110)]
 
     # supply term beyond the switches' on-resistance
     def rest(index):
@@ -320,10 +342,12 @@ def core(simulator):
         "reference_ohm": reference_ohm,
         "reference_ua": reference * 1e6,
         "exponent": exponent,
+        "exponent_drift": additive(*(laws[temp][1] for temp in (0, 27, 110))),
         "curvature": curvature,
-        "core_drift": core_drift,
+        "curvature_drift": additive(*(laws[temp][2] for temp in (0, 27, 110))),
+        "core_drift": quadratic(*(math.exp(laws[temp][0] - level) for temp in (0, 27, 110))),
         "ratio": ratios[1],
-        "ratio_drift": ratio_drift,
+        "ratio_drift": quadratic(*ratios),
         "supply_per_v": supply_per_v,
     }, values
 

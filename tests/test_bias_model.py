@@ -21,7 +21,9 @@ VALUES = {
     "reference_ohm": 9300.0,
     "reference_ua": 10.0,
     "exponent": -2.0,
+    "exponent_drift": [0.0, 0.0],
     "curvature": 0.0,
+    "curvature_drift": [0.0, 0.0],
     "core_drift": [0.005, 0.0],
     "ratio": 1.0,
     "ratio_drift": [0.0, 0.0],
@@ -175,3 +177,12 @@ def test_simulation_figures_missing_or_garbled_fail():
     with pytest.raises(ValueError, match="not a number"):
         blocks.read_figures("array_ohm_0 = 1231B.5\n", ["array_ohm_0"])
     assert blocks.read_figures("array_ohm_0 = 1\narray_ohm_0 = 2\n", ["array_ohm_0"]) == {"array_ohm_0": 2.0}
+
+
+def test_exponent_drift_known_answer():
+    print("core: an exponent that moves by 0.002 a degree steepens the law at 110 C")
+    hot = parameters(exponent_drift=[0.002, 0.0], core_drift=[0.0, 0.0], unit_drift=[0.0, 0.0])
+    x = math.log(7762 / 9300)
+    assert bias_model.local_exponent(hot, 31, 110) == pytest.approx(-2 + 0.166)
+    assert bias_model.core_ua(hot, 31, 110) == pytest.approx(10 * math.exp((-2 + 0.166) * x))
+    assert bias_model.core_ua(hot, 31, 27) == pytest.approx(10 * math.exp(-2 * x))
