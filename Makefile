@@ -43,6 +43,7 @@ records: montecarlo
 	-$(SIGNOFF) sim $(CONFIG) trimsweep --corner tt --at vdd=1.62,1.8,1.98
 	-$(SIGNOFF) sim $(CONFIG) pad_floor gates --corner fast_hot
 	-$(SIGNOFF) sim $(CONFIG) clients --corner slow_cold
+	-python3 scripts/model_records.py
 
 # Run each block's shortest bench at the crossings of the ranges, and the power-up latch check
 crossings: layout

@@ -255,6 +255,179 @@ Just above the pad floor, between 0.40 and 0.45 V at fast_hot, the output
 resistance falls to about 35 MΩ, under the plan's 50 MΩ budget. The pad row
 is still met there.
 
+Model
+-----
+
+The Python model (model/bias_model.py) gives one output's current against
+trim code, temperature and supply at one process corner, with the spread
+from mismatch. Its equations are these, where d is the temperature less
+27 C and every drift is a quadratic in d through 0, 27 and 110 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - Array resistance
+     - R = Ru(T)·(N0 + units left in the string) + Σ Ron,k(T)·(1.8 − Vt)/(vdd − Vt) over the closed switches
+   * - Branch current
+     - ln I = ln I0 + ln h(T) + n(T)·x + c(T)·x², with x = ln(R/R0) and R0 the array at code 16, 27 C and 1.8 V
+   * - Output
+     - Iout = I·m(T)·(1 + s·(vdd − 1.8))
+   * - Tester's code
+     - the code whose output at 27 C and 1.8 V lies closest to 10 uA
+   * - Spread
+     - untrimmed sigma √(σcore² + σout²), trimmed sigma √(2σout² + step²/12)
+
+The local exponent n + 2c·x runs from −1.80 at code 0 to −2.08 at code 31
+at tt, so a single power cannot hold every code within the 2 % row. The
+exponent also moves by about −0.003 a degree, which is what lets the model
+follow the trimmed current to 110 C.
+
+The model bench (``benches/model_bench.py``) fills the parameters at each
+process corner from block simulations at 27 C and 1.8 V, with sweeps of
+temperature and supply, and writes them to parameters.json in its run
+folder. Then it trims the whole circuit with the tester's procedure at 27 C
+and 1.8 V, powers up a part at the tester's code at the corner's own
+temperature and supply, and compares the model's current at that code with
+all eight outputs. No figure of that last run feeds the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+     - tt
+     - slow_cold
+     - fast_hot
+   * - N0, Ru at 27 C (Ω)
+     - drawn array alone (core unpowered, 10 uA), code 0; N0 from cells/trim_array.py
+     - 77, 132.51
+     - 77, 114.06
+     - 77, 150.36
+   * - Ron of bits 0 to 4 (Ω)
+     - the array at codes 1, 2, 4, 8 and 16
+     - 2.1 to 25.1
+     - 2.3 to 27.4
+     - 1.9 to 22.7
+   * - Vt, Ron drift
+     - the array at code 31, gate at 1.62 V, 0 to 110 C
+     - fitted
+     - fitted
+     - fitted
+   * - n, c at 27 C
+     - core with dist and a sink, codes 0, 16 and 31
+     - −1.934, 0.409
+     - −2.058, 0.350
+     - −1.823, 0.403
+   * - n(T), c(T), h(T)
+     - the same three codes swept 0 to 110 C
+     - fitted
+     - fitted
+     - fitted
+   * - m at 27 C, s (%/V)
+     - the sink into its client against the branch, 1.62 to 1.98 V
+     - 1.0018, 0.037
+     - 1.0018, −0.005
+     - 1.0019, 0.064
+   * - σcore, σout (%)
+     - recorded, not simulated by the bench
+     - 1.187, 0.607
+     - 1.180, 0.607
+     - 1.172, 0.607
+
+The threshold Vt is a fitted figure that makes the small supply term of the
+switches come out right. It is not a device threshold. The mismatch sigmas
+are the code-16 figures of ``make montecarlo`` and the worst of the
+mismatch row, because a Monte Carlo inside the bench would cost it minutes
+at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Model's code, tester's code
+     - 18, 18
+     - 3, 3
+     - 29, 29
+   * - Model, whole circuit at the corner (uA)
+     - 10.032, 10.033
+     - 9.0395, 9.0375
+     - 13.277, 13.277
+   * - model.trimmed_err_pct
+     - 0.004
+     - 0.022
+     - 0.0015
+   * - Model against the pad readings at 27 C (%)
+     - 0.021
+     - 0.037
+     - 0.035
+
+Run: ``signoff sim signoff/bias.toml model --corner tt,slow_cold,fast_hot``
+on the extracted core, 54 s for the three corners side by side (about 45 s
+of one core each, most of it the two or three pad readings and the part at
+the corner). A model fed blocks at 0 C would aim at 10 uA there, which is
+why every block runs at 27 C first.
+
+Output noise
+~~~~~~~~~~~~
+
+The output noise is an estimate from ``.noise`` of the extracted core,
+dist and one sink into its client at the tester's code and the corner's
+temperature and supply, read as the current in the client's meter. It is
+printed by the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Density at 1 kHz (pA/√Hz)
+     - 10 Hz to 1 MHz (nA rms)
+     - Poly resistors' share of the noise power (%)
+   * - tt
+     - 29.6
+     - 7.71
+     - 12.0
+   * - slow_cold
+     - 28.4
+     - 7.72
+     - 12.9
+   * - fast_hot
+     - 33.9
+     - 8.86
+     - 11.3
+
+The bench fails if no res_high_po unit is listed among the noise
+contributions, so a resistor model that has gone silent can't pass unseen.
+The largest single contributors at slow_cold are the sink mirror and
+dist's reference mirror.
+
+Records
+~~~~~~~
+
+``python3 scripts/model_records.py`` reruns the model bench at the three
+corners and writes build/records/model.md, the output against temperature
+(0 to 110 C at the trimmed code and the corner's supply), against supply at
+27 C and against all 32 codes at 27 C and 1.8 V. Its figures come from the
+model and not from transistors. The trimmed output rises from 9.00 to
+13.37 uA at tt, 9.04 to 13.49 uA at slow_cold and 8.98 to 13.28 uA at
+fast_hot between 0 and 110 C, and moves by 0.09, 0.02 and 0.09 % between
+1.62 and 1.98 V at 27 C.
+
+Circuit fault
+~~~~~~~~~~~~~
+
+tests/faults/trim_segment_short_layout.patch moves the tap between the
+segments of bits 4 and 3 one unit towards the top of the drawn array, so bit
+4 shorts 15 units and bit 3 shorts 9. The row trim_step_min fails at every
+corner (−2.10 % at slow_cold, ``signoff run signoff/bias.toml --only
+faults``). The model reads the drawn array, so its smallest array step
+(array_step_min_ohm) falls from about one unit to about minus one unit. The
+model bench itself was not run on the faulted layout.
+
 Layout
 ------
 

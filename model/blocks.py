@@ -31,9 +31,10 @@ foreach degrees 0 27 55 110
 end
 """
 
-# Mismatch sigmas in percent, core from make montecarlo (code 16, 30 dies) and
-# output from the mismatch row of signoff run, worst corner for every corner.
-# A Monte Carlo of its own would cost this bench minutes at each corner.
+# Mismatch sigmas in percent, the core's from make montecarlo (code 16, 30
+# dies) and the output's as the worst of the mismatch row at every corner.
+# They are recorded because a Monte Carlo of its own would cost this bench
+# minutes at each corner.
 RECORDED_SIGMA = {
     "tt": {"core_sigma_pct": 1.187, "output_sigma_pct": 0.607},
     "slow_cold": {"core_sigma_pct": 1.180, "output_sigma_pct": 0.607},

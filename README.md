@@ -40,7 +40,7 @@ Every row of `signoff run signoff/bias.toml` (SIGNOFF OPEN) simulates the extrac
 | Whole circuit trimmed through the pad, tt | at most 3 % | 0.327 % | tt | extracted core | met |
 | Whole circuit trimmed through the pad, every corner | at most 3 % | 0.825 % | slow_cold | extracted core | met |
 | Core alone, start-up at codes 0 and 31 (signoff/core.toml) | at most 20 us | 13.40 us | tt | extracted core | met |
-| Model against transistors | at most 2 % | | | | not built |
+| Model against transistors, trimmed output at the corner | at most 2 % | 0.022 % | slow_cold | extracted core | met |
 | Logic bench failures, reset unknowns | 0 | | | | not built |
 | Flow violations and slack | 0, at least 0 ns | | | | not built |
 
@@ -81,6 +81,7 @@ Both commands draw the core first (`make layout` writes build/layout/bias_core.g
 | layout/ | the core's layout script (bias_core.py, run by `make layout`) with its MOS and passive device groups |
 | benches/ | ngspice testbenches, one a figure group, and record benches in benches/records/ |
 | signoff/ | the configurations of the whole circuit (bias.toml) and of the drawn core (core.toml), the locked limits and the open items |
-| scripts/ | the Monte Carlo record of the untrimmed spread and the trim array's wiring resistance record |
+| model/ | the Python model of output current and the block simulations that fill its parameters |
+| scripts/ | the Monte Carlo record of the untrimmed spread, the trim array's wiring resistance record and the model's records |
 | tests/ | the project's own tests, planted faults in tests/faults/ |
 | doc/ | design notes, the design review and the layout plot |
