@@ -255,6 +255,173 @@ Just above the pad floor, between 0.40 and 0.45 V at fast_hot, the output
 resistance falls to about 35 MΩ, under the plan's 50 MΩ budget. The pad row
 is still met there.
 
+Tester trim procedure
+---------------------
+
+Every part is trimmed once on the production tester, at 27 C and 1.8 V,
+through the pad. The procedure is ``trim_part`` in tester/trim.py. It
+reaches the part only through two calls, ``set_code(code)`` and
+``read_pad_ua(settle_s)``, so the same function runs on the tester and on
+ngspice in the trim, top and model benches. The read call must return the
+pad current in uA, taken no earlier than ``settle_s`` after the last code
+change. The procedure passes 20 us, the start-up bound, on every read,
+because the part stays powered and a step from code 16 to 29 moves the
+current by a third.
+
+The procedure follows the law I ~ (N − code)^−n, with the effective unit
+count N = 112 from the code sweep at tt (see Untrimmed spread and trim law).
+The code that the law puts at 10 uA from a reading I at code c is
+N − (N − c)·(I / 10 uA)^(1/n), with n = 2 for the first guess.
+
+#. The pad is read at code 16.
+#. The law code is set and read. If it rounds to 16, the neighbour towards
+   10 uA is read instead.
+#. The local exponent n is taken from these two readings. The code is kept
+   if its reading lies within 0.4 of the step that n predicts towards
+   10 uA. The bound is tighter than half a step because n comes from a
+   chord, and near a tie the bracket decides.
+#. Otherwise the law with n gives a corrected code, which is set and read.
+#. From the reading closest to 10 uA, the code moves one step at a time
+   towards 10 uA until two readings at adjacent codes bracket 10 uA, and the
+   closer of the two is kept.
+
+The part is left at the kept code, and the result holds that code's own
+reading and every reading taken. At 0 and 31 no bracket is possible, so an
+end code is kept only within half a step of 10 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Target
+     - 10 uA
+   * - First code
+     - 16
+   * - Effective unit count N
+     - 112
+   * - Settle time after a code change
+     - 20 us
+   * - Readings, at most
+     - 6
+   * - Accepted reading
+     - 2.5 to 40 uA
+   * - Accepted local exponent
+     - 0.75 to 4
+
+The procedure refuses a part with ``TrimError``, whose message names the
+code and lists the readings so far.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Refusal
+   * - No reading (None)
+     - no reading at the code
+   * - A string, a boolean, NaN or infinity
+     - not a number
+   * - A reading below zero
+     - negative reading
+   * - A reading outside 2.5 to 40 uA, such as one in amperes or an open pad
+     - outside the accepted range
+   * - Exactly the previous value at another code
+     - ``StaleReading``, the pad was not read again
+   * - A current that falls as the code rises, or two readings whose
+       exponent lies outside 0.75 to 4 (nearly equal readings)
+     - the current does not follow the code
+   * - 10 uA more than half a step beyond code 0 or 31
+     - beyond the code range
+   * - No bracket after six readings
+     - no code brackets 10 uA
+
+Every exponent and corrected code comes from two readings at different
+codes whose currents differ, so a difference of zero never reaches a
+division. ``make pytest`` runs tests/test_trim.py: exponents −1.5, −1.6 and
+−2 with 10 uA near codes 0, 16 and 31 and just outside the range, the same
+laws at 639 crossings from code −0.45 to 31.45, the exact 1/R² law with
+10 uA at code 18 as a known answer, the code sweep of the extracted core at
+27 C and 1.8 V (tests/cases/trimsweep_27c_1v8.csv, from ``signoff sim
+signoff/bias.toml trimsweep --corner tt,slow_cold,fast_hot --at vdd=1.8``),
+brackets reached from either side with either reading kept, and every
+refusal above. Every law part and every recorded corner ends at its best
+code in at most four readings.
+
+Benches
+~~~~~~~
+
+benches/ngspice_part.py drives the whole circuit as such a part: bias_top
+with a client on every output, the pad forced at 0.8 V through 100 Ω and
+2 pF, and every pin driven through 1 kΩ. Every reading simulates the whole
+history again from the 10 us supply ramp, with each code change as 20 ns
+edges in the PWL sources on the trim pins, so the part stays powered through
+every change. The pad current is averaged over 5 us from the settle time
+after the last change, and the first window is 30 to 35 us. The k-th reading
+therefore simulates 35 + 25·(k − 1) us.
+
+The trim bench (``python3 -m benches.trim_bench trim``) trims at 27 C and
+1.8 V, powers the part up at the chosen code in normal mode at the row's
+supply, and prints the worst of the eight outputs against 10 uA as
+trim.err_pct. The top bench trims in the same way and then, on the running
+part, leaves test mode, moves the supply to the row's in 1 us and reads the
+eight outputs (top.iout_err_pct). An ngspice transient holds one
+temperature, so the top bench trims at the row's temperature, which is
+27 C in both of its rows. Both benches search the best code outwards from
+the chosen one, by the worst output of parts powered up at 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - chosen_code
+     - code kept by the procedure
+   * - best_code
+     - code whose worst output lies closest to 10 uA at 1.8 V
+   * - pad_readings
+     - pad readings taken
+   * - chosen_err_1v8_pct, best_err_1v8_pct
+     - worst output error of those codes at 1.8 V
+   * - out0_ua to out7_ua
+     - outputs at the row's supply
+   * - err_pct (trim), iout_err_pct (top)
+     - worst output against 10 uA at the row's supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner at 27 C
+     - Chosen / best code
+     - Pad readings
+     - trim.err_pct at 1.62 / 1.8 / 1.98 V (%)
+     - top.iout_err_pct (%)
+   * - tt
+     - 18 / 18
+     - 2
+     - 0.281 / 0.327 / 0.361
+     - 0.327
+   * - slow_cold
+     - 3 / 3
+     - 3
+     - 0.825 / 0.839 / 0.854
+     - 0.825
+   * - fast_hot
+     - 29 / 29
+     - 2
+     - 0.122 / 0.085 / 0.066
+     - 0.066
+
+Run: ``signoff sim signoff/bias.toml trim top --corner
+tt,slow_cold,fast_hot -j 3``, extracted core, which took 3 min 25 s on
+three cores (9 min 23 s of CPU time). The command also runs function_typical
+at slow_cold and fast_hot at their own temperature, where the top bench
+chose codes 9 and 17 and read 0.882 and 0.605 %. Each run takes 27 to 53 s
+for five to seven transients of one thread. The rows of ``signoff run
+signoff/bias.toml`` run the trim bench nine times and the top bench four
+times, 8.2 min of run time in all. The earlier deck, which ran the procedure
+in its own control loop with a fresh power-up for every reading, took about
+26 s a run at tt, or about 6 min for the same thirteen runs.
+
 Layout
 ------
 
@@ -821,10 +988,11 @@ two methods agree within one 10 ns output step, so no ringing reaches the
 The pad bench reads the client before the test-mode edge at 50 us and
 averages the pad current over 2 us at the end of each 5 us step, the first
 of them about 8 us after the edge. The trim and top benches average the pad
-and the outputs over 30 to 40 us of each transient, and the code and test
-mode change only between transients. At tt the pad figure is 0.0664 % and the
-trimmed figure 0.276, 0.322 and 0.356 % at 1.62, 1.8 and 1.98 V with
-either method (``signoff sim signoff/bias.toml pad trim --corner tt`` and
+and the outputs over 5 us from 20 us after each change (see Tester trim
+procedure). Before the procedure moved to Python, the deck averaged over 30
+to 40 us of each transient and changed the code only between transients.
+At tt the pad figure is 0.0664 %, and the trimmed figure of that deck
+was 0.276, 0.322 and 0.356 % at 1.62, 1.8 and 1.98 V with either method (``signoff sim signoff/bias.toml pad trim --corner tt`` and
 its gear copy).
 
 Design failures

@@ -44,7 +44,7 @@ Every row of `signoff run signoff/bias.toml` (SIGNOFF OPEN) simulates the extrac
 | Logic bench failures, reset unknowns | 0 | | | | not built |
 | Flow violations and slack | 0, at least 0 ns | | | | not built |
 
-The tester's procedure, still run inside the deck, chose codes 18, 3 and 29 at tt, slow_cold and fast_hot in two to four pad readings. The design notes compare each row with the schematic core. Extraction moves only the phase margin (−1.0 degree) and the start-up (+0.3 us), because it adds capacitance and no resistance. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margin at fast_hot from 4.78 to 4.11 %.
+The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 3 and 29 at tt, slow_cold and fast_hot, the best code at each, in two or three pad readings. The design notes compare each row with the schematic core. Extraction moves only the phase margin (−1.0 degree) and the start-up (+0.3 us), because it adds capacitance and no resistance. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margin at fast_hot from 4.78 to 4.11 %.
 
 Every open item and its reason is in [signoff/pending](signoff/pending). The design-review records are in the design notes.
 
@@ -79,8 +79,9 @@ Both commands draw the core first (`make layout` writes build/layout/bias_core.g
 |---|---|
 | cells/ | one SPICE subcircuit a block: bgm, ota, startup, trim_array (written by trim_array.py), bias_core, dist, sink, bias_ctrl (kit standard cells) and bias_top |
 | layout/ | the core's layout script (bias_core.py, run by `make layout`) with its MOS and passive device groups |
-| benches/ | ngspice testbenches, one a figure group, and record benches in benches/records/ |
+| benches/ | ngspice testbenches, one a figure group, the trim and top benches' driver of the whole circuit (ngspice_part.py, trim_bench.py), and record benches in benches/records/ |
 | signoff/ | the configurations of the whole circuit (bias.toml) and of the drawn core (core.toml), the locked limits and the open items |
+| tester/ | the tester's trim procedure, product Python with no dependence on ngspice |
 | scripts/ | the Monte Carlo record of the untrimmed spread and the trim array's wiring resistance record |
-| tests/ | the project's own tests, planted faults in tests/faults/ |
+| tests/ | the project's own tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design notes, the design review and the layout plot |
