@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from benches.ngspice_part import TRIM_SUPPLY_V, NgspicePart, SimulationError
-from tester.trim import SETTLE_S, TARGET_UA, TrimError, trim_part
+from tester.trim import MIDDLE_CODE, SETTLE_S, TARGET_UA, TrimError, trim_part
 
 FIGURES = {"trim": "err_pct", "top": "iout_err_pct"}
 TRIM_TEMP_C = 27
@@ -55,31 +55,41 @@ def run(bench, folder, supply_v, temp_c):
 
     # trim through the pad on a powered part
     part = NgspicePart(folder / "tester", temp_c=trim_temp_c, name="pad")
-    result = trim_part(part.set_code, part.read_pad_ua, report=report)
+    try:
+        result = trim_part(part.set_code, part.read_pad_ua, report=report)
+        code = result.code
+    except TrimError as error:
+        report(f"trim refused: {error}")
+        result = None
+        code = MIDDLE_CODE
+    readings = part.runs
 
-    # read the outputs at the row's temperature and supply
+    # A refused part stays untrimmed at the middle code, and its outputs are
+    # judged there, so that a broken part fails its row by its current.
     if bench == "top":
         report("leaving test mode on the running part")
+        part.set_code(code)
         part.set_mode(test=False, supply_v=supply_v)
         currents = part.read_outputs_ua(SETTLE_S)
-        known = {}
     else:
-        report("powering up the trimmed part in normal mode")
-        currents = fresh_outputs(folder / "outputs", result.code, supply_v, "outputs")
-        at_trim = temp_c == TRIM_TEMP_C and supply_v == TRIM_SUPPLY_V
-        known = {result.code: worst_error_pct(currents)} if at_trim else {}
+        report("powering up the part in normal mode")
+        currents = fresh_outputs(folder / "outputs", code, supply_v, "outputs")
 
-    # search the best code at the trim's temperature and 1.8 V
-    best, errors = best_code(folder / "best", result.code, known, trim_temp_c)
-
-    # print the figures
+    # print the outputs
     for index, current in enumerate(currents):
         print(f"out{index}_ua = {current:.5f}")
-    print(f"chosen_code = {result.code}")
-    print(f"best_code = {best}")
-    print(f"pad_readings = {len(result.readings)}")
-    print(f"chosen_err_1v8_pct = {errors[result.code]:.4f}")
-    print(f"best_err_1v8_pct = {errors[best]:.4f}")
+    print(f"pad_readings = {readings}")
+    print(f"trim_refused = {int(result is None)}")
+
+    # search the best code at the trim's temperature and 1.8 V
+    if result is not None:
+        at_trim = bench == "trim" and temp_c == TRIM_TEMP_C and supply_v == TRIM_SUPPLY_V
+        known = {code: worst_error_pct(currents)} if at_trim else {}
+        best, errors = best_code(folder / "best", code, known, trim_temp_c)
+        print(f"chosen_code = {code}")
+        print(f"best_code = {best}")
+        print(f"chosen_err_1v8_pct = {errors[code]:.4f}")
+        print(f"best_err_1v8_pct = {errors[best]:.4f}")
     print(f"{FIGURES[bench]} = {worst_error_pct(currents):.4f}")
 
 
@@ -89,7 +99,7 @@ def main():
     args = parser.parse_args()
     try:
         run(args.bench, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except (TrimError, SimulationError) as error:
+    except SimulationError as error:
         print(f"{args.bench}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0

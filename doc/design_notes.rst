@@ -367,7 +367,11 @@ part, leaves test mode, moves the supply to the row's in 1 us and reads the
 eight outputs (top.iout_err_pct). An ngspice transient holds one
 temperature, so the top bench trims at the row's temperature, which is
 27 C in both of its rows. Both benches search the best code outwards from
-the chosen one, by the worst output of parts powered up at 1.8 V.
+the chosen one, by the worst output of parts powered up at 1.8 V. A part
+that the procedure refuses stays untrimmed at code 16, and its outputs are
+judged there, so that a broken part fails its row by its current rather than
+by a missing figure. With the OTA's inputs swapped in the layout, the pad
+reads 1.73 uA at code 16 at tt and the procedure refuses the part.
 
 .. list-table::
    :header-rows: 1
@@ -384,6 +388,8 @@ the chosen one, by the worst output of parts powered up at 1.8 V.
      - worst output error of those codes at 1.8 V
    * - out0_ua to out7_ua
      - outputs at the row's supply
+   * - trim_refused
+     - 1 if the procedure refused the part, else 0
    * - err_pct (trim), iout_err_pct (top)
      - worst output against 10 uA at the row's supply
 
