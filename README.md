@@ -45,7 +45,7 @@ Every row of `signoff run signoff/bias.toml` (SIGNOFF OPEN) simulates the extrac
 | Flow violations | 0 | 0 | stock OpenROAD flow, sky130hd | flow's final netlist | met |
 | Flow slack with a 5 % derate, slow and fast Liberty | at least 0 ns | 2.856 and 4.141 ns | slow setup, fast hold | flow's final netlist | met |
 
-The tester's procedure, still run inside the deck, chose codes 18, 3 and 29 at tt, slow_cold and fast_hot in two to four pad readings. The design notes compare each row with the schematic core. Extraction moves only the phase margin (−1.0 degree) and the start-up (+0.3 us), because it adds capacitance and no resistance. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margin at fast_hot from 4.78 to 4.11 %.
+The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 3 and 29 at tt, slow_cold and fast_hot, the best code at each, in two or three pad readings. The design notes compare each row with the schematic core. Extraction moves only the phase margin (−1.0 degree) and the start-up (+0.3 us), because it adds capacitance and no resistance. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margin at fast_hot from 4.78 to 4.11 %.
 
 Every open item and its reason is in [signoff/pending](signoff/pending). The design-review records are in the design notes.
 
@@ -80,11 +80,12 @@ Both commands draw the core first (`make layout` writes build/layout/bias_core.g
 |---|---|
 | cells/ | one SPICE subcircuit a block: bgm, ota, startup, trim_array (written by trim_array.py), bias_core, dist, sink, bias_ctrl (kit standard cells) and bias_top |
 | layout/ | the core's layout script (bias_core.py, run by `make layout`) with its MOS and passive device groups |
-| benches/ | ngspice testbenches, one a figure group, the decoder's testbench and logic bench, and record benches in benches/records/ |
+| benches/ | ngspice testbenches, one a figure group, the trim and top benches' driver of the whole circuit (ngspice_part.py, trim_bench.py), the model bench, the decoder's testbench and logic bench, and record benches in benches/records/ |
 | rtl/ | the decoder in SystemVerilog |
 | flow/ | the decoder's stock-flow configuration, constraints and script |
 | signoff/ | the configurations of the whole circuit (bias.toml) and of the drawn core (core.toml), the locked limits and the open items |
+| tester/ | the tester's trim procedure, product Python with no dependence on ngspice |
 | model/ | the Python model of output current and the block simulations that fill its parameters |
-| scripts/ | the Monte Carlo record of the untrimmed spread, the trim array's wiring resistance record and the model's records |
-| tests/ | the project's own tests, planted faults in tests/faults/ |
+| scripts/ | the Monte Carlo record of the untrimmed spread, the trim array's wiring resistance record, the model's records and the datasheet's plots |
+| tests/ | the project's own tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design notes, the design review and the layout plot |
