@@ -482,9 +482,9 @@ all eight outputs. No figure of that last run feeds the model.
      - 1.0019, 0.064
    * - σcore, σout (%)
      - recorded, not simulated by the bench
-     - 1.187, 0.607
-     - 1.180, 0.607
-     - 1.172, 0.607
+     - 1.181, 0.607
+     - 1.161, 0.607
+     - 1.176, 0.607
 
 The threshold Vt is a fitted figure that makes the small supply term of the
 switches come out right. It is not a device threshold. The mismatch sigmas

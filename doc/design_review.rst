@@ -33,10 +33,17 @@ are in the design notes.
        code sweep at tt, corrects once from the local exponent of two
        readings, then moves one code at a time until two readings bracket
        10 uA, in at most six readings.
-     - The trim and top benches run the procedure at every corner and print
-       the chosen and the best code. Unit tests of the procedure against
-       synthetic laws come with the procedure as Python product code, which
-       is not built yet and stands in signoff/pending.
+     - The trim and top benches run the product procedure (tester/trim.py)
+       on the whole circuit at every corner and print the chosen and the
+       best code, which agree at 18, 3 and 29 at tt, slow_cold and fast_hot
+       (``signoff sim signoff/bias.toml trim top --corner
+       tt,slow_cold,fast_hot``). ``make pytest`` runs tests/test_trim.py:
+       laws with exponents −1.5, −1.6 and −2 with 10 uA near codes 0, 16 and
+       31 (test_law_part_ends_at_best_code,
+       test_dense_crossings_end_at_best_code), the exact 1/R² law as a known
+       answer (test_known_answer_of_the_law), the recorded code sweep of the
+       extracted core (test_recorded_code_sweep) and brackets reached from
+       either side (test_bracket_keeps_the_closer_reading).
    * - R2
      - Short-channel MP1 and MP2 make the untrimmed current of one die
        untrimmable. Channels of 0.15 to 0.3 um give a mirror sigma of 8 to
@@ -120,9 +127,11 @@ are in the design notes.
        code, runs the product trim procedure on the whole circuit there, and
        compares the trimmed current at the tester's code at the corner's own
        temperature and supply.
-     - The model bench at the three corners with both codes printed, and a
-       model test whose known answer differs between 27 C and 0 C. Neither is
-       built yet, and both stand in signoff/pending (model, model_agreement).
+     - ``signoff sim signoff/bias.toml model --corner
+       tt,slow_cold,fast_hot``: the model's and the tester's codes are 18,
+       3 and 29 at both, and model.trimmed_err_pct is at most 0.022 %.
+       tests/test_bias_model.py holds a known answer that differs between
+       27 C and 0 C.
    * - R9
      - The trim procedure never runs on a part that stays powered. A step
        from code 16 to 29 at fast_hot moves the current 35 %, a reading
@@ -133,9 +142,13 @@ are in the design notes.
        bench keeps the part powered through each change, and the procedure
        refuses a stale repeated reading and never divides by a zero
        difference.
-     - The trim bench with the code stepped on a running part, and procedure
-       tests with a stale repeated reading and two equal readings. Neither is
-       built yet, and both stand in signoff/pending (trim_procedure).
+     - The trim and top benches step the code on a part that stays powered
+       and read 20 us after each change (benches/ngspice_part.py).
+       tests/test_trim.py checks the settle time on every read
+       (test_every_reading_waits_the_settle_time,
+       test_slow_part_is_read_after_settling), a stale repeated reading
+       (test_stale_repeated_reading) and two equal and two nearly equal
+       readings (test_two_equal_readings, test_two_nearly_equal_readings).
    * - R10
      - A layout fault is judged on lost net names. Only nets labelled in the
        top cell can be probed, and core_wires and the nodesets of gmr, loop
