@@ -1,0 +1,366 @@
+rindle-bias datasheet
+=====================
+
+rindle-bias is a trimmed constant-gm bias-current IP for SKY130. It sinks
+eight 10 uA currents for charge pumps, thermal sensors and I/O receivers from
+a 1.62 to 1.98 V supply at 0 to 110 C junction temperature. A beta
+multiplier on res_high_po sets the current, a two-stage OTA holds its two
+branches equal, and eight cascoded sinks copy it. The current is trimmed once
+at 27 C and 1.8 V through a 5-bit code. In test mode one selected output is
+steered to an analog pad, where a production tester reads it and chooses the
+code.
+
+Over temperature the output current follows mobility and the resistor and
+rises by about half from 0 to 110 C. The transconductance of a matched
+nfet_01v8 biased by any output, times the core resistance, stays within 3 %
+of its 27 C value. Use the outputs where a constant gm is wanted, not a
+constant current.
+
+Each figure below names its source. Extracted figures simulate the drawn and
+extracted core with dist, the sinks and the decoder on schematic transistors
+with estimated wire loads. Schematic figures come from records taken on the
+schematic, and model figures from the Python model (model/bias_model.py),
+whose parameters come from block simulations at the same corner. The corners
+are tt (1.8 V, 27 C), slow_cold (ss, resistor and capacitor low, 1.62 V,
+0 C) and fast_hot (ff, resistor and capacitor high, 1.98 V, 110 C).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - trim[4:0]
+     - in
+     - trim code. Code 0 leaves every resistor segment in (lowest current),
+       code 31 shorts them all (highest)
+   * - test
+     - in
+     - 1 steers the selected output to the pad, and the other seven stay on
+       their clients
+   * - sel[2:0]
+     - in
+     - output steered to the pad in test mode
+   * - out[7:0]
+     - sink
+     - 10 uA into the client's PMOS diode
+   * - pad
+     - analog
+     - held by the tester at 0.4 to 1.2 V in test mode, idle otherwise
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.98
+     - V
+   * - Junction temperature
+     - 0
+     - 110
+     - C
+   * - Output voltage, held by the client
+     - 0.4
+     - vdd − 0.3
+     - V
+   * - Pad voltage in test mode, held by the tester
+     - 0.4
+     - 1.2
+     - V
+   * - Settle time after power-up or a change of trim, test or sel
+     - 20
+     -
+     - us
+
+The client must hold its output node inside the compliance range. A
+long-channel pfet_01v8 diode (8/1 or 32/4) sits below 0.4 V at slow_cold
+and is not a suitable client, while a pfet_01v8_lvt diode of 4/1 sits at
+0.73 to 1.42 V (run E).
+
+Electrical characteristics
+--------------------------
+
+Typical figures are at tt, and minimum and maximum figures are the extremes
+over the three corners unless a corner is named.
+Runs: A is ``signoff run signoff/bias.toml`` (``make test``), B is ``make
+montecarlo``, C is ``signoff sim signoff/bias.toml top --corner tt
+--samples 30``, D is ``signoff run signoff/core.toml``, E is the design
+notes' record runs on the schematic (``make records``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 8 8 8 6 10 6
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - Trimmed output current
+     - trimmed at 27 C and 1.8 V, read at 27 C and 1.62 to 1.98 V
+     - 9.988
+     - 10.033
+     - 10.085
+     - uA
+     - extracted
+     - A
+   * - Trimmed error, output 0
+     - as above
+     -
+     - 0.33
+     - 0.85
+     - %
+     - extracted
+     - A
+   * - Trimmed error, all eight outputs
+     - tt, 30 fixed-seed dies, output 0 trimmed through the pad, mean and
+       worst (three sigma about the mean in brackets)
+     -
+     - −0.08
+     - 2.24 (2.63)
+     - %
+     - extracted
+     - C
+   * - Output current at the trimmed code
+     - 0 C
+     - 8.98
+     - 9.00
+     - 9.04
+     - uA
+     - extracted
+     - A
+   * - Output current at the trimmed code
+     - 110 C
+     - 13.28
+     - 13.37
+     - 13.48
+     - uA
+     - extracted
+     - A
+   * - gm·R against its 27 C value
+     - 0 to 110 C, trimmed code
+     -
+     - 2.86
+     - 2.94
+     - %
+     - extracted
+     - A
+   * - Supply sensitivity of the trimmed output
+     - 1.62 to 1.98 V, 27 C
+     -
+     - 0.08
+     - 0.09
+     - %
+     - extracted
+     - A
+   * - Untrimmed current, code 16
+     - 27 C, fast_hot to slow_cold
+     - 7.52
+     - 9.60
+     - 13.07
+     - uA
+     - extracted
+     - A
+   * - Untrimmed die sigma, code 16
+     - 27 C, 30 dies a corner
+     -
+     - 1.18
+     - 1.18
+     - %
+     - extracted
+     - B
+   * - Trim step between adjacent codes
+     - 27 C
+     - 1.58
+     -
+     - 2.75
+     - %
+     - extracted
+     - A
+   * - Span margin of codes 0 to 31 around 10 uA
+     - 27 C
+     - 4.62
+     -
+     -
+     - %
+     - extracted
+     - A
+   * - Output mismatch sigma between outputs
+     - untrimmed, 30 dies a corner
+     -
+     - 0.61
+     - 0.61
+     - %
+     - extracted
+     - A
+   * - Pad current against client current
+     - pad 0.4 to 1.2 V
+     -
+     - 0.066
+     - 0.107
+     - %
+     - extracted
+     - A
+   * - Output resistance
+     - 0.4 to 1.2 V average
+     - 90
+     - 107
+     -
+     - MΩ
+     - schematic
+     - E
+   * - Start-up after a 10 us supply ramp
+     - to within 1 % of final, codes 0 and 31
+     -
+     - 13.64
+     - 13.73
+     - us
+     - extracted
+     - A
+   * - Loop phase margin
+     - codes 0 and 31
+     - 73.0
+     -
+     -
+     - deg
+     - extracted
+     - A
+   * - Core supply current
+     - outputs excluded, tt
+     -
+     - 39.7
+     -
+     - uA
+     - extracted
+     - A
+   * - Output noise density, one output
+     - 1 kHz, trimmed code
+     - 28.4
+     - 29.6
+     - 33.9
+     - pA/√Hz
+     - estimate from .noise
+     - A
+   * - Output noise, one output
+     - 10 Hz to 1 MHz
+     - 7.71
+     - 7.71
+     - 8.86
+     - nA rms
+     - estimate from .noise
+     - A
+   * - Model against transistors
+     - trimmed output at the corner's temperature and supply
+     -
+     -
+     - 0.022
+     - %
+     - model
+     - A
+   * - Core area
+     - bias_core, 148.8 by 146.1 um
+     -
+     - 21,743
+     -
+     - um²
+     - layout
+     - D
+
+Output current over temperature
+-------------------------------
+
+.. image:: datasheet_temperature.png
+
+The output rises from about 9.0 uA at 0 C to 13.4 uA at 110 C at every
+corner, because the beta multiplier holds gm·R constant while mobility falls
+and the resistor's own coefficient is small. gm·R of a unit nfet_01v8 biased
+by an output moves by at most 2.94 % over the same range (run A).
+
+Trimming
+--------
+
+.. image:: datasheet_trim_law.png
+
+The core resistance is a string of 77 fixed units and switched segments of
+16, 8, 4, 2 and 1 units of one res_high_po device (5.73 by 1.055 um). The
+core current goes as the resistance to a power near −1.9 (−1.81 at fast_hot
+to −2.02 at slow_cold), so each code raises the current by 1.6 to 2.8 %.
+The untrimmed current at every corner and three sigma of the die spread lie
+inside the range of codes 0 to 31.
+
+The tester's procedure (tester/trim.py) trims one output through the pad at
+27 C and 1.8 V:
+
+#. Set test to 1, select an output with sel, and hold the pad at 0.8 V.
+#. Read the pad current at code 16, 20 us after the code is set.
+#. Set the code that the 1/R² law with an effective unit count of 112 puts
+   at 10 uA, and read it.
+#. Correct the code from the local exponent of the two readings if needed,
+   then step one code at a time until two readings bracket 10 uA, and keep
+   the closer code.
+#. Program the code, and set test to 0.
+
+It takes at most six readings (two to three on the simulated corners, which
+chose codes 18, 3 and 29 at tt, slow_cold and fast_hot, each the best code).
+It refuses a missing, non-numeric, negative, out-of-range or stale reading
+and a target outside the code range, with an error that lists the readings.
+The other seven outputs are not read, so their error holds the mismatch
+between outputs as well as the code step. Over 30 fixed-seed dies at tt the
+error of all eight outputs has a mean of −0.08 % and a sigma of 0.85 %, its
+worst is 2.24 % and three sigma about the mean reaches 2.63 %. The trimmed
+output itself is never more than 0.96 % off (run C).
+
+Test mode and pad
+-----------------
+
+In test mode the selected output leaves its client and sinks into the pad,
+while the other seven stay on their clients. The pad current matches the
+same output's current into its client within 0.11 % for a pad voltage of
+0.4 to 1.2 V. After test mode is left, the top bench reads the eight outputs
+20 us later, and each is within 0.83 % of 10 uA at every corner (run A).
+
+Start-up and loop
+-----------------
+
+The core starts from a 10 us supply ramp without an enable and settles within
+13.73 us at the corners and 15.5 us at the crossings of the ranges (fast
+transistors and hot at 1.62 V). The start-up circuit draws no current once
+the core runs. The OTA loop holds at least 73 degrees of phase margin at
+codes 0 and 31.
+
+Noise
+-----
+
+The output noise is an estimate from ``.noise`` of the extracted core, dist
+and one sink into its client, at the tester's code and each corner's
+temperature and supply, printed by the model bench (run A). ngspice's
+devices are silent in a transient, so no transient figure contains noise.
+The poly resistors carry 11 to 13 % of the noise power, and the sink mirror
+and the reference mirror most of the rest.
+
+Layout
+------
+
+.. image:: bias_core_layout.png
+   :width: 400
+
+The drawn core (bgm, ota, startup and trim_array) is 148.8 by 146.1 um
+(21,743 um²), with 1,281 fF of extracted wiring capacitance (run D). It
+passes the kit's KLayout DRC deck and Magic's full rules and matches its
+schematic in LVS. dist, the eight sinks and the decoder are not drawn.

@@ -14,7 +14,7 @@ rindle-bias is a trimmed constant-gm bias-current IP for SKY130. It sinks eight 
  └─────────────────────────────────────────────────────┘    └── sink ×8 ──► pad bus ──► pad
 ```
 
-The beta multiplier (bgm) runs equal currents in its two branches, and the OTA holds na and nb equal. MP3 copies the branch current into a wide-swing cascode reference (dist), and eight cascoded sinks copy that reference 1:1. Each sink reaches its client pin through one transmission gate and the shared pad bus through another. The design is described in [doc/design_notes.rst](doc/design_notes.rst).
+The beta multiplier (bgm) runs equal currents in its two branches, and the OTA holds na and nb equal. MP3 copies the branch current into a wide-swing cascode reference (dist), and eight cascoded sinks copy that reference 1:1. Each sink reaches its client pin through one transmission gate and the shared pad bus through another. The user's figures, with the source and run of each, are in the datasheet, [doc/datasheet.rst](doc/datasheet.rst). The design is described in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
@@ -22,7 +22,7 @@ The core (bgm, ota, startup and trim_array) is drawn in layout/ and checked by `
 
 ![bias_core layout](doc/bias_core_layout.png)
 
-Every row of `signoff run signoff/bias.toml` (SIGNOFF OPEN) simulates the extracted core, with dist, the sinks and the decoder on schematic transistors with their estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C). The mismatch row runs 30 fixed-seed samples at each corner.
+Every row of `signoff run signoff/bias.toml` (SIGNOFF PASS) simulates the extracted core, with dist, the sinks and the decoder on schematic transistors with their estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C). The mismatch row runs 30 fixed-seed samples at each corner.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -88,4 +88,4 @@ Both commands draw the core first (`make layout` writes build/layout/bias_core.g
 | model/ | the Python model of output current and the block simulations that fill its parameters |
 | scripts/ | the Monte Carlo record of the untrimmed spread, the trim array's wiring resistance record, the model's records and the datasheet's plots |
 | tests/ | the project's own tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design notes, the design review and the layout plot |
+| doc/ | the datasheet with its plots, the design notes, the design review and the layout plot |
