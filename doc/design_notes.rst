@@ -490,7 +490,10 @@ The threshold Vt is a fitted figure that makes the small supply term of the
 switches come out right. It is not a device threshold. The mismatch sigmas
 are the code-16 figures of ``make montecarlo`` and the worst of the
 mismatch row, because a Monte Carlo inside the bench would cost it minutes
-at every corner.
+at every corner. A scratch trial of 30 dies inside the bench gave an output
+sigma of 1.55 %, against 0.5 to 0.6 % in the mismatch row. The trial may
+have measured the whole die-to-die spread rather than the spread between
+outputs, but this was not examined, and the trial is not part of the bench.
 
 .. list-table::
    :header-rows: 1
