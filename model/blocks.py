@@ -85,23 +85,7 @@ foreach code CODES
   echo array_ohm_$code = $&ohm
 end
 
-alterparam code = 0
-reset
-dc temp 0 110 1
-let ohm = v(ns)/i(vrgnd)
-foreach degrees 0 27 55 110
-  let value = ohm[$degrees]
-  echo array_ohm_0_temp_$degrees = $&value
-end
-
-alterparam code = 31
-reset
-dc temp 0 110 1
-let ohm = v(ns)/i(vrgnd)
-foreach degrees 0 27 55 110
-  let value = ohm[$degrees]
-  echo array_ohm_31_temp_$degrees = $&value
-end
+SWEEPS
 
 alterparam code = 31
 reset
@@ -259,11 +243,26 @@ def solve(rows, values):
     return [determinant([[*row[:k], value, *row[k + 1:]] for row, value in zip(rows, values)]) / whole for k in range(3)]
 
 
+# Temperature sweep of the array at one code
+ARRAY_SWEEP = """
+alterparam code = {code}
+reset
+dc temp 0 110 1
+let ohm = v(ns)/i(vrgnd)
+foreach degrees 0 27 55 110
+  let value = ohm[$degrees]
+  echo array_ohm_{code}_temp_$degrees = $&value
+end
+"""
+
+
 def array(simulator):
     """Unit and switch resistances of the drawn array, at 27 C."""
     from_writer = fixed_units()
     codes = " ".join(str(code) for code in bias_model.CODES)
-    text = simulator.run("array", simulator.deck("Trim array", ARRAY.replace("CODES", codes), 27, 1.8, drive="drive"))
+    sweeps = "".join(ARRAY_SWEEP.format(code=code) for code in (0, 31))
+    control = ARRAY.replace("CODES", codes).replace("SWEEPS", sweeps)
+    text = simulator.run("array", simulator.deck("Trim array", control, 27, 1.8, drive="drive"))
     names = [f"array_ohm_{code}" for code in bias_model.CODES]
     names += [f"array_ohm_{code}_temp_{temp}" for code in (0, 31) for temp in (0, 27, 55, 110)]
     names += ["array_ohm_31_drive_low", "array_ohm_31_drive_high"]

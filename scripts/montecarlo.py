@@ -2,30 +2,16 @@
 # Untrimmed spread over mismatch
 import argparse
 import pathlib
-import re
 import statistics
 import subprocess
 import sys
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from model.blocks import read_figures  # noqa: E402
+
 CURRENTS = ("i_code0_ua", "i_code16_ua", "i_code31_ua")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 TARGET_UA = 10.0
-
-
-def read_figures(text, names):
-    """The last value printed as 'name = number' for each name; a missing or garbled one raises."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1] in names:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise ValueError(f"{match[1]} is not a number: {line.strip()!r}") from None
-    if missing := [name for name in names if name not in found]:
-        raise ValueError(f"no value for {', '.join(missing)}")
-    return found
 
 
 def spread(dies, target=TARGET_UA):
