@@ -47,7 +47,7 @@ Every row of `signoff run signoff/bias.toml` (SIGNOFF PASS) simulates the extrac
 
 The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 3 and 29 at tt, slow_cold and fast_hot, the best code at each, in two or three pad readings. The design notes compare each row with the schematic core. Extraction moves only the phase margin (−1.0 degree) and the start-up (+0.3 us), because it adds capacitance and no resistance. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margin at fast_hot from 4.78 to 4.11 %.
 
-Every open item and its reason is in [signoff/pending](signoff/pending). The design-review records are in the design notes.
+The release runs end as follows: `signoff run signoff/core.toml --release` with "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and `signoff run signoff/bias.toml --release` with "SIGNOFF PASS bias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". Nothing stands in [signoff/pending](signoff/pending). The design-review records are in the design notes.
 
 ## Pins
 
