@@ -72,7 +72,7 @@ Run the sign-off at every corner and the project's own tests:
 
     make test
 
-Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 160 s on 8 cores, of which the whole circuit's sign-off takes about 130 s and the core's 17 s. The logic and flow benches came later and take about 35 and 60 s on their own (`make logic`), and the CI time was not measured again with them. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow.
+Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 241 s on 8 cores, of which the core's sign-off takes about 20 s and the whole circuit's about 220 s, with the logic and flow benches (about 35 and 60 s on their own, `make logic`) and the three planted faults. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow.
 
 ## Files
 
