@@ -451,7 +451,7 @@ all eight outputs. No figure of that last run feeds the model.
      - slow_cold
      - fast_hot
    * - N0, Ru at 27 C (Ω)
-     - drawn array alone (core unpowered, 10 uA), code 0; N0 from cells/trim_array.py
+     - drawn array alone (core unpowered, 10 uA), code 0, and N0 from cells/trim_array.py
      - 77, 132.51
      - 77, 114.06
      - 77, 150.36
@@ -945,10 +945,12 @@ three corners (scratch copy, ``signoff sim signoff/bias.toml trimsweep
 --corner tt,slow_cold,fast_hot --schematic``). The kit's plain ngspice
 library differs. Its 5p73 model gives a 1.055 um unit +1.8 %, −11 % and
 +12 % against the generic model at tt, slow_cold and fast_hot, because its
-end resistance and its corner spread are larger. That spread would take the
-untrimmed current outside the code range at the resistor corners, so the
-trim range rests on the generic model's corners. This is an open point of
-the design (see the design review).
+end resistance and its corner spread are larger. The kit's combined model
+set, which signoff simulates, defines res_high_po_5p73 as the generic model
+at w = 5.73. The fixed-width spread would take the untrimmed current outside
+the code range at the resistor corners, so the trim range rests on the
+combined set's corners. This is an open point of the design (see the design
+review).
 
 Records
 -------

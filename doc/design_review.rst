@@ -219,8 +219,9 @@ are in the design notes.
        res_high_po_5p73. In the kit's plain ngspice library that model gives
        a 1.055 um unit −11 % and +12 % against the generic model at the
        resistor corners, which would take the untrimmed current out of the
-       code range. signoff's model set gives the same currents for both
-       names.
+       code range. The kit's combined model set, which signoff simulates,
+       defines res_high_po_5p73 as the generic model at w = 5.73 and gives
+       the same currents for both names.
      - open
      - Not mended. The trim range rests on the generic model's corners, which
        the design notes state.
