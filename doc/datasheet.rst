@@ -97,8 +97,9 @@ Typical figures are at tt, and minimum and maximum figures are the extremes
 over the three corners unless a corner is named.
 Runs: A is ``signoff run signoff/bias.toml`` (``make test``), B is ``make
 montecarlo``, C is ``signoff sim signoff/bias.toml top --corner tt
---samples 30``, D is ``signoff run signoff/core.toml``, E is the design
-notes' record runs on the schematic (``make records``).
+--samples 30``, D is ``signoff run signoff/core.toml``, and E is a record
+run on the schematic core before it was drawn (design notes, sections
+Distribution and outputs and Records).
 
 .. list-table::
    :header-rows: 1
