@@ -1281,6 +1281,12 @@ output 0 at least 5.81 uA at all seven corners).
      - 52.4
      - 36.1
 
+A third ``make crossings``, after the trim bench became the product
+procedure on a powered part, gave every figure above again and took 872 s
+on two parallel runs. The procedure chose codes 3, 29, 28, 4 and 17 at
+ss_cold_high, ff_hot_low, ss_res_high, ff_res_low and ss_cold_typical, each
+the best code, in two or three pad readings.
+
 Integration method
 ------------------
 
