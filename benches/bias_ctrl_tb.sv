@@ -50,25 +50,23 @@ module bias_ctrl_tb;
         end
     endtask
 
-    initial begin
+    // Hold test low with sel and trim at one unknown level, and count
+    task automatic reset_step(input logic level, input string label);
         int count;
 
-        // Power up with test low and sel and trim undriven
         test = 1'b0;
-        sel  = 3'bz;
-        trim = 5'bz;
+        sel  = {3{level}};
+        trim = {5{level}};
         #20;
         count = unknown_enables();
         reset_unknown += count;
-        $display("reset: test low, sel and trim undriven, %0d unknown enables", count);
+        $display("reset: test low, sel and trim %s, %0d unknown enables", label, count);
+    endtask
 
-        // Hold test low with sel and trim unknown
-        sel  = 3'bx;
-        trim = 5'bx;
-        #20;
-        count = unknown_enables();
-        reset_unknown += count;
-        $display("reset: test low, sel and trim unknown, %0d unknown enables", count);
+    initial begin
+        // Power up with sel and trim undriven, then unknown
+        reset_step(1'bz, "undriven");
+        reset_step(1'bx, "unknown");
 
         // Run every input combination
         for (int code = 0; code < 512; code++)
