@@ -124,10 +124,11 @@ def gate_row(shapes, left, right, side, w, ends):
     return metal, (licons[0], licons[-1] + CUT)
 
 
-def mos(cell, device, w, l, fingers=1, x=0.0, y=0.0, gate="top", join=False):
+def mos(cell, device, w, l, fingers=1, x=0.0, y=0.0, gate="top", join=False, end=SD):
     """Draw a MOS device of parallel fingers sharing diffusion.
 
-    (x, y) is the lower left corner of the diffusion. Terminals alternate
+    (x, y) is the lower left corner of the diffusion, and the diffusion runs
+    end past the outer gate edges. Terminals alternate
     from the left, source first. The gate fingers meet in a poly bar with
     its contact row on the side named by gate ("top" or "bottom"). A gate
     string of one letter a finger ("t" or "b", as "tbbt") instead contacts
@@ -139,12 +140,13 @@ def mos(cell, device, w, l, fingers=1, x=0.0, y=0.0, gate="top", join=False):
     """
     implant, well, low = DEVICES[device]
     shapes = Shapes()
-    length = (fingers + 1) * SD + fingers * l
     pitch = SD + l
+    length = 2 * end + (fingers - 1) * SD + fingers * l
     device_box = shapes.add(DIFF, 0, 0, length, w)
+    gates = [end + index * pitch for index in range(fingers)]
 
     # Source and drain contacts
-    centres = [SD / 2 + index * pitch for index in range(fingers + 1)]
+    centres = [end / 2] + [left + l + SD / 2 for left in gates[:-1]] + [gates[-1] + l + end / 2]
     licons = fill(0.04, w - 0.04, CUT, LICON_SPACE)
     straps = []
     for centre in centres:
@@ -162,7 +164,6 @@ def mos(cell, device, w, l, fingers=1, x=0.0, y=0.0, gate="top", join=False):
         straps.append([snap(centre - STRAP / 2), m1_low, snap(centre + STRAP / 2), m1_high])
 
     # Gate fingers and their contact rows
-    gates = [SD + index * pitch for index in range(fingers)]
     reach = GATE_ROW + CUT + 0.08
     gate_metal = []
     if gate in ("top", "bottom"):
@@ -286,9 +287,9 @@ PAD = 0.6
 BUS = 0.4
 
 
-def dummy(cell, device, w, l, x, y, gate="top"):
+def dummy(cell, device, w, l, x, y, gate="top", end=SD):
     """Draw a one-finger dummy whose gate is strapped to its left terminal."""
-    unit = mos(cell, device, w, l, 1, x, y, gate)
+    unit = mos(cell, device, w, l, 1, x, y, gate, end=end)
     bridge(cell, unit.terminals[0], unit.gate[0])
     return unit
 
@@ -381,38 +382,75 @@ def enclose(boxes, margin):
     return grow(outline(boxes), margin)
 
 
+# Matched rows
+# Every unit of a matched row sits on its own island of one shape, with a
+# dummy of the same shape at each end, so that every gate sees the same
+# diffusion on both sides. The models move threshold and mobility with the
+# distance from a gate to the end of its diffusion, and the extraction does
+# not pass that distance on. Ends of 1 um on the 8/8 units keep the stress
+# shift of the branch current near 0.3 %.
+MATCHED_END = 1.0
+ISLAND_GAP = 0.5
+
+
+def island_row(cell, device, w, l, sides, end=SD, x=0.0):
+    """Draw one unit an island between two dummies, every unit source left.
+
+    sides holds the gate contact side of each unit ("t" or "b"), or is a
+    count for units contacted on top. Returns every device from the left
+    and the units alone."""
+    if isinstance(sides, int):
+        sides = "t" * sides
+    devices = [dummy(cell, device, w, l, x, 0, end=end)]
+    for side in sides:
+        devices.append(mos(cell, device, w, l, 1, devices[-1].diffusion[2] + ISLAND_GAP, 0, gate=side, end=end))
+    devices.append(dummy(cell, device, w, l, devices[-1].diffusion[2] + ISLAND_GAP, 0, end=end))
+    return devices, devices[1:-1]
+
+
+def gate_bar(cell, units, reach=()):
+    """Join the top gate contacts of a row of units in one metal-1 bar.
+
+    The bar also spans the straps in reach, which are to be joined to it."""
+    first, last = units[0].gate[0], units[-1].gate[0]
+    bar = (min([first[0]] + [strap[0] for strap in reach]), first[1],
+           max([last[2]] + [strap[2] for strap in reach]), first[3])
+    box(cell, MET1, *bar)
+    return bar
+
+
+def drains(units, pattern, name):
+    return [unit.terminals[1] for unit, kind in zip(units, pattern) if kind == name]
+
+
 # Mirror MP1 and MP2
 
 def mirror_p(layout):
     cell = layout.create_cell("mirror_p")
     device, w, l = "pfet_01v8_lvt", 8, 8
-    gap = 0.5
+    pattern = "ABBAABBA"
 
     # Draw the row D A B B A A B B A D
-    left = dummy(cell, device, w, l, 0, 0)
-    x = left.diffusion[2] + gap
-    row = mos(cell, device, w, l, 8, x, 0)
-    right = dummy(cell, device, w, l, row.diffusion[2] + gap, 0)
-    units = [left, row, right]
+    devices, units = island_row(cell, device, w, l, len(pattern), MATCHED_END)
     for layer, margin in ((PSDM, IMPLANT_ENCLOSURE), (LVTN, LVT_ENCLOSURE), (NWELL, WELL_ENCLOSURE)):
-        cover(cell, units, layer, margin)
+        cover(cell, devices, layer, margin)
+    gate = gate_bar(cell, units)
 
     # Join the drains on metal 2
-    t = row.terminals
-    na = bus(cell, [t[0], t[4], t[8]], 0.75 * w)
-    nb = bus(cell, [t[2], t[6]], 0.25 * w)
-    gate = row.gate[0]
+    na_drains, nb_drains = drains(units, pattern, "A"), drains(units, pattern, "B")
+    na = bus(cell, na_drains, 0.75 * w)
+    nb = bus(cell, nb_drains, 0.25 * w)
     top = gate[1] + PAD
     pads = {
-        "na": [stub(cell, (t[4][0] + t[4][2]) / 2, na[1], top)],
-        "nb": [stub(cell, (t[2][0] + t[2][2]) / 2, nb[3], -0.3 - PAD)],
-        "pg": [gate_pad(cell, gate, (t[2][0] + t[2][2]) / 2 + (l + SD) / 2)],
+        "na": [stub(cell, middle(na_drains[1]), na[1], top)],
+        "nb": [stub(cell, middle(nb_drains[1]), nb[3], -0.3 - PAD)],
+        "pg": [gate_pad(cell, gate, middle(units[2].gate[0]))],
     }
 
     # Tie the sources and dummies to the n-well ring
-    inner = enclose([unit.extent for unit in units] + [b for boxes in pads.values() for b in boxes], 0.35)
+    inner = enclose([unit.extent for unit in devices] + [b for boxes in pads.values() for b in boxes], 0.35)
     sides, _ = ring(cell, "n", *inner)
-    for strap in [t[1], t[3], t[5], t[7]] + left.terminals + right.terminals:
+    for strap in [unit.terminals[0] for unit in units] + devices[0].terminals + devices[-1].terminals:
         extend(cell, strap, inner[1])
     return cell, finish(cell, pads, {"vdd": sides})
 
@@ -422,45 +460,34 @@ def mirror_p(layout):
 def mirror_n(layout):
     cell = layout.create_cell("mirror_n")
     device, w, l = "nfet_01v8", 8, 8
-    gap = 0.5
+    pattern = "BBABB"
 
-    # Draw the row D M2 M2 M1 M2 M2 D, each M2 pair on its own diffusion
-    units = [dummy(cell, device, w, l, 0, 0)]
-    for fingers in (2, 1, 2):
-        units.append(mos(cell, device, w, l, fingers, units[-1].diffusion[2] + gap, 0))
-    units.append(dummy(cell, device, w, l, units[-1].diffusion[2] + gap, 0))
-    left, diode, right = units[1:4]
-    cover(cell, units, NSDM, IMPLANT_ENCLOSURE)
+    # Draw the row D M2 M2 M1 M2 M2 D
+    devices, units = island_row(cell, device, w, l, len(pattern), MATCHED_END)
+    cover(cell, devices, NSDM, IMPLANT_ENCLOSURE)
+    diode = units[pattern.index("A")]
+    others = [unit for unit, kind in zip(units, pattern) if kind == "B"]
 
     # Join the gates and the diode's drain
-    gate = (left.gate[0][0], left.gate[0][1], right.gate[0][2], left.gate[0][3])
-    box(cell, MET1, *gate)
-    extend(cell, diode.terminals[0], gate[1] + 0.1)
+    gate = gate_bar(cell, units)
+    extend(cell, diode.terminals[1], gate[1] + 0.1)
 
     # Join the M2 drains and sources on metal 2
-    nb = bus(cell, [left.terminals[1], right.terminals[1]], 0.75 * w)
-    ns = bus(cell, [left.terminals[0], left.terminals[2], right.terminals[0], right.terminals[2]], 0.25 * w)
+    nb = bus(cell, [unit.terminals[1] for unit in others], 0.75 * w)
+    ns = bus(cell, [unit.terminals[0] for unit in others], 0.25 * w)
     top = gate[1] + PAD
     pads = {
-        "na": [gate_pad(cell, gate, (diode.diffusion[0] + diode.diffusion[2]) / 2)],
-        "nb": [stub(cell, middle(left.terminals[1]), nb[1], top)],
-        "ns": [stub(cell, middle(left.terminals[2]), ns[3], -0.3 - PAD)],
+        "na": [gate_pad(cell, gate, middle(diode.gate[0]))],
+        "nb": [stub(cell, middle(others[0].terminals[1]), nb[1], top)],
+        "ns": [stub(cell, middle(others[0].terminals[0]), ns[3], -0.3 - PAD)],
     }
 
     # Tie M1's source and the dummies to the substrate ring
-    inner = enclose([unit.extent for unit in units] + [b for boxes in pads.values() for b in boxes], 0.35)
+    inner = enclose([unit.extent for unit in devices] + [b for boxes in pads.values() for b in boxes], 0.35)
     sides, _ = ring(cell, "p", *inner)
-    for strap in [diode.terminals[1]] + units[0].terminals + units[-1].terminals:
+    for strap in [diode.terminals[0]] + devices[0].terminals + devices[-1].terminals:
         extend(cell, strap, inner[1])
     return cell, finish(cell, pads, {"vss": sides})
-
-
-def centroid_row(cell, device, w, l, gate="top"):
-    """Draw four halves A B B A between two dummies, from the origin."""
-    left = dummy(cell, device, w, l, 0, 0)
-    pair = mos(cell, device, w, l, 4, left.diffusion[2] + 0.5, 0, gate=gate)
-    right = dummy(cell, device, w, l, pair.diffusion[2] + 0.5, 0)
-    return [left, pair, right], pair
 
 
 # OTA input pair, tail and second-stage sink
@@ -472,55 +499,59 @@ def ota_n(layout):
 
     # Draw D A B B A D, then the tail and the sink
     # The pair is four halves of 0.5/10, A (xinn) contacted above and B (xinp) below.
-    units, pair = centroid_row(cell, device, 0.5, 10, gate="tbbt")
-    tail = mos(cell, device, 1, 10, 1, units[-1].diffusion[2] + gap, 0, gate="t")
+    devices, halves = island_row(cell, device, 0.5, 10, "tbbt")
+    tail = mos(cell, device, 1, 10, 1, devices[-1].diffusion[2] + gap, 0, gate="t")
     sink = mos(cell, device, 3, 10, 1, tail.diffusion[2] + gap, 0, gate="t")
-    units += [tail, sink]
+    units = devices + [tail, sink]
     cover(cell, units, NSDM, IMPLANT_ENCLOSURE)
     cover(cell, units, LVTN, LVT_ENCLOSURE)
-    t = pair.terminals
-    a_left, b_left, b_right, a_right = pair.gate
+    a_left, b_left, b_right, a_right = halves
 
-    # Route the top channel: diode and na tracks, pads above them
+    # Route the top channel: diode, na and first tracks, pads above them
     roof = max(unit.drawn[3] for unit in units)
-    diode_y, na_y = roof + 0.6, roof + 1.4
-    pad_y = na_y + 0.6
-    for strap in (t[0], t[4]):
-        rise(cell, middle(strap), strap[3], diode_y)
-        via_on(cell, middle(strap), diode_y)
-    track(cell, middle(t[0]), middle(t[4]), diode_y)
-    for metal in (a_left, a_right, tail.gate[0]):
+    diode_y, na_y, first_y = roof + 0.6, roof + 1.4, roof + 2.2
+    pad_y = first_y + 0.6
+    for y, straps in ((diode_y, [a_left.terminals[1], a_right.terminals[1]]),
+                      (first_y, [b_left.terminals[1], b_right.terminals[1]])):
+        for strap in straps:
+            rise(cell, middle(strap), strap[3], y)
+            via_on(cell, middle(strap), y)
+        track(cell, middle(straps[0]), middle(straps[1]), y)
+    for metal in (a_left.gate[0], a_right.gate[0], tail.gate[0]):
         rise(cell, middle(metal), metal[3], na_y)
         via_on(cell, middle(metal), na_y)
-    track(cell, middle(a_left), middle(tail.gate[0]), na_y)
-    via_on(cell, middle(b_left), diode_y)
-    via_on(cell, middle(b_right), na_y)
+    track(cell, middle(a_left.gate[0]), middle(tail.gate[0]), na_y)
+    diode_x, na_x, first_x = middle(b_left.gate[0]), middle(b_right.gate[0]), middle(b_right.terminals[0])
+    via_on(cell, diode_x, diode_y)
+    via_on(cell, na_x, na_y)
+    via_on(cell, first_x, first_y)
     pads = {
-        "diode": [top_pad(cell, middle(b_left), diode_y, pad_y)],
-        "na": [top_pad(cell, middle(b_right), na_y, pad_y)],
-        "first": [top_pad(cell, middle(t[2]), t[2][3], pad_y)],
+        "diode": [top_pad(cell, diode_x, diode_y, pad_y)],
+        "na": [top_pad(cell, na_x, na_y, pad_y)],
+        "first": [top_pad(cell, first_x, first_y, pad_y)],
         "oa": [top_pad(cell, middle(sink.terminals[1]), sink.terminals[1][3], pad_y)],
         "bias": [top_pad(cell, middle(sink.gate[0]), sink.gate[0][3], pad_y)],
     }
 
     # Route the bottom channel: tail and nb tracks
     tail_y, nb_y = -1.2, -2.0
-    for strap in (t[1], t[3], tail.terminals[1]):
+    sources = [half.terminals[0] for half in halves] + [tail.terminals[1]]
+    for strap in sources:
         rise(cell, middle(strap), strap[1], tail_y)
         via_on(cell, middle(strap), tail_y)
-    track(cell, middle(t[1]), middle(tail.terminals[1]), tail_y)
-    for metal in (b_left, b_right):
+    track(cell, middle(sources[0]), middle(sources[-1]), tail_y)
+    for metal in (b_left.gate[0], b_right.gate[0]):
         rise(cell, middle(metal), metal[1], nb_y)
         via_on(cell, middle(metal), nb_y)
-    track(cell, middle(b_left), middle(b_right), nb_y)
-    x = middle(b_left)
+    track(cell, middle(b_left.gate[0]), middle(b_right.gate[0]), nb_y)
+    x = middle(b_left.gate[0])
     pads["nb"] = [(x - PAD / 2, nb_y - PAD, x + PAD / 2, nb_y)]
     box(cell, MET2, *pads["nb"][0])
 
     # Tie the dummies, the tail and the sink sources to the substrate ring
     inner = enclose([unit.extent for unit in units] + [b for boxes in pads.values() for b in boxes], 0.35)
     sides, _ = ring(cell, "p", *inner)
-    for strap in units[0].terminals + units[2].terminals + [tail.terminals[0], sink.terminals[0]]:
+    for strap in devices[0].terminals + devices[-1].terminals + [tail.terminals[0], sink.terminals[0]]:
         extend(cell, strap, inner[1])
     return cell, finish(cell, pads, {"vss": sides})
 
@@ -531,43 +562,44 @@ def ota_p(layout):
     cell = layout.create_cell("ota_p")
     device = "pfet_01v8_lvt"
     gap = 1.0
+    pattern = "ABBA"
 
     # Draw D A B B A D, then the driver with its gate below
     # The load is four halves of 0.5/8, A (xlda) and B (xldb), on one gate bar.
-    units, load = centroid_row(cell, device, 0.5, 8)
-    driver = mos(cell, device, 6.5, 4, 1, units[-1].diffusion[2] + gap, 0, gate="bottom")
-    units.append(driver)
+    devices, halves = island_row(cell, device, 0.5, 8, len(pattern))
+    driver = mos(cell, device, 6.5, 4, 1, devices[-1].diffusion[2] + gap, 0, gate="bottom")
+    units = devices + [driver]
     for layer, margin in ((PSDM, IMPLANT_ENCLOSURE), (LVTN, LVT_ENCLOSURE), (NWELL, WELL_ENCLOSURE)):
         cover(cell, units, layer, margin)
-    t = load.terminals
-    gate = load.gate[0]
+    diodes = drains(halves, pattern, "A")
+    gate = gate_bar(cell, halves, reach=diodes)
 
-    # Diode-connect the load at both ends
-    bridge(cell, t[0], gate)
-    bridge(cell, t[4], gate)
+    # Diode-connect the A halves
+    for strap in diodes:
+        extend(cell, strap, gate[1] + 0.1)
 
-    # Join first below the row, from the load to the driver's gate
+    # Join first below the row, from the B halves to the driver's gate
     first_y = -1.4
-    rise(cell, middle(t[2]), t[2][1], first_y)
-    via_on(cell, middle(t[2]), first_y)
-    rise(cell, middle(driver.gate[0]), driver.gate[0][1], first_y)
-    via_on(cell, middle(driver.gate[0]), first_y)
-    track(cell, middle(t[2]), middle(driver.gate[0]), first_y)
-    x = middle(t[2])
+    first = drains(halves, pattern, "B") + [driver.gate[0]]
+    for metal in first:
+        rise(cell, middle(metal), metal[1], first_y)
+        via_on(cell, middle(metal), first_y)
+    track(cell, middle(first[0]), middle(first[-1]), first_y)
+    x = middle(first[0])
     pads = {"first": [(x - PAD / 2, first_y - PAD, x + PAD / 2, first_y)]}
     box(cell, MET2, *pads["first"][0])
 
     # Bring diode and oa to pads above the row
     roof = max(unit.drawn[3] for unit in units)
     pad_y = roof + 0.4
-    pads["diode"] = [top_pad(cell, middle(load.diffusion) - (8 + SD) / 2, gate[3], pad_y)]
+    pads["diode"] = [top_pad(cell, middle(halves[1].gate[0]), gate[3], pad_y)]
     drain = driver.terminals[1]
     pads["oa"] = [top_pad(cell, middle(drain), drain[3], pad_y)]
 
     # Tie the sources and dummies to the n-well ring
     inner = enclose([unit.extent for unit in units] + [b for boxes in pads.values() for b in boxes], 0.35)
     sides, _ = ring(cell, "n", *inner)
-    for strap in [t[1], t[3]] + units[0].terminals + units[2].terminals:
+    for strap in [half.terminals[0] for half in halves] + devices[0].terminals + devices[-1].terminals:
         extend(cell, strap, inner[1])
     extend(cell, driver.terminals[0], inner[3])
     return cell, finish(cell, pads, {"vdd": sides})
