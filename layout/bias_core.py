@@ -31,6 +31,7 @@ MIM_X = 110.5
 MIM_GAP = 1.3
 OA_LANE = 141.5
 CZ_LANE = 145.5
+OA_BESIDE_PG = 3.0
 VSS_SPINE = (0.0, SPINE)
 VDD_SPINE = (1.8, 1.8 + SPINE)
 
@@ -195,18 +196,24 @@ def draw(layout):
     track(top, cz.center().x, CZ_LANE, strips_y)
     box(top, MET4, CZ_LANE - 0.3, cc.pad("cz").top - 1.0, CZ_LANE + 0.3, strips_y)
 
-    # Connect oa to the Miller capacitor's bottom plate, with its pin on the right edge
-    tie(top, [ota_p.pad("oa"), ota_n.pad("oa")], oa_y, reach=[width - 0.3])
+    # Connect pg from the mirror gates to the start-up, with its pin on the top edge
+    gate = mirror_p.pad("pg")
+    pg_x = gate.center().x
+    tie(top, [gate, start.pad("pg")], pg_y)
+    drop(top, pg_x, gate.center().y, height - 0.3)
+    pin(top, MET3, "pg", pg_x - DROP / 2, height - 1.0, pg_x + DROP / 2, height)
+
+    # Connect oa to the Miller capacitor's bottom plate, with its pin beside pg
+    # The two pins sit side by side, so the strap that closes the loop in the
+    # level above is a few microns of metal.
+    oa_x = pg_x + OA_BESIDE_PG
+    tie(top, [ota_p.pad("oa"), ota_n.pad("oa")], oa_y, reach=[OA_LANE, oa_x])
     landing = cc.pad("oa")
     hop(top, OA_LANE, oa_y)
     drop(top, OA_LANE, landing.center().y, oa_y)
-    pin(top, MET4, "oa", width - 1.0, oa_y - TRACK / 2, width, oa_y + TRACK / 2)
-
-    # Connect pg from the mirror gates to the start-up, with its pin on the top edge
-    gate = mirror_p.pad("pg")
-    tie(top, [gate, start.pad("pg")], pg_y)
-    drop(top, gate.center().x, gate.center().y, height - 0.3)
-    pin(top, MET3, "pg", gate.center().x - DROP / 2, height - 1.0, gate.center().x + DROP / 2, height)
+    hop(top, oa_x, oa_y)
+    drop(top, oa_x, oa_y, height - 0.3)
+    pin(top, MET3, "oa", oa_x - DROP / 2, height - 1.0, oa_x + DROP / 2, height)
 
     # Label the start-up's sense node for the benches
     sense = start.pad("sense")
