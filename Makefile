@@ -4,10 +4,11 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG := signoff/bias.toml
 CROSSINGS := benches/records/crossings.toml
+DIFFUSION := benches/records/diffusion.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all run test signoff pytest venv montecarlo records crossings logic layout plots clean
+.PHONY: all run test signoff pytest venv montecarlo records crossings diffusion logic layout plots clean
 
 all: run
 
@@ -48,6 +49,12 @@ records: montecarlo
 # Run each block's shortest bench at the crossings of the ranges, and the power-up latch check
 crossings: layout
 	$(SIGNOFF) sim $(CROSSINGS) startup loop trim trimsweep pad gmr supply latch -j 2
+
+# Measure each finger's drawn diffusion ends and simulate the core with them
+diffusion: layout
+	$(SIGNOFF) extract signoff/core.toml bias_core
+	$(PYTHON_EXE) scripts/diffusion_ends.py build/layout/bias_core.gds build/extracted/bias_core.spice --out build/diffusion/bias_core.spice
+	$(SIGNOFF) sim $(DIFFUSION) diffusion --out build/diffusion/record -j 2
 
 # Check the decoder and take it through the stock flow
 logic: layout
