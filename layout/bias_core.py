@@ -24,13 +24,14 @@ LANDING = 0.6
 SPINE = 1.2
 
 # Floorplan (um)
-GAP = 1.5
+GAP = 1.0
+ROW_GAP = 1.5
 ROW_X = 4.0
 STRIPS_X = 8.0
-MIM_X = 110.5
+MIM_X = 132.0
 MIM_GAP = 1.3
-OA_LANE = 141.5
-CZ_LANE = 145.5
+OA_LANE = 126.5
+MIM_CLEARANCE = 2.0
 VSS_SPINE = (0.0, SPINE)
 VDD_SPINE = (1.8, 1.8 + SPINE)
 
@@ -128,26 +129,27 @@ def draw(layout):
     top = layout.create_cell("bias_core")
 
     # Place the trim array, the strips and the MOS rows from the bottom
+    # The M1/M2 row sits beside the OTA load, so that the rows fit above the
+    # trim array within the core's height. It stands 3 um clear of the load,
+    # where its ns drop passes the OTA's oa drop.
     trim = Placed(top, passives.trim_array(layout), 0, 0)
     strips = Placed(top, passives.resistor_strips(layout), STRIPS_X, trim.box.top + GAP)
     row = strips.box.top + GAP
     ota_n = Placed(top, mos.ota_n(layout), ROW_X, row)
     start = Placed(top, mos.startup(layout), ota_n.box.right + GAP, row)
-    ota_p = Placed(top, mos.ota_p(layout), ROW_X, ota_n.box.top + GAP)
-    mirror_n = Placed(top, mos.mirror_n(layout), ROW_X, ota_p.box.top + GAP)
-    mirror_p = Placed(top, mos.mirror_p(layout), ROW_X, mirror_n.box.top + GAP)
+    ota_p = Placed(top, mos.ota_p(layout), ROW_X, ota_n.box.top + ROW_GAP)
+    mirror_n = Placed(top, mos.mirror_n(layout), ota_p.box.right + 3.0, ota_n.box.top + ROW_GAP)
+    mirror_p = Placed(top, mos.mirror_p(layout), ROW_X, max(ota_p.box.top, mirror_n.box.top) + ROW_GAP)
 
-    # Place the MIMs beside the trim array, the Miller capacitor flipped
-    # Flipping the Miller capacitor brings its bottom-plate landing up, where oa
-    # reaches it down the lane beside the filter capacitor.
-    cc = Placed(top, passives.miller_capacitor(layout), MIM_X, 0, flip=True)
-    cf = Placed(top, passives.filter_capacitor(layout), MIM_X, cc.box.top + MIM_GAP)
+    # Place the MIMs beside the strips, Cc first
+    cc = Placed(top, passives.miller_capacitor(layout), MIM_X, strips.box.bottom)
+    cf = Placed(top, passives.filter_capacitor(layout), cc.box.right + MIM_GAP, strips.box.bottom)
     height = mirror_p.box.top
-    width = cc.box.right
+    width = max(cf.box.right, trim.box.right)
 
     # Choose the track heights
-    mirror_y = (mirror_n.box.top + mirror_p.box.bottom) / 2
-    ns_y = (ota_p.box.top + mirror_n.box.bottom) / 2
+    mirror_y = (max(ota_p.box.top, mirror_n.box.top) + mirror_p.box.bottom) / 2
+    ns_y = ota_n.box.top - 1.4
     lower_y = (strips.box.top + ota_n.box.bottom) / 2
     first_y = ota_p.box.bottom - 0.6
     diode_y = ota_n.box.top - 0.3
@@ -156,6 +158,7 @@ def draw(layout):
     vdd_y = ota_n.box.bottom + 3.0
     pg_y = mirror_p.box.top - 3.7
     strips_y = strips.box.bottom + 1.4
+    bias_y = cc.box.top + MIM_CLEARANCE
 
     # Connect na
     tie(top, [strips.pad("na"), ota_n.pad("na"), mirror_n.pad("na"), mirror_p.pad("na"), start.pad("na")], na_y)
@@ -183,24 +186,32 @@ def draw(layout):
     # Connect bias from the sink's gate to the filter resistor and its capacitor
     bias = strips.pad("bias")
     tie(top, [ota_n.pad("bias"), bias], lower_y)
-    box(top, VIA3, bias.center().x - 0.1, strips_y - 0.1, bias.center().x + 0.1, strips_y + 0.1)
-    plate = cf.pad("bias")
-    box(top, MET4, bias.center().x - 0.3, plate.top - 1.0, bias.center().x + 0.3, strips_y + 0.3)
 
-    # Connect cz from Rz down the lane to the Miller capacitor's top plate
+    # Bring bias over the Miller capacitor to the filter capacitor's top plate
+    # No other net may pass within 0.5 um of a MIM, so bias climbs above Cc.
+    plate = cf.pad("bias")
+    plate_x = plate.center().x
+    drop(top, bias.center().x, lower_y, bias_y)
+    hop(top, bias.center().x, bias_y)
+    track(top, bias.center().x, plate_x, bias_y)
+    box(top, MET4, plate_x - 0.3, plate.top - 1.0, plate_x + 0.3, bias_y)
+
+    # Connect cz from Rz along the strips to the Miller capacitor's top plate
     cz = strips.pad("cz")
+    cz_lane = cc.pad("cz").left + 1.0
     lift(top, cz.center().x, cz.center().y)
     drop(top, cz.center().x, cz.center().y, strips_y)
     hop(top, cz.center().x, strips_y)
-    track(top, cz.center().x, CZ_LANE, strips_y)
-    box(top, MET4, CZ_LANE - 0.3, cc.pad("cz").top - 1.0, CZ_LANE + 0.3, strips_y)
+    track(top, cz.center().x, cz_lane, strips_y)
+    box(top, MET4, cz_lane - 0.3, strips_y, cz_lane + 0.3, cc.pad("cz").bottom + 1.0)
 
-    # Connect oa to the Miller capacitor's bottom plate, with its pin on the right edge
-    tie(top, [ota_p.pad("oa"), ota_n.pad("oa")], oa_y, reach=[width - 0.3])
+    # Connect oa to the Miller capacitor's bottom plate, with its pin on the top edge
+    tie(top, [ota_p.pad("oa"), ota_n.pad("oa")], oa_y, reach=[OA_LANE])
     landing = cc.pad("oa")
     hop(top, OA_LANE, oa_y)
-    drop(top, OA_LANE, landing.center().y, oa_y)
-    pin(top, MET4, "oa", width - 1.0, oa_y - TRACK / 2, width, oa_y + TRACK / 2)
+    box(top, MET3, OA_LANE - DROP / 2, landing.bottom, OA_LANE + DROP / 2, height)
+    box(top, MET3, OA_LANE - DROP / 2, landing.bottom, landing.left + 0.5, landing.top)
+    pin(top, MET3, "oa", OA_LANE - DROP / 2, height - 1.0, OA_LANE + DROP / 2, height)
 
     # Connect pg from the mirror gates to the start-up, with its pin on the top edge
     gate = mirror_p.pad("pg")
@@ -213,14 +224,15 @@ def draw(layout):
     label(top, MET2, "sense", sense.center().x, sense.center().y)
 
     # Run the supply spines up the left edge
-    box(top, MET3, VSS_SPINE[0], trim.box.top - 0.6, VSS_SPINE[1], mirror_n.box.top)
+    box(top, MET3, VSS_SPINE[0], trim.box.top - 0.6, VSS_SPINE[1], ota_n.box.top)
     box(top, MET3, VDD_SPINE[0], vdd_y - 0.3, VDD_SPINE[1], height)
     pin(top, MET3, "vss", VSS_SPINE[0], lower_y - 0.5, VSS_SPINE[1], lower_y + 0.5)
     pin(top, MET3, "vdd", VDD_SPINE[0], height - 1.0, VDD_SPINE[1], height)
 
-    # Tie the rings to the spines
-    for group in (ota_n, mirror_n):
-        strap(top, group.side("vss", "left"), VSS_SPINE)
+    # Tie the rings to the spines, and the M1/M2 ring to the OTA's below it
+    strap(top, ota_n.side("vss", "left"), VSS_SPINE)
+    for x in (mirror_n.box.left + 5.0, ota_n.box.right - 5.0):
+        box(top, MET1, x, ota_n.side("vss", "top").bottom, x + 1.0, mirror_n.side("vss", "bottom").top)
     for group in (ota_p, mirror_p):
         strap(top, group.side("vdd", "left"), VDD_SPINE)
     ring_top = trim.side("vss", "top")
@@ -246,14 +258,14 @@ def draw(layout):
     hop(top, sum(VDD_SPINE) / 2, vdd_y)
     track(top, sum(VDD_SPINE) / 2, well_x, vdd_y)
 
-    # Tie the filter capacitor's bottom plate to the trim array's ring
+    # Tie the filter capacitor's bottom plate down to the trim array's ring
     ground = cf.pad("vss")
-    ring = trim.side("vss", "right")
-    x = ring.center().x
-    box(top, MET3, x - 0.3, ground.bottom, ground.left + 0.5, ground.top)
-    box(top, VIA2, x - 0.1, ground.top - 0.5, x + 0.1, ground.top - 0.3)
-    box(top, MET2, x - 0.25, ground.bottom, x + 0.25, ground.top)
-    ring_via(top, x, ground.bottom + 0.4, horizontal=False)
+    ring = trim.side("vss", "top")
+    x, y = ground.center().x, ring.center().y
+    box(top, MET3, x - 0.3, y - 0.3, x + 0.3, ground.top)
+    box(top, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(top, MET2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    ring_via(top, x, y, horizontal=True)
 
     # Pin the trim array's ground end and code inputs at the bottom edge
     for net in ("rgnd", "t0", "t1", "t2", "t3", "t4"):

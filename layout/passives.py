@@ -28,16 +28,26 @@ NPC_MARGIN = 0.095
 RPM_MARGIN = 0.2
 RPM_WIDTH = 1.27
 
-# Gaps between resistor units, side by side and end to end
+# Gap between resistor strips side by side
 SIDE_GAP = 0.48
-END_GAP = 0.4
 
 # Trim array
-UNIT_W, UNIT_L = (float(word.split("=")[1]) for word in trim_netlist.UNIT.split()[1:])
-TRIM_COLUMNS = 12
-TRIM_ROWS = (trim_netlist.FIXED_UNITS + sum(2 ** bit for bit in trim_netlist.SWITCH_FINGERS)) // TRIM_COLUMNS
-SWITCH_PITCH = 12.6
+# Units stand in columns with the stripes along y, so that units meet head
+# to head down a column. Spare slots, if any, hold dummy units at the top of
+# the first column.
+STRIPE_W = trim_netlist.STRIPE_WIDTH
+STRIPE_L = trim_netlist.STRIPE_LENGTH
+STRIPE_GAP = 0.28
+DUMMY_BODY = 0.6
+TRIM_ROWS = 12
+TRIM_UNITS = trim_netlist.FIXED_UNITS + 2 ** len(trim_netlist.SWITCHES) - 1
+TRIM_COLUMNS = -(-TRIM_UNITS // TRIM_ROWS)
+TRIM_SPARES = TRIM_COLUMNS * TRIM_ROWS - TRIM_UNITS
+TRIM_CLEARANCE = 0.8
+SWITCH_GAP = 2.6
 SWITCH_TRACK = 0.6
+TAP_WIDTH = 1.0
+TAP_PITCH = 1.5
 
 # Clearance from resistor poly to the tie ring
 RING_CLEARANCE = 1.2
@@ -119,53 +129,93 @@ def res_high_po(cell, x, y, w, l, vertical=False, implants=True):
     return poly, heads
 
 
-def trim_units(cell, origin):
-    """Place the trim units in a serpentine with a ring of dummies.
+def stripe_pitch():
+    return STRIPE_W + STRIPE_GAP
 
-    Rows run from the top, left to right and back. Returns the head metal of
-    every unit in string order, the dummy outline and the array outline."""
-    w, l = UNIT_W, UNIT_L
-    pitch_x = 2 * HEAD + l + END_GAP
-    pitch_y = w + SIDE_GAP
-    columns, rows = TRIM_COLUMNS + 2, TRIM_ROWS + 2
-    x0, y0 = origin
 
-    def corner(row, column):
-        return x0 + column * pitch_x, y0 + (rows - 1 - row) * pitch_y
+def unit_width():
+    return trim_netlist.STRIPES * stripe_pitch() - STRIPE_GAP
 
-    # active units in string order
+
+def row_pitch():
+    return 2 * HEAD + STRIPE_L + STRIPE_GAP
+
+
+def trim_unit(cell, x, y, spare=False):
+    """Draw one unit of parallel stripes from its lower left poly corner.
+
+    Returns the metal 1 of its lower and upper heads, each across every
+    stripe. A spare unit is covered in metal 1 as a dummy."""
     heads = []
-    for index in range(TRIM_COLUMNS * TRIM_ROWS):
-        row = 1 + index // TRIM_COLUMNS
-        step = index % TRIM_COLUMNS
-        rightward = row % 2 == 1
-        column = 1 + step if rightward else TRIM_COLUMNS - step
-        _, (left, right) = res_high_po(cell, *corner(row, column), w, l, implants=False)
-        heads.append((left, right) if rightward else (right, left))
+    for stripe in range(trim_netlist.STRIPES):
+        _, pair = res_high_po(cell, x + stripe * stripe_pitch(), y, STRIPE_W, STRIPE_L, vertical=True,
+                              implants=False)
+        heads.append(pair)
+    lower = dbox(x, heads[0][0].bottom, x + unit_width(), heads[0][0].top)
+    upper = dbox(x, heads[0][1].bottom, x + unit_width(), heads[0][1].top)
+    fill(cell, MET1, lower)
+    fill(cell, MET1, upper)
+    if spare:
+        fill(cell, MET1, lower + upper)
+    return lower, upper
 
-    # dummy ring, every terminal on metal 1 to vss
+
+def trim_units(cell):
+    """Place the units in a serpentine of columns inside a ring of dummy stripes.
+
+    The string runs down the first column, up the second and so on. Returns
+    the entry and exit head metal of every unit in string order, the poly
+    outline and the metal-1 frame of the dummies."""
+    end = 2 * HEAD + DUMMY_BODY
+    column_pitch = unit_width() + STRIPE_GAP
+    left = stripe_pitch()
+    bottom = end + STRIPE_GAP
+    width = left + TRIM_COLUMNS * column_pitch + STRIPE_W
+    height = bottom + TRIM_ROWS * row_pitch() + end
+
+    def corner(column, row):
+        return left + column * column_pitch, bottom + (TRIM_ROWS - 1 - row) * row_pitch()
+
+    # units in string order, after the spare slots
+    heads = []
+    for slot in range(TRIM_COLUMNS * TRIM_ROWS):
+        column, step = divmod(slot, TRIM_ROWS)
+        downward = column % 2 == 0
+        row = step if downward else TRIM_ROWS - 1 - step
+        lower, upper = trim_unit(cell, *corner(column, row), spare=slot < TRIM_SPARES)
+        if slot >= TRIM_SPARES:
+            heads.append((upper, lower) if downward else (lower, upper))
+    if TRIM_SPARES:
+        fill(cell, MET1, dbox(0, corner(0, TRIM_SPARES - 1)[1], left + unit_width(), height))
+
+    # dummy stripes round the block, each one covered in metal 1
     dummies = []
-    for row in range(rows):
-        for column in range(columns):
-            if 0 < row < rows - 1 and 0 < column < columns - 1:
-                continue
-            poly, _ = res_high_po(cell, *corner(row, column), w, l, implants=False)
-            fill(cell, MET1, poly)
-            dummies.append(poly)
-
-    outline = dbox(x0, y0, x0 + columns * pitch_x - END_GAP, y0 + rows * pitch_y - SIDE_GAP)
+    for row in range(TRIM_ROWS):
+        for x in (0, width - STRIPE_W):
+            dummies.append(res_high_po(cell, x, corner(0, row)[1], STRIPE_W, STRIPE_L, vertical=True,
+                                       implants=False)[0])
+    columns = [0, width - STRIPE_W] + [left + k * stripe_pitch() for k in range(TRIM_COLUMNS * trim_netlist.STRIPES)]
+    for x in columns:
+        for y in (0, height - end):
+            dummies.append(res_high_po(cell, x, y, STRIPE_W, DUMMY_BODY, vertical=True, implants=False)[0])
+    for poly in dummies:
+        fill(cell, MET1, poly)
+    outline = dbox(0, 0, width, height)
     resistor_implants(cell, outline)
 
-    # join the dummies round the ring
-    fill(cell, MET1, dbox(outline.left, outline.top - w, outline.right, outline.top))
-    fill(cell, MET1, dbox(outline.left, outline.bottom, outline.right, outline.bottom + w))
-    fill(cell, MET1, dbox(outline.left, outline.bottom, outline.left + pitch_x - END_GAP, outline.top))
-    fill(cell, MET1, dbox(outline.right - pitch_x + END_GAP, outline.bottom, outline.right, outline.top))
+    # join the dummies in a metal-1 frame
+    frame = [dbox(0, 0, width, end), dbox(0, height - end, width, height), dbox(0, 0, STRIPE_W, height),
+             dbox(width - STRIPE_W, 0, width, height)]
+    for side in frame:
+        fill(cell, MET1, side)
 
-    # join the units head to head
+    # join the units head to head, turns also on metal 2
     for index in range(len(heads) - 1):
-        fill(cell, MET1, heads[index][1] + heads[index + 1][0])
-    return heads, outline
+        joint = heads[index][1] + heads[index + 1][0]
+        fill(cell, MET1, joint)
+        if joint.width() > unit_width() + 1:
+            via1s(cell, grow(joint, -0.1))
+    return heads, outline, frame
 
 
 def tap_strip(cell, area):
@@ -183,29 +233,20 @@ def junction(heads, index):
     return heads[index][1] + heads[index + 1][0]
 
 
-def trim_array(layout):
-    cell = layout.create_cell("trim_array")
-    total = TRIM_COLUMNS * TRIM_ROWS
-    bits = sorted(trim_netlist.SWITCH_FINGERS)
-    assert total == trim_netlist.FIXED_UNITS + sum(2 ** bit for bit in bits)
-    heads, outline = trim_units(cell, (0, 0))
-    pitch_x = 2 * HEAD + UNIT_L + END_GAP
+def switch_stack(cell, x, y):
+    """Stack the switches from bit 0 upwards, every other one flipped.
 
-    def gap_centre(column):
-        return outline.left + (column + 1) * pitch_x - END_GAP / 2
-
-    # switches stacked beside the ground end, bit 0 lowest
-    # Neighbouring switches share a node, so every other one is flipped and
-    # the facing bars are joined in one wide metal-1 bar.
-    switch_x = outline.right + 3.5
-    base_y = 1.5
+    Neighbouring switches share a node, so the facing bars are joined in one
+    wide metal-1 bar. Returns the devices and the six bars from the ground
+    end up."""
+    bits = sorted(trim_netlist.SWITCHES)
     devices = []
     for bit in bits:
+        width, fingers = trim_netlist.SWITCHES[bit]
         gate = "top" if bit % 2 == 0 else "bottom"
-        device = mos.mos(cell, "nfet_01v8", trim_netlist.SWITCH_FINGER_W, 0.15, trim_netlist.SWITCH_FINGERS[bit],
-                         switch_x, base_y + bit * SWITCH_PITCH, gate=gate, join=True)
+        device = mos.mos(cell, "nfet_01v8", width, 0.15, fingers, x, y, gate=gate, join=True)
         devices.append(device)
-    widths = [device.diffusion[2] - switch_x for device in devices]
+        y = device.diffusion[3] + SWITCH_GAP
     facing = [(device.drain, device.source) if bit % 2 == 0 else (device.source, device.drain)
               for bit, device in zip(bits, devices)]
     source = devices[0].source
@@ -217,13 +258,29 @@ def trim_array(layout):
     bars.append(dbox(drain[0], drain[1], drain[2], drain[3] + 0.7))
     for bar in bars:
         fill(cell, MET1, bar)
+    return devices, bars
 
-    # substrate strip between the resistors and the switches
-    tap_strip(cell, dbox(outline.right + RING_CLEARANCE, outline.bottom - RING_CLEARANCE,
-                         outline.right + RING_CLEARANCE + mos.RING, outline.top + RING_CLEARANCE))
+
+def trim_array(layout):
+    cell = layout.create_cell("trim_array")
+    bits = sorted(trim_netlist.SWITCHES)
+    heads, outline, frame = trim_units(cell)
+
+    # switches beside the ground end, bit 0 lowest
+    # The lowest bar lines up with the ground end's head, so that the ground
+    # tap runs straight across.
+    strip_x = outline.right + TRIM_CLEARANCE
+    switch_x = strip_x + mos.RING + 1.9
+    ground = heads[-1][1]
+    devices, bars = switch_stack(cell, switch_x, ground.center().y + mos.JOIN_GAP + (mos.JOIN_BAR + 0.7) / 2)
+
+    # substrate strip between the resistors and the switches, tied to the frame
+    strip = dbox(strip_x, outline.bottom - TRIM_CLEARANCE, strip_x + mos.RING, outline.top + TRIM_CLEARANCE)
+    tap_strip(cell, strip)
+    fill(cell, MET1, dbox(frame[3].left, outline.bottom, strip.right, outline.top))
 
     # gate tracks down the right side, bit 0 innermost
-    track_x = switch_x + max(widths) + 2.0
+    track_x = switch_x + max(device.diffusion[2] - switch_x for device in devices) + 2.0
     tracks = []
     for bit, device in zip(bits, devices):
         gate = device.gate[-1]
@@ -236,58 +293,52 @@ def trim_array(layout):
         tracks.append(dbox(left, 0, left + SWITCH_TRACK, pad.top))
 
     # taps from the string to the switch bars, nested so that none cross
-    # Each tap turns up further right than the tap above it.
-    rows = TRIM_ROWS + 2
-    pitch_y = UNIT_W + SIDE_GAP
-
-    def band(row):
-        bottom = outline.bottom + (rows - 1 - row) * pitch_y
-        return bottom + 0.3, bottom + UNIT_W - 0.3
-
+    # A tap higher up the string runs higher and turns down nearer the
+    # switches. The fixed string's tap climbs in its own column first, to run
+    # above the bit-4 tap.
     ends = [trim_netlist.FIXED_UNITS - 1]
     for bit in reversed(bits[1:]):
         ends.append(ends[-1] + 2 ** bit)
-    taps = {}
-    for index, turn in zip(ends, (5, 6, 7, 9, 11)):
+    lanes = []
+    for index in reversed(ends):
         node = junction(heads, index)
-        row = 1 + index // TRIM_COLUMNS
-        low, high = band(row)
-        taps[index] = (node, low, high, gap_centre(turn))
-    names = ["f77", "s4_16", "s3_8", "s2_4", "s1_2"]
-    for name, index, bar in zip(names, ends, reversed(bars[1:])):
-        node, low, high, turn = taps[index]
-        via1s(cell, dbox(node.left + 0.2, low, node.right - 0.2, high))
-        fill(cell, MET2, dbox(node.left + 0.2, low, turn + 1.5, high))
-        fill(cell, MET2, dbox(turn - 1.5, min(low, bar.bottom), turn + 1.5, max(high, bar.top)))
-        fill(cell, MET2, dbox(turn - 1.5, bar.bottom, switch_x + 2.0, bar.top))
+        lane = node.center().y
+        if lanes and lane < lanes[-1] + row_pitch() / 2:
+            lane = lanes[-1] + row_pitch()
+        lanes.append(lane)
+        landing = dbox(node.right - 3.0, node.center().y - 1.5, node.right - 0.2, node.center().y + 1.5)
+        via1s(cell, landing)
+        fill(cell, MET2, dbox(landing.left, min(landing.bottom, lane - TAP_WIDTH / 2), landing.right,
+                              max(landing.top, lane + TAP_WIDTH / 2)))
+    lanes.reverse()
+    channel = outline.right - STRIPE_W + 0.3
+    for number, (index, lane, bar) in enumerate(zip(ends, lanes, reversed(bars[1:]))):
+        node = junction(heads, index)
+        turn = channel + (len(ends) - 1 - number) * TAP_PITCH
+        fill(cell, MET2, dbox(node.right - 3.0, lane - TAP_WIDTH / 2, turn + TAP_WIDTH, lane + TAP_WIDTH / 2))
+        fill(cell, MET2, dbox(turn, min(lane, bar.center().y) - TAP_WIDTH / 2, turn + TAP_WIDTH,
+                              max(lane, bar.center().y) + TAP_WIDTH / 2))
+        fill(cell, MET2, dbox(turn, bar.bottom, switch_x + 2.0, bar.top))
         via1s(cell, dbox(switch_x + 0.2, bar.bottom, switch_x + 2.0, bar.top))
 
-    # ground end to the lowest bar
-    last = heads[-1][1]
-    low, high = band(TRIM_ROWS)
-    high = min(high, bars[1].bottom - 0.6)
-    via1s(cell, dbox(last.left + 0.1, low, last.right - 0.1, high))
-    fill(cell, MET2, dbox(last.left + 0.1, bars[0].bottom, last.right - 0.1, high))
-    fill(cell, MET2, dbox(last.left + 0.1, bars[0].bottom, switch_x + 2.3, bars[0].top))
+    # ground end straight across to the lowest bar
+    via1s(cell, dbox(ground.right - 3.0, ground.bottom, ground.right - 0.2, ground.top))
+    fill(cell, MET2, dbox(ground.right - 3.0, bars[0].bottom, switch_x + 2.3, bars[0].top))
     via1s(cell, dbox(switch_x + 0.2, bars[0].bottom, switch_x + 2.3, bars[0].top))
 
-    # substrate ring round the whole group
-    inner = dbox(outline.left - RING_CLEARANCE, outline.bottom - RING_CLEARANCE,
-                 tracks[-1].right + 0.8, outline.top + RING_CLEARANCE)
+    # substrate ring round the whole group, tied to the frame on the left
+    inner = dbox(outline.left - TRIM_CLEARANCE, outline.bottom - TRIM_CLEARANCE,
+                 tracks[-1].right + 0.8, outline.top + TRIM_CLEARANCE)
     sides, _ = mos.ring(cell, "p", inner.left, inner.bottom, inner.right, inner.top)
-
-    # tie the dummy ring to the substrate ring
-    # Left alone, the dummies' metal is a net of its own that only
-    # capacitance reaches, and the operating point goes singular on it.
-    fill(cell, MET1, dbox(inner.left - mos.RING, outline.bottom, outline.left + 0.5, outline.top))
+    fill(cell, MET1, dbox(inner.left - mos.RING, outline.bottom, frame[2].right, outline.top))
     bottom_edge = inner.bottom - mos.RING
     top_edge = inner.top + mos.RING
 
     # ports at the edges
     first = heads[0][0]
-    via1s(cell, dbox(first.left + 0.1, first.bottom + 0.3, first.right - 0.1, first.top - 0.3))
-    fill(cell, MET2, dbox(first.left + 0.1, first.bottom + 0.3, first.right - 0.1, top_edge))
-    ports = {"ns": [(MET2, dbox(first.left + 0.1, top_edge - 1.0, first.right - 0.1, top_edge))]}
+    via1s(cell, dbox(first.left + 0.1, first.bottom + 0.3, first.left + 3.0, first.top - 0.3))
+    fill(cell, MET2, dbox(first.left + 0.1, first.bottom + 0.3, first.left + 3.0, top_edge))
+    ports = {"ns": [(MET2, dbox(first.left + 0.1, top_edge - 1.0, first.left + 3.0, top_edge))]}
     bot = dbox(switch_x + 0.3, bottom_edge, switch_x + 2.3, bars[0].top)
     fill(cell, MET2, bot)
     ports["rgnd"] = [(MET2, dbox(bot.left, bottom_edge, bot.right, bottom_edge + 1.0))]
