@@ -294,17 +294,19 @@ def trim_array(layout):
 
     # taps from the string to the switch bars, nested so that none cross
     # A tap higher up the string runs higher and turns down nearer the
-    # switches. The fixed string's tap climbs in its own column first, to run
-    # above the bit-4 tap.
+    # switches, so each tap must run above the tap below it and above that
+    # tap's bar. A tap that would not climbs in its own column by whole rows,
+    # as the fixed string's tap does to pass above the bit-4 tap.
     ends = [trim_netlist.FIXED_UNITS - 1]
     for bit in reversed(bits[1:]):
         ends.append(ends[-1] + 2 ** bit)
     lanes = []
-    for index in reversed(ends):
+    for index, lower in zip(reversed(ends), bars):
         node = junction(heads, index)
         lane = node.center().y
-        if lanes and lane < lanes[-1] + row_pitch() / 2:
-            lane = lanes[-1] + row_pitch()
+        floor = max(lanes[-1] + row_pitch() / 2 if lanes else lane, lower.top + TAP_WIDTH)
+        while lane < floor:
+            lane += row_pitch()
         lanes.append(lane)
         landing = dbox(node.right - 3.0, node.center().y - 1.5, node.right - 0.2, node.center().y + 1.5)
         via1s(cell, landing)
