@@ -4,10 +4,11 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG := signoff/bias.toml
 CROSSINGS := benches/records/crossings.toml
+RESISTOR := benches/records/resistor.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all run test signoff pytest venv montecarlo records crossings logic layout plots clean
+.PHONY: all run test signoff pytest venv montecarlo records crossings resistor logic layout plots clean
 
 all: run
 
@@ -48,6 +49,10 @@ records: montecarlo
 # Run each block's shortest bench at the crossings of the ranges, and the power-up latch check
 crossings: layout
 	$(SIGNOFF) sim $(CROSSINGS) startup loop trim trimsweep pad gmr supply latch -j 2
+
+# Record the trim sweep with the trim units on the generic and on the plain fixed-width model
+resistor: layout
+	$(SIGNOFF) sim $(RESISTOR) resistor --corner tt,slow_cold,fast_hot -j 2
 
 # Check the decoder and take it through the stock flow
 logic: layout
