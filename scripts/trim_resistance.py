@@ -11,14 +11,15 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "trim_resistance"
 sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(ROOT / "cells"))
 
 # Corners of the trim at 27 C: process, resistor corner, supply on the gates,
 # exponent of the core current in R, and the schematic currents at codes 0 and
 # 31 (uA) from signoff sim signoff/bias.toml trimsweep --corner tt,slow_cold,fast_hot
 CORNERS = {
-    "tt": ("tt", "typical", 1.8, -1.91, 7.1431, 13.633),
-    "slow_cold": ("ss", "low", 1.62, -2.02, 9.5385, 18.88),
-    "fast_hot": ("ff", "high", 1.98, -1.805, 5.6851, 10.478),
+    "tt": ("tt", "typical", 1.8, -1.91, 7.0975, 13.639),
+    "slow_cold": ("ss", "low", 1.62, -2.02, 9.6182, 19.210),
+    "fast_hot": ("ff", "high", 1.98, -1.805, 5.6174, 10.410),
 }
 TEST_CURRENT = 10e-6
 
@@ -43,6 +44,7 @@ def write_layouts():
     import klayout.db as db
     import layers
     import passives
+    import trim_array
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -57,15 +59,17 @@ def write_layouts():
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("trim_unit")
-    _, heads = passives.res_high_po(cell, 0, 0, passives.UNIT_W, passives.UNIT_L)
+    heads = passives.trim_unit(cell, 0, 0)
+    passives.resistor_implants(cell, db.DBox(0, 0, passives.unit_width(), heads[1].top))
     for name, head in zip(("a", "b"), heads):
         layers.pin(cell, layers.MET1, name, head.left, head.bottom, head.right, head.top)
-    strip = db.DBox(0, -1.6, 2 * passives.HEAD + passives.UNIT_L, -1.0)
+    strip = db.DBox(0, -1.6, passives.unit_width(), -1.0)
     passives.tap_strip(cell, strip)
     layers.pin(cell, layers.MET1, "vss", strip.left, strip.bottom, strip.right, strip.top)
     layout.write(str(BUILD / "trim_unit.gds"))
-    (BUILD / "trim_unit.sp").write_text(
-        f".subckt trim_unit a b vss\nx1 a b vss sky130_fd_pr__res_high_po w={passives.UNIT_W} l={passives.UNIT_L}\n.ends\n")
+    stripes = "".join(f"x{letter} a b vss {trim_array.STRIPE}\n"
+                      for letter in trim_array.STRIPE_NAMES[:trim_array.STRIPES])
+    (BUILD / "trim_unit.sp").write_text(f".subckt trim_unit a b vss\n{stripes}.ends\n")
 
 
 def extract(cell, schematic):
@@ -126,7 +130,7 @@ def simulate(deck):
 def units_in_path(code):
     """Units left in the string at a code."""
     import passives
-    return passives.TRIM_COLUMNS * passives.TRIM_ROWS - code
+    return passives.TRIM_UNITS - code
 
 
 def sweep(netlist, process, resistor, vdd):
