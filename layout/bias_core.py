@@ -24,6 +24,8 @@ LANDING = 0.6
 SPINE = 1.2
 
 # Floorplan (um)
+# The rows above the strips keep 1.5 um between them, for the n-well
+# spacing and for the OTA's tracks between its two rows.
 GAP = 1.0
 ROW_GAP = 1.5
 ROW_X = 4.0
@@ -39,13 +41,9 @@ VDD_SPINE = (1.8, 1.8 + SPINE)
 class Placed:
     """A group instance with its ports moved into the core's frame."""
 
-    def __init__(self, top, group, x, y, flip=False):
+    def __init__(self, top, group, x, y):
         cell, ports = group
-        height = cell.dbbox().height()
-        if flip:
-            trans = db.DCplxTrans(1, 0, True, x, y + height)
-        else:
-            trans = db.DCplxTrans(1, 0, False, x, y)
+        trans = db.DCplxTrans(1, 0, False, x, y)
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
         self.box = cell.dbbox().transformed(trans)
         self.ports = {net: [(layer, area.transformed(trans)) for layer, area in points] for net, points in ports.items()}

@@ -37,13 +37,20 @@ SIDE_GAP = 0.48
 # the first column.
 STRIPE_W = trim_netlist.STRIPE_WIDTH
 STRIPE_L = trim_netlist.STRIPE_LENGTH
-STRIPE_GAP = 0.28
-DUMMY_BODY = 0.6
 TRIM_ROWS = 12
 TRIM_UNITS = trim_netlist.FIXED_UNITS + 2 ** len(trim_netlist.SWITCHES) - 1
 TRIM_COLUMNS = -(-TRIM_UNITS // TRIM_ROWS)
 TRIM_SPARES = TRIM_COLUMNS * TRIM_ROWS - TRIM_UNITS
+
+# Gaps round the stripes
+# The stripes stand 0.28 um apart, the spacing that the wide metal 1 over
+# the heads needs. The end dummies keep a body of 0.6 um, because Magic
+# takes 0.08 um off each end of a body and wants 0.35 um left.
+STRIPE_GAP = 0.28
+DUMMY_BODY = 0.6
 TRIM_CLEARANCE = 0.8
+
+# Switches and taps
 SWITCH_GAP = 2.6
 SWITCH_TRACK = 0.6
 TAP_WIDTH = 1.0
