@@ -67,9 +67,8 @@ def write_layouts():
     passives.tap_strip(cell, strip)
     layers.pin(cell, layers.MET1, "vss", strip.left, strip.bottom, strip.right, strip.top)
     layout.write(str(BUILD / "trim_unit.gds"))
-    stripes = "".join(f"x{letter} a b vss {trim_array.STRIPE}\n"
-                      for letter in trim_array.STRIPE_NAMES[:trim_array.STRIPES])
-    (BUILD / "trim_unit.sp").write_text(f".subckt trim_unit a b vss\n{stripes}.ends\n")
+    stripes = "\n".join(trim_array.unit("x", "a", "b"))
+    (BUILD / "trim_unit.sp").write_text(f".subckt trim_unit a b vss\n{stripes}\n.ends\n")
 
 
 def extract(cell, schematic):
