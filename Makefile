@@ -5,10 +5,11 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/bias.toml
 CROSSINGS := benches/records/crossings.toml
 DIFFUSION := benches/records/diffusion.toml
+RESISTOR := benches/records/resistor.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all run test signoff pytest venv montecarlo records crossings diffusion logic layout plots clean
+.PHONY: all run test signoff pytest venv montecarlo records crossings diffusion resistor logic layout plots clean
 
 all: run
 
@@ -55,6 +56,10 @@ diffusion: layout
 	$(SIGNOFF) extract signoff/core.toml bias_core
 	$(PYTHON_EXE) scripts/diffusion_ends.py build/layout/bias_core.gds build/extracted/bias_core.spice --out build/diffusion/bias_core.spice
 	$(SIGNOFF) sim $(DIFFUSION) diffusion --out build/diffusion/record -j 2
+
+# Record the trim sweep with the trim units on the generic and on the plain fixed-width model
+resistor: layout
+	$(SIGNOFF) sim $(RESISTOR) resistor --corner tt,slow_cold,fast_hot -j 2
 
 # Check the decoder and take it through the stock flow
 logic: layout
