@@ -1,5 +1,5 @@
 * Two-stage Miller OTA
-.subckt ota vdd vss inp inn out
+.subckt ota vdd vss inp inn out first diode bias cz
 
 * Bias the sink from the core diode node through a low-pass near 220 kHz
 * Straight from na, the sink would close a positive loop through the core

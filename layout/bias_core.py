@@ -208,9 +208,13 @@ def draw(layout):
     drop(top, gate.center().x, gate.center().y, height - 0.3)
     pin(top, MET3, "pg", gate.center().x - DROP / 2, height - 1.0, gate.center().x + DROP / 2, height)
 
-    # Label the start-up's sense node for the benches
+    # Label the start-up's sense node and the OTA's inner nodes for the benches
     sense = start.pad("sense")
     label(top, MET2, "sense", sense.center().x, sense.center().y)
+    label(top, MET4, "first", first_riser, first_y)
+    label(top, MET4, "diode", ota_n.pad("diode").center().x, diode_y)
+    label(top, MET4, "bias", bias.center().x, lower_y)
+    label(top, MET4, "cz", cz.center().x, strips_y)
 
     # Run the supply spines up the left edge
     box(top, MET3, VSS_SPINE[0], trim.box.top - 0.6, VSS_SPINE[1], mirror_n.box.top)
