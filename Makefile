@@ -7,7 +7,7 @@ CROSSINGS := benches/records/crossings.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all run test signoff pytest venv montecarlo records crossings logic layout plots clean
+.PHONY: all run test signoff pytest venv montecarlo records crossings startstates logic layout plots clean
 
 all: run
 
@@ -48,6 +48,10 @@ records: montecarlo
 # Run each block's shortest bench at the crossings of the ranges, and the power-up latch check
 crossings: layout
 	$(SIGNOFF) sim $(CROSSINGS) startup loop trim trimsweep pad gmr supply latch -j 2
+
+# Start the core from forced low states on 30 fixed-seed dies at slow_cold
+startstates: layout
+	$(SIGNOFF) sim $(CONFIG) lowstart --corner slow_cold --samples 30 -j 2
 
 # Check the decoder and take it through the stock flow
 logic: layout

@@ -44,15 +44,15 @@ vmtrap31 rgtrap31 0 0
 
 * pg at vdd, na and nb at 0 V, every inner node at 0 V
 .ic v(pglow0)={vdd} v(xlow0.na)=0 v(xlow0.nb)=0 v(xlow0.sense)=0
-+ v(xlow0.first)=0 v(xlow0.diode)=0 v(xlow0.bias)=0 v(xlow0.cz)=0
++ v(xlow0.first)=0 v(xlow0.diode)=0 v(xlow0.bias)=0 v(xlow0.cz)=0 v(xlow0.awake)=0
 .ic v(pglow31)={vdd} v(xlow31.na)=0 v(xlow31.nb)=0 v(xlow31.sense)=0
-+ v(xlow31.first)=0 v(xlow31.diode)=0 v(xlow31.bias)=0 v(xlow31.cz)=0
++ v(xlow31.first)=0 v(xlow31.diode)=0 v(xlow31.bias)=0 v(xlow31.cz)=0 v(xlow31.awake)=0
 
 * pg at vdd, na and nb at 0 V, every inner node at vdd
 .ic v(pghigh0)={vdd} v(xhigh0.na)=0 v(xhigh0.nb)=0 v(xhigh0.sense)={vdd}
-+ v(xhigh0.first)={vdd} v(xhigh0.diode)={vdd} v(xhigh0.bias)={vdd} v(xhigh0.cz)={vdd}
++ v(xhigh0.first)={vdd} v(xhigh0.diode)={vdd} v(xhigh0.bias)={vdd} v(xhigh0.cz)={vdd} v(xhigh0.awake)={vdd}
 .ic v(pghigh31)={vdd} v(xhigh31.na)=0 v(xhigh31.nb)=0 v(xhigh31.sense)={vdd}
-+ v(xhigh31.first)={vdd} v(xhigh31.diode)={vdd} v(xhigh31.bias)={vdd} v(xhigh31.cz)={vdd}
++ v(xhigh31.first)={vdd} v(xhigh31.diode)={vdd} v(xhigh31.bias)={vdd} v(xhigh31.cz)={vdd} v(xhigh31.awake)={vdd}
 
 * the second operating point near 34 nA
 * The mirror load sits at the Vsg of MP1 and MP2, and first where the driver
@@ -63,9 +63,9 @@ vmtrap31 rgtrap31 0 0
 vtrap traplevel 0 {trap}
 vdrive drivelevel 0 {drive}
 .ic v(pgtrap0)={vdd-trap} v(xtrap0.na)={trap} v(xtrap0.nb)={trap} v(xtrap0.sense)={vdd}
-+ v(xtrap0.first)={vdd-drive} v(xtrap0.diode)={vdd-trap} v(xtrap0.bias)={trap} v(xtrap0.cz)={vdd-drive}
++ v(xtrap0.first)={vdd-drive} v(xtrap0.diode)={vdd-trap} v(xtrap0.bias)={trap} v(xtrap0.cz)={vdd-drive} v(xtrap0.awake)=0
 .ic v(pgtrap31)={vdd-trap} v(xtrap31.na)={trap} v(xtrap31.nb)={trap} v(xtrap31.sense)={vdd}
-+ v(xtrap31.first)={vdd-drive} v(xtrap31.diode)={vdd-trap} v(xtrap31.bias)={trap} v(xtrap31.cz)={vdd-drive}
++ v(xtrap31.first)={vdd-drive} v(xtrap31.diode)={vdd-trap} v(xtrap31.bias)={trap} v(xtrap31.cz)={vdd-drive} v(xtrap31.awake)=0
 
 .control
 save vdd traplevel drivelevel i(vmlow0) i(vmlow31) i(vmhigh0) i(vmhigh31) i(vmtrap0) i(vmtrap31)
@@ -74,6 +74,7 @@ save vdd traplevel drivelevel i(vmlow0) i(vmlow31) i(vmhigh0) i(vmhigh31) i(vmtr
 + xlow0.nb xlow31.nb xhigh0.nb xhigh31.nb xtrap0.nb xtrap31.nb
 + xlow0.first xlow31.first xhigh0.first xhigh31.first xtrap0.first xtrap31.first
 + xlow0.sense xlow31.sense xhigh0.sense xhigh31.sense xtrap0.sense xtrap31.sense
++ xlow0.awake xlow31.awake xhigh0.awake xhigh31.awake xtrap0.awake xtrap31.awake
 
 * start from the forced states, with no operating point
 tran 10n 40u 0 10n uic
@@ -92,7 +93,7 @@ let first_low = 0
 let first_high = supply
 let first_trap = supply - drive
 
-echo "state code final_ua settle_us pg_v na_v nb_v first_v sense_v"
+echo "state code final_ua settle_us pg_v na_v nb_v first_v sense_v awake_v"
 let failed = 0
 let worst = 0
 foreach state low high trap
@@ -113,13 +114,15 @@ foreach state low high trap
     let right = -999
     let first = -999
     let sense = -999
+    let awake = -999
     meas tran final avg i(vm{$state}{$code}) from=35u to=40u
     meas tran gate avg v(pg{$state}{$code}) from=35u to=40u
     meas tran left avg v(x{$state}{$code}.na) from=35u to=40u
     meas tran right avg v(x{$state}{$code}.nb) from=35u to=40u
     meas tran first avg v(x{$state}{$code}.first) from=35u to=40u
     meas tran sense avg v(x{$state}{$code}.sense) from=35u to=40u
-    if final = -999 or gate = -999 or left = -999 or right = -999 or first = -999 or sense = -999
+    meas tran awake avg v(x{$state}{$code}.awake) from=35u to=40u
+    if final = -999 or gate = -999 or left = -999 or right = -999 or first = -999 or sense = -999 or awake = -999
       echo "lowstart: the $state code $code core was not measured"
       quit 1
     end
@@ -129,7 +132,7 @@ foreach state low high trap
     let current = i(vm{$state}{$code})
     let outside = (current gt 1.01*final) | (current lt 0.99*final)
     let leaves = vecmax(outside*time)*1e6
-    echo "$state $code $&final_ua $&leaves $&gate $&left $&right $&first $&sense"
+    echo "$state $code $&final_ua $&leaves $&gate $&left $&right $&first $&sense $&awake"
 
     if final le 2e-6
       echo "lowstart: the $state code $code core carries no branch current"
@@ -143,6 +146,10 @@ foreach state low high trap
     if leaves gt worst
       let worst = leaves
     end
+
+    * show that the kick and the clamp are off in regulation
+    echo "sense_v = $&sense"
+    echo "awake_v = $&awake"
   end
 end
 if failed

@@ -173,10 +173,10 @@ def draw(layout):
     tie(top, [mirror_n.pad("ns"), trim.pad("ns")], ns_y, reach=[0.3])
     pin(top, MET4, "ns", 0, ns_y - TRACK / 2, 1.0, ns_y + TRACK / 2)
 
-    # Connect the OTA's inner nodes
+    # Connect the OTA's inner nodes, first on to the start-up's clamp
     tie(top, [ota_p.pad("diode"), ota_n.pad("diode")], diode_y)
     first_riser = strips.pad("first").center().x + 4.0
-    tie(top, [ota_p.pad("first"), ota_n.pad("first")], first_y, reach=[first_riser])
+    tie(top, [ota_p.pad("first"), ota_n.pad("first"), start.pad("first")], first_y, reach=[first_riser])
     tie(top, [strips.pad("first")], strips_y, reach=[first_riser])
     link(top, first_riser, strips_y, first_y)
 
@@ -211,6 +211,8 @@ def draw(layout):
     # Label the start-up's sense node and the OTA's inner nodes for the benches
     sense = start.pad("sense")
     label(top, MET2, "sense", sense.center().x, sense.center().y)
+    awake = start.pad("awake")
+    label(top, MET2, "awake", awake.center().x, awake.center().y)
     label(top, MET4, "first", first_riser, first_y)
     label(top, MET4, "diode", ota_n.pad("diode").center().x, diode_y)
     label(top, MET4, "bias", bias.center().x, lower_y)

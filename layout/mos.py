@@ -578,44 +578,71 @@ def ota_p(layout):
 def startup(layout):
     cell = layout.create_cell("startup")
 
-    # Draw the pull-down and the kick, then the pull-up above them
-    # The pull-up's drain lines up over the pull-down's, so that sense crosses
-    # the n-well ring in one straight metal-2 run.
+    # Draw the pull-down, the kick and the inverter's nfet, then the pfets above them
+    # Each pfet's drain lines up over its nfet's, so that sense and awake cross
+    # the n-well ring in straight metal-2 runs.
     pull_down = mos(cell, "nfet_01v8", 0.42, 4, 1, 0, 0, gate="t")
     kick = mos(cell, "nfet_01v8", 0.42, 4, 1, pull_down.diffusion[2] + 1.0, 0, gate="t")
-    cover(cell, [pull_down, kick], NSDM, IMPLANT_ENCLOSURE)
+    inverter_n = mos(cell, "nfet_01v8", 0.42, 1, 1, kick.diffusion[2] + 1.0, 0, gate="t")
+    cover(cell, [pull_down, kick, inverter_n], NSDM, IMPLANT_ENCLOSURE)
     sense = middle(pull_down.terminals[1])
     x = sense - (SD + 20 + SD / 2)
     pull_up = mos(cell, "pfet_01v8", 0.42, 20, 1, x, 3.0, gate="b")
+    inverter_p = mos(cell, "pfet_01v8", 0.42, 1, 1, inverter_n.diffusion[0], 3.0, gate="b")
+    clamp = mos(cell, "pfet_01v8", 1, 1, 1, inverter_p.diffusion[2] + 1.0, 3.0, gate="b")
 
-    # Feed sense to the kick's gate
+    # Feed sense to the kick's gate and on to the inverter's nfet
     bridge(cell, pull_down.terminals[1], kick.gate[0])
+    box(cell, MET1, kick.gate[0][0], kick.gate[0][1], inverter_n.gate[0][2], kick.gate[0][3])
 
-    # Cross the n-well ring on metal 2 with sense and na
+    # Feed awake to the clamp's gate
+    bridge(cell, inverter_p.terminals[1], clamp.gate[0])
+
+    # Cross the n-well ring on metal 2 with sense, awake, na and the inverter's gate
     drain = pull_up.terminals[1]
     via_on(cell, sense, (drain[1] + drain[3]) / 2)
     via_on(cell, sense, (pull_down.terminals[1][1] + pull_down.terminals[1][3]) / 2)
     box(cell, MET2, sense - 0.2, pull_down.terminals[1][1] + 0.01, sense + 0.2, drain[3] - 0.01)
+    awake = middle(inverter_n.terminals[1])
+    low, high = inverter_n.terminals[1], inverter_p.terminals[1]
+    via_on(cell, awake, (low[1] + low[3]) / 2)
+    via_on(cell, awake, (high[1] + high[3]) / 2)
+    awake_run = (awake - 0.2, low[1] + 0.01, awake + 0.2, high[3] - 0.01)
+    box(cell, MET2, *awake_run)
     gate = middle(pull_down.gate[0])
     na = (gate - PAD / 2, pull_down.gate[0][1], gate + PAD / 2, pull_up.gate[0][1] + PAD)
     vias(cell, gate - PAD / 2, pull_down.gate[0][1], gate + PAD / 2, pull_down.gate[0][1] + PAD)
     vias(cell, gate - PAD / 2, pull_up.gate[0][1], gate + PAD / 2, pull_up.gate[0][1] + PAD)
     box(cell, MET2, *na)
 
+    # Keep the inverter's gate run narrow, because it passes 0.645 um from the awake run
+    gate = middle(inverter_n.gate[0])
+    vias(cell, gate - 0.2, inverter_n.gate[0][1], gate + 0.2, inverter_n.gate[0][1] + PAD)
+    vias(cell, gate - 0.2, inverter_p.gate[0][1], gate + 0.2, inverter_p.gate[0][1] + PAD)
+    box(cell, MET2, gate - 0.2, inverter_n.gate[0][1], gate + 0.2, inverter_p.gate[0][1] + PAD)
+
     # Bring sense and pg to pads below the row
     pad_y = -1.2
-    pads = {"na": [na]}
+    pads = {"na": [na], "awake": [awake_run]}
     for net, strap in (("sense", pull_down.terminals[1]), ("pg", kick.terminals[1])):
         rise(cell, middle(strap), strap[1], pad_y)
         pads[net] = [(middle(strap) - PAD / 2, pad_y - PAD, middle(strap) + PAD / 2, pad_y)]
         vias(cell, *pads[net][0])
 
-    # Tie the pull-up in its n-well ring and the rest to the substrate ring
-    well_inner = enclose([pull_up.extent], 0.35)
+    # Tie the pfets to their n-well ring
+    well_inner = enclose([pull_up.extent, inverter_p.extent, clamp.extent], 0.35)
     well_sides, well = ring(cell, "n", *well_inner)
-    extend(cell, pull_up.terminals[0], well_inner[3])
-    inner = enclose([pull_down.extent, kick.extent, well] + pads["sense"] + pads["pg"], 0.35)
+    for strap in (pull_up.terminals[0], inverter_p.terminals[0], clamp.terminals[0]):
+        extend(cell, strap, well_inner[3])
+
+    # Bring first from the clamp's drain to a pad above the n-well ring
+    strap = clamp.terminals[1]
+    via_on(cell, middle(strap), (strap[1] + strap[3]) / 2)
+    pads["first"] = [stub(cell, middle(strap), (strap[1] + strap[3]) / 2, well[3] + 0.4 + PAD)]
+
+    # Tie the nfets to the substrate ring round everything
+    inner = enclose([pull_down.extent, kick.extent, inverter_n.extent, well] + pads["sense"] + pads["pg"] + pads["first"], 0.35)
     sides, _ = ring(cell, "p", *inner)
-    for strap in (pull_down.terminals[0], kick.terminals[0]):
+    for strap in (pull_down.terminals[0], kick.terminals[0], inverter_n.terminals[0]):
         extend(cell, strap, inner[1])
     return cell, finish(cell, pads, {"vdd": well_sides, "vss": sides})
