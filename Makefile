@@ -9,7 +9,7 @@ RESISTOR := benches/records/resistor.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all run test signoff pytest venv montecarlo records crossings diffusion resistor logic layout plots clean
+.PHONY: all run test signoff pytest venv montecarlo records crossings diffusion resistor startstates logic layout plots clean
 
 all: run
 
@@ -60,6 +60,10 @@ diffusion: layout
 # Record the trim sweep with the trim units on the generic and on the plain fixed-width model
 resistor: layout
 	$(SIGNOFF) sim $(RESISTOR) resistor --corner tt,slow_cold,fast_hot -j 2
+
+# Start the core from forced low states on 30 fixed-seed dies at slow_cold
+startstates: layout
+	$(SIGNOFF) sim $(CONFIG) lowstart --corner slow_cold --samples 30 -j 2
 
 # Check the decoder and take it through the stock flow
 logic: layout

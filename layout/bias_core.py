@@ -177,10 +177,10 @@ def draw(layout):
     tie(top, [mirror_n.pad("ns"), trim.pad("ns")], ns_y, reach=[0.3])
     pin(top, MET4, "ns", 0, ns_y - TRACK / 2, 1.0, ns_y + TRACK / 2)
 
-    # Connect the OTA's inner nodes
+    # Connect the OTA's inner nodes, first on to the start-up's clamp
     tie(top, [ota_p.pad("diode"), ota_n.pad("diode")], diode_y)
     first_riser = strips.pad("first").center().x + 4.0
-    tie(top, [ota_p.pad("first"), ota_n.pad("first")], first_y, reach=[first_riser])
+    tie(top, [ota_p.pad("first"), ota_n.pad("first"), start.pad("first")], first_y, reach=[first_riser])
     tie(top, [strips.pad("first")], strips_y, reach=[first_riser])
     link(top, first_riser, strips_y, first_y)
 
@@ -226,9 +226,15 @@ def draw(layout):
     drop(top, oa_x, oa_y, height - 0.3)
     pin(top, MET3, "oa", oa_x - DROP / 2, height - 1.0, oa_x + DROP / 2, height)
 
-    # Label the start-up's sense node for the benches
+    # Label the start-up's sense node and the OTA's inner nodes for the benches
     sense = start.pad("sense")
     label(top, MET2, "sense", sense.center().x, sense.center().y)
+    awake = start.pad("awake")
+    label(top, MET2, "awake", awake.center().x, awake.center().y)
+    label(top, MET4, "first", first_riser, first_y)
+    label(top, MET4, "diode", ota_n.pad("diode").center().x, diode_y)
+    label(top, MET4, "bias", bias.center().x, lower_y)
+    label(top, MET4, "cz", cz.center().x, strips_y)
 
     # Run the supply spines up the left edge
     box(top, MET3, VSS_SPINE[0], trim.box.top - 0.6, VSS_SPINE[1], ota_n.box.top)
