@@ -6,7 +6,7 @@ from numbers import Real
 TARGET_UA = 10.0
 MIDDLE_CODE = 16
 CODES = range(0, 32)
-UNITS = 112
+UNITS = 111
 SETTLE_S = 20e-6
 MAX_READINGS = 6
 

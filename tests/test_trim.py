@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tester.trim import MAX_READINGS, SETTLE_S, StaleReading, TrimError, law_code, trim_part
+from tester.trim import MAX_READINGS, SETTLE_S, UNITS, StaleReading, TrimError, law_code, trim_part
 
 CASES = Path(__file__).resolve().parent / "cases"
 TARGET = 10.0
@@ -84,19 +84,30 @@ def test_dense_crossings_end_at_best_code(exponent):
 # Known answers
 
 def test_known_answer_of_the_law():
-    print("exact 1/R^2 law with 112 units and 10 uA at code 18")
-    part = Part(lambda code: TARGET * ((112 - 18) / (112 - code)) ** 2)
+    print(f"exact 1/R^2 law with {UNITS} units and 10 uA at code 18")
+    part = Part(lambda code: TARGET * ((UNITS - 18) / (UNITS - code)) ** 2)
     assert law_code(16, part.current(16)) == pytest.approx(18, abs=1e-9)
     result = trim_part(part.set_code, part.read_pad_ua)
-    assert [(reading.code, reading.current_ua) for reading in result.readings] == [(16, TARGET * (94 / 96) ** 2), (18, TARGET)]
+    assert [(reading.code, reading.current_ua) for reading in result.readings] == [
+        (16, TARGET * ((UNITS - 18) / (UNITS - 16)) ** 2), (18, TARGET)]
     assert result.code == 18
     assert result.error_pct == pytest.approx(0, abs=1e-12)
 
 
-@pytest.mark.parametrize("corner, best", [("tt", 18), ("slow_cold", 3), ("fast_hot", 29)])
-def test_recorded_code_sweep(corner, best):
-    print(f"code sweep of the extracted core at {corner}, 27 C and 1.8 V")
-    with open(CASES / "trimsweep_27c_1v8.csv", newline="") as file:
+@pytest.mark.parametrize(
+    "sweep, corner, best",
+    [
+        ("trimsweep_27c_1v8.csv", "tt", 18),
+        ("trimsweep_27c_1v8.csv", "slow_cold", 3),
+        ("trimsweep_27c_1v8.csv", "fast_hot", 29),
+        ("trimsweep_stripes_27c.csv", "tt", 18),
+        ("trimsweep_stripes_27c.csv", "slow_cold", 2),
+        ("trimsweep_stripes_27c.csv", "fast_hot", 29),
+    ],
+)
+def test_recorded_code_sweep(sweep, corner, best):
+    print(f"code sweep {sweep} of the extracted core at {corner}, 27 C")
+    with open(CASES / sweep, newline="") as file:
         currents = {int(row["code"]): float(row[f"{corner}_ua"]) for row in csv.DictReader(file)}
     part = table_part(currents)
     assert best_code(part) == best
