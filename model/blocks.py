@@ -36,9 +36,9 @@ end
 # They are recorded because a Monte Carlo of its own would cost this bench
 # minutes at each corner.
 RECORDED_SIGMA = {
-    "tt": {"core_sigma_pct": 1.181, "output_sigma_pct": 0.607},
-    "slow_cold": {"core_sigma_pct": 1.161, "output_sigma_pct": 0.607},
-    "fast_hot": {"core_sigma_pct": 1.176, "output_sigma_pct": 0.607},
+    "tt": {"core_sigma_pct": 1.149, "output_sigma_pct": 0.512},
+    "slow_cold": {"core_sigma_pct": 1.131, "output_sigma_pct": 0.512},
+    "fast_hot": {"core_sigma_pct": 1.138, "output_sigma_pct": 0.512},
 }
 NOISE_BAND = (10.0, 1e6)
 

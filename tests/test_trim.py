@@ -100,13 +100,13 @@ def test_known_answer_of_the_law():
         ("trimsweep_27c_1v8.csv", "tt", 18),
         ("trimsweep_27c_1v8.csv", "slow_cold", 3),
         ("trimsweep_27c_1v8.csv", "fast_hot", 29),
-        ("trimsweep_stripes_27c.csv", "tt", 18),
-        ("trimsweep_stripes_27c.csv", "slow_cold", 2),
-        ("trimsweep_stripes_27c.csv", "fast_hot", 29),
+        ("trimsweep_stripes_27c_1v8.csv", "tt", 18),
+        ("trimsweep_stripes_27c_1v8.csv", "slow_cold", 2),
+        ("trimsweep_stripes_27c_1v8.csv", "fast_hot", 29),
     ],
 )
 def test_recorded_code_sweep(sweep, corner, best):
-    print(f"code sweep {sweep} of the extracted core at {corner}, 27 C")
+    print(f"code sweep {sweep} of the extracted core at {corner}, 27 C and 1.8 V")
     with open(CASES / sweep, newline="") as file:
         currents = {int(row["code"]): float(row[f"{corner}_ua"]) for row in csv.DictReader(file)}
     part = table_part(currents)
