@@ -506,14 +506,21 @@ def groups(lines):
     def off_rails(sides):
         return not sides & set(RAILS)
 
+    # Find the load's diode by its connection, since its name follows the hierarchy
+    diodes = {line.gate for line in lines
+              if line.model == "pfet_01v8_lvt" and line.gate in line.sides() and line.gate not in RAILS}
+    if len(diodes) > 1:
+        raise DiffusionError(f"the netlist has {len(diodes)} diode-connected pfet_01v8_lvt nets: {sorted(diodes)}")
+    diode = diodes.pop() if diodes else None
+
     found = {
         "m1_m2": (pick("nfet_01v8", "na", lambda sides: "na" in sides),
                   pick("nfet_01v8", "na", lambda sides: sides == {"nb", "ns"})),
         "mp1_mp2": (pick("pfet_01v8_lvt", "pg", lambda sides: "na" in sides),
                     pick("pfet_01v8_lvt", "pg", lambda sides: "nb" in sides)),
         "ota_pair": (pick("nfet_01v8_lvt", "na", off_rails), pick("nfet_01v8_lvt", "nb", off_rails)),
-        "ota_load": (pick("pfet_01v8_lvt", "xota_diode", lambda sides: "xota_diode" in sides),
-                     pick("pfet_01v8_lvt", "xota_diode", lambda sides: "xota_first" in sides)),
+        "ota_load": (pick("pfet_01v8_lvt", diode, lambda sides: diode in sides),
+                     pick("pfet_01v8_lvt", diode, lambda sides: diode not in sides)),
     }
     for name, sides in found.items():
         for label, side in zip(GROUPS[name], sides):

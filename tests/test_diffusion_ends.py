@@ -314,3 +314,19 @@ def test_missing_group_fails():
     lines = diffusion_ends.read_mos((CASES / "diffusion_groups.spice").read_text(), "bias_core")
     with pytest.raises(diffusion_ends.DiffusionError, match="MP2"):
         diffusion_ends.groups([line for line in lines if line.name != "X5"])
+
+
+def test_load_found_under_another_net_name():
+    print("finding the OTA load by its diode connection when its nets are renamed")
+    text = (CASES / "diffusion_groups.spice").read_text().replace("xota_diode", "diode").replace("xota_first", "first")
+    lines = diffusion_ends.read_mos(text, "bias_core")
+    sides = diffusion_ends.groups(lines)["ota_load"]
+    assert [[line.name for line in side] for side in sides] == [["X10"], ["X11"]]
+
+
+def test_two_load_diodes_fail():
+    text = (CASES / "diffusion_groups.spice").read_text()
+    text = text.replace("X11 vdd xota_diode xota_first vdd", "X11 vdd xota_first xota_first vdd")
+    lines = diffusion_ends.read_mos(text, "bias_core")
+    with pytest.raises(diffusion_ends.DiffusionError, match="diode-connected"):
+        diffusion_ends.groups(lines)
