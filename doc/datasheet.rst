@@ -12,8 +12,8 @@ code.
 
 Over temperature the output current follows mobility and the resistor and
 rises by about half from 0 to 110 C. The transconductance of a matched
-nfet_01v8 biased by any output, times the core resistance, stays within 3 %
-of its 27 C value. Use the outputs where a constant gm is wanted, not a
+nfet_01v8 biased by any output, times the core resistance, stays within
+4.5 % of its 27 C value. Use the outputs where a constant gm is wanted, not a
 constant current.
 
 Each figure below names its source. Extracted figures simulate the drawn and
@@ -97,7 +97,8 @@ Typical figures are at tt, and minimum and maximum figures are the extremes
 over the three corners unless a corner is named.
 Runs: A is ``signoff run signoff/bias.toml`` (``make test``), B is ``make
 montecarlo``, C is ``signoff sim signoff/bias.toml top --corner tt
---samples 30``, D is ``signoff run signoff/core.toml``, and E is a record
+--samples 30`` on the first drawn core, not rerun after the repairs of the
+drawn core, D is ``signoff run signoff/core.toml``, and E is a record
 run on the schematic core before it was drawn (design notes, sections
 Distribution and outputs and Records).
 
@@ -141,24 +142,24 @@ Distribution and outputs and Records).
    * - Output current at the trimmed code
      - 0 C
      - 8.98
-     - 9.00
+     - 9.04
      - 9.04
      - uA
      - extracted
      - A
    * - Output current at the trimmed code
      - 110 C
-     - 13.28
-     - 13.37
-     - 13.48
+     - 12.77
+     - 12.91
+     - 12.92
      - uA
      - extracted
      - A
    * - gm·R against its 27 C value
      - 0 to 110 C, trimmed code
      -
-     - 2.86
-     - 2.94
+     - 4.36
+     - 4.43
      - %
      - extracted
      - A
@@ -172,31 +173,31 @@ Distribution and outputs and Records).
      - A
    * - Untrimmed current, code 16
      - 27 C, fast_hot to slow_cold
-     - 7.52
-     - 9.60
-     - 13.07
+     - 7.44
+     - 9.57
+     - 13.23
      - uA
      - extracted
      - A
    * - Untrimmed die sigma, code 16
      - 27 C, 30 dies a corner
      -
-     - 1.18
-     - 1.18
+     - 1.15
+     - 1.15
      - %
      - extracted
      - B
    * - Trim step between adjacent codes
      - 27 C
-     - 1.58
+     - 1.59
      -
-     - 2.75
+     - 2.79
      - %
      - extracted
      - A
    * - Span margin of codes 0 to 31 around 10 uA
      - 27 C
-     - 4.62
+     - 3.82
      -
      -
      - %
@@ -205,16 +206,16 @@ Distribution and outputs and Records).
    * - Output mismatch sigma between outputs
      - untrimmed, 30 dies a corner
      -
-     - 0.61
-     - 0.61
+     - 0.51
+     - 0.51
      - %
      - extracted
      - A
    * - Pad current against client current
      - pad 0.4 to 1.2 V
      -
-     - 0.066
-     - 0.107
+     - 0.067
+     - 0.108
      - %
      - extracted
      - A
@@ -229,14 +230,22 @@ Distribution and outputs and Records).
    * - Start-up after a 10 us supply ramp
      - to within 1 % of final, codes 0 and 31
      -
-     - 13.64
-     - 13.73
+     - 10.81
+     - 13.03
+     - us
+     - extracted
+     - A
+   * - Start from a forced low state
+     - supply up, pg at vdd and na, nb low, codes 0 and 31
+     -
+     - 5.79
+     - 6.56
      - us
      - extracted
      - A
    * - Loop phase margin
      - codes 0 and 31
-     - 73.0
+     - 68.0
      -
      -
      - deg
@@ -245,7 +254,7 @@ Distribution and outputs and Records).
    * - Core supply current
      - outputs excluded, tt
      -
-     - 39.7
+     - 39.5
      -
      - uA
      - extracted
@@ -253,16 +262,16 @@ Distribution and outputs and Records).
    * - Output noise density, one output
      - 1 kHz, trimmed code
      - 28.4
-     - 29.6
-     - 33.9
+     - 29.5
+     - 32.9
      - pA/√Hz
      - estimate from .noise
      - A
    * - Output noise, one output
      - 10 Hz to 1 MHz
-     - 7.71
-     - 7.71
-     - 8.86
+     - 7.91
+     - 7.91
+     - 8.90
      - nA rms
      - estimate from .noise
      - A
@@ -275,9 +284,9 @@ Distribution and outputs and Records).
      - model
      - A
    * - Core area
-     - bias_core, 148.8 by 146.1 um
+     - bias_core, 198.9 by 199.5 um
      -
-     - 21,743
+     - 39,677
      -
      - um²
      - layout
@@ -288,29 +297,34 @@ Output current over temperature
 
 .. image:: datasheet_temperature.png
 
-The output rises from about 9.0 uA at 0 C to 13.4 uA at 110 C at every
-corner, because the beta multiplier holds gm·R constant while mobility falls
-and the resistor's own coefficient is small. gm·R of a unit nfet_01v8 biased
-by an output moves by at most 2.94 % over the same range (run A).
+The output rises from about 9.0 uA at 0 C to 12.8 to 12.9 uA at 110 C at
+every corner, because the beta multiplier holds gm·R nearly constant while
+mobility falls and the resistor rises. gm·R of a unit nfet_01v8 biased by an
+output moves by at most 4.43 % over the same range (run A).
 
 Trimming
 --------
 
 .. image:: datasheet_trim_law.png
 
-The core resistance is a string of 77 fixed units and switched segments of
-16, 8, 4, 2 and 1 units of one res_high_po device (5.73 by 1.055 um). The
-core current goes as the resistance to a power near −1.9 (−1.81 at fast_hot
-to −2.02 at slow_cold), so each code raises the current by 1.6 to 2.8 %.
-The untrimmed current at every corner and three sigma of the die spread lie
-inside the range of codes 0 to 31.
+The core resistance is a string of 76 fixed units and switched segments of
+16, 8, 4, 2 and 1 units. A unit is three parallel res_high_po stripes of
+5.73 by 5.825 um, mostly body, so that it spreads alike under both of the
+kit's definitions of the fixed-width resistor. The core current goes as the
+resistance to a power near −1.9 (−1.82 at fast_hot to −2.06 at slow_cold),
+so each code raises the current by 1.6 to 2.8 %. The untrimmed current at
+every corner and three sigma of the die spread lie inside the range of codes
+0 to 31 (span margins 3.82 % at slow_cold and 4.10 % at fast_hot, run A).
+Under the kit's plain fixed-width resistor definition the margins are 2.40
+and 6.83 % (``make resistor``, design notes), so the range still holds the
+corners but not three sigma at slow_cold.
 
 The tester's procedure (tester/trim.py) trims one output through the pad at
 27 C and 1.8 V:
 
 #. Set test to 1, select an output with sel, and hold the pad at 0.8 V.
 #. Read the pad current at code 16, 20 us after the code is set.
-#. Set the code that the 1/R² law with an effective unit count of 112 puts
+#. Set the code that the 1/R² law with an effective unit count of 111 puts
    at 10 uA, and read it.
 #. Correct the code from the local exponent of the two readings if needed,
    then step one code at a time until two readings bracket 10 uA, and keep
@@ -318,14 +332,14 @@ The tester's procedure (tester/trim.py) trims one output through the pad at
 #. Program the code, and set test to 0.
 
 It takes at most six readings (two to three on the simulated corners, which
-chose codes 18, 3 and 29 at tt, slow_cold and fast_hot, each the best code).
+chose codes 18, 2 and 29 at tt, slow_cold and fast_hot, each the best code).
 It refuses a missing, non-numeric, negative, out-of-range or stale reading
 and a target outside the code range, with an error that lists the readings.
 The other seven outputs are not read, so their error holds the mismatch
 between outputs as well as the code step. Over 30 fixed-seed dies at tt the
 error of all eight outputs has a mean of −0.08 % and a sigma of 0.85 %, its
 worst is 2.24 % and three sigma about the mean reaches 2.63 %. The trimmed
-output itself is never more than 0.96 % off (run C).
+output itself is never more than 0.96 % off (run C, first drawn core).
 
 Test mode and pad
 -----------------
@@ -340,9 +354,14 @@ Start-up and loop
 -----------------
 
 The core starts from a 10 us supply ramp without an enable and settles within
-13.73 us at the corners and 15.5 us at the crossings of the ranges (fast
-transistors and hot at 1.62 V). The start-up circuit draws no current once
-the core runs. The OTA loop holds at least 73 degrees of phase margin at
+13.03 us at the corners (run A); the first drawn core settled within 15.5 us
+at the crossings of the ranges (fast transistors and hot at 1.62 V), which
+were not rerun on the repaired core. From a forced low state with the supply
+up (pg at vdd, na and nb low, the OTA's inner nodes at either rail, or the
+second operating point near 0.41 V) it settles within 6.56 us (run A). While
+the start-up's sense node says the core is off, a clamp holds the OTA's
+driver off so that the kick wins. The start-up circuit draws no current once
+the core runs. The OTA loop holds at least 68 degrees of phase margin at
 codes 0 and 31.
 
 Noise
@@ -352,7 +371,7 @@ The output noise is an estimate from ``.noise`` of the extracted core, dist
 and one sink into its client, at the tester's code and each corner's
 temperature and supply, printed by the model bench (run A). ngspice's
 devices are silent in a transient, so no transient figure contains noise.
-The poly resistors carry 11 to 13 % of the noise power, and the sink mirror
+The poly resistors carry 12 to 13 % of the noise power, and the sink mirror
 and the reference mirror most of the rest.
 
 Layout
@@ -361,7 +380,9 @@ Layout
 .. image:: bias_core_layout.png
    :width: 400
 
-The drawn core (bgm, ota, startup and trim_array) is 148.8 by 146.1 um
-(21,743 um²), with 1,281 fF of extracted wiring capacitance (run D). It
+The drawn core (bgm, ota, startup and trim_array) is 198.9 by 199.5 um
+(39,677 um²), with 1,685 fF of extracted wiring capacitance (run D). Every
+unit of the matched rows sits on a diffusion island of its own shape, and oa
+leaves on the top edge beside pg. It
 passes the kit's KLayout DRC deck and Magic's full rules and matches its
 schematic in LVS. dist, the eight sinks and the decoder are not drawn.

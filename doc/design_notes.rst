@@ -34,22 +34,25 @@ Core
      - sets the impedance at nb, so the core gain and the nb pole stay
        where the OTA can hold the loop
    * - Trim unit
-     - res_high_po 5.73/1.055, near 131 Ω
-     - 77 fixed units plus 1, 2, 4, 8 and 16 switched units
+     - three parallel res_high_po stripes of 5.73/5.825, near 134 Ω
+     - 76 fixed units plus 1, 2, 4, 8 and 16 switched units. The unit is
+       mostly body, so it spreads alike under both of the kit's definitions
+       of the fixed-width resistor (see Trim resistor unit)
    * - Trim switches
-     - nfet_01v8 fingers of 10/0.15 (36, 18, 9, 5 and 3 for bits 0 to 4)
-     - on-resistance at most 2.15 % of its segment at ss, resistor low,
+     - nfet_01v8 fingers of 20/0.15 (18 for bit 0) and 10/0.15 (18, 9, 5
+       and 3 for bits 1 to 4)
+     - on-resistance at most 2.18 % of its segment at ss, resistor low,
        1.62 V and 27 C (scratch sweep of each switch with the bits below it
-       off), 2.00 % at 0 C
+       off, plain resistor definition), 2.05 % at 0 C
 
 cells/trim_array.sp is written by cells/trim_array.py.
 
 Untrimmed spread and trim law
 -----------------------------
 
-The untrimmed branch current was measured before anything was tuned, with
-``signoff sim signoff/bias.toml trimsweep --corner tt,slow_cold,fast_hot``
-at 27 C and each corner's supply.
+The untrimmed branch current at 27 C and each corner's supply is the
+trimsweep bench's (``signoff sim signoff/bias.toml trimsweep --corner X``,
+extracted core with the three-stripe array).
 
 .. list-table::
    :header-rows: 1
@@ -61,42 +64,149 @@ at 27 C and each corner's supply.
      - Steps (%)
      - Span margin (%)
    * - tt
-     - 7.143
-     - 9.603
-     - 13.633
-     - 1.67 to 2.65
-     - 28.6
+     - 7.098
+     - 9.567
+     - 13.639
+     - 1.68 to 2.68
+     - 29.0
    * - slow_cold (ss, res low, 1.62 V)
-     - 9.539
-     - 13.074
-     - 18.880
-     - 1.78 to 2.75
-     - 4.62
+     - 9.618
+     - 13.234
+     - 19.210
+     - 1.80 to 2.79
+     - 3.82
    * - fast_hot (ff, res high, 1.98 V)
-     - 5.685
-     - 7.516
-     - 10.478
-     - 1.58 to 2.52
-     - 4.78
+     - 5.617
+     - 7.442
+     - 10.410
+     - 1.59 to 2.55
+     - 4.10
 
-The untrimmed current at code 16 spans 0.78 to 1.36 of tt, a ratio of 1.74.
-The first core (MP units 4/4, M1 units 5/5) was measured the same way before
-any tuning: 7.067, 9.590 and 13.831 uA at tt, 9.507, 13.177 and 19.357 uA at
-slow_cold, and 5.599, 7.461 and 10.542 uA at fast_hot. On that sweep a fit
-of log I against log(N − code) over all 32 codes at tt gives an exponent of
-−1.98 with N = 108, and the local exponent runs from −1.81 at code 0 to
-−2.10 at code 31, so M2 sits closer to strong inversion than the plan's
-−1.6. N0 was first 72, which gave a 2.99 % top step at slow_cold, and was
-raised to 74. With 74 units of 5.73/1.14 the top step was 2.86 % at
-slow_cold, above the plan's 2.8 % budget. The fixed string is now 77 shorter
-units of 5.73/1.055, which keeps the span nearly where it was and brings the
-top step to 2.75 %. The local exponent of the present core is −1.91 at tt,
-−2.02 at slow_cold and −1.81 at fast_hot. The 1/R² law through code 16 fits
-every code within 1.23 % with N = 112, which is the tester's effective unit
-count (N = 109 left 2.14 %). The nominal die trims at code 18.
+The untrimmed current at code 16 spans 0.78 to 1.38 of tt, a ratio of 1.78.
+The local exponent at code 16 is −1.93 at tt, −2.06 at slow_cold and −1.82
+at fast_hot (model bench), so M2 sits close to strong inversion rather than
+at the plan's −1.6. The 1/R² law through code 16 fits every code of the tt
+sweep within 1.27 % with N = 111, which is the tester's effective unit count
+(N = 112 leaves 1.47 %). The nominal die trims at code 18.
 
-Run: every sweep above is from ``signoff sim signoff/bias.toml trimsweep
---corner tt,slow_cold,fast_hot``, on the schematic core.
+The first core was measured the same way before any tuning (MP units 4/4,
+M1 units 5/5): 7.067, 9.590 and 13.831 uA at tt,
+9.507, 13.177 and 19.357 uA at slow_cold, and 5.599, 7.461 and 10.542 uA at
+fast_hot, with an exponent of −1.98 over all 32 codes at tt. N0 was first
+72, which gave a 2.99 % top step at slow_cold, and then 74 (2.86 %). The
+first drawn core had 77 units of 5.73/1.055 (top step 2.75 %, span margins
+4.62 and 4.78 %). The three-stripe array has one fixed unit fewer, because
+with 77 no stripe length gives both span margins three sigma of the die
+spread once the drawn wiring is counted (see Trim resistor unit). Its top
+step is 2.79 %, inside the plan's 2.8 %.
+
+Trim resistor unit
+------------------
+
+Magic names a 5.73 um wide res_high_po by the kit's fixed-width model
+res_high_po_5p73, and the kit defines that model twice. The combined model
+set that signoff simulates makes it the generic resistor at w = 5.73, with
+a head resistance that moves ±12.5 % at the resistor corners and a body
+that moves −15 and +14 %. The plain library's fixed-width model puts 68 Ω
+in an end term whose spread at the corners is about ±30 Ω. The silicon is
+one of the two, so the array must hold under both. The first drawn unit,
+5.73 by 1.055 um, was half end and spread about ±24 % under the plain
+definition, which took the untrimmed current 34.5 % out of the code range
+at slow_cold.
+
+A unit is therefore three parallel stripes of 5.73 by 5.825 um, joined at
+both heads, which is mostly body. It spreads −14.60 and +13.87 % against tt
+under the generic definition (which includes the poly bias of the ss and ff
+corners) and ±14.01 % under the plain one. Two stripes of about 3.4 um would
+have spread ±15.7 % under the plain definition. The stripe length
+(``STRIPE_LENGTH`` in cells/trim_array.py) centres the code range, because
+with uniform steps and the largest step under 3 % five bits cover a current
+ratio of about 2.04 at most. Each 0.1 um raises the span margin at slow_cold
+by about 2.6 points and lowers the one at fast_hot by about 2.9.
+
+``make resistor`` runs the trim sweep at 27 C with the trim stripes on the
+generic definition (what signoff simulates) and again on a renamed copy of
+the plain model, which the record writes under build/ at run time with the
+corner's var_mult. Rab, Rz and the filter resistor stay on the generic
+definition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Generic unit, spread
+     - Generic steps (%)
+     - Generic span margin (%)
+     - Plain unit, spread
+     - Plain steps (%)
+     - Plain span margin (%)
+   * - tt
+     - 134.23 Ω
+     - 1.68 to 2.68
+     - 29.03
+     - 132.31 Ω
+     - 1.69 to 2.70
+     - 27.15
+   * - slow_cold
+     - 114.63 Ω, −14.60 %
+     - 1.80 to 2.79
+     - 3.82
+     - 113.78 Ω, −14.01 %
+     - 1.81 to 2.79
+     - 2.40
+   * - fast_hot
+     - 152.85 Ω, +13.87 %
+     - 1.59 to 2.55
+     - 4.10
+     - 150.84 Ω, +14.01 %
+     - 1.60 to 2.56
+     - 6.83
+
+Run: ``make resistor`` (about 14 minutes, most of it the plain model's
+voltage-dependent resistors), on the three-stripe array before the matched
+rows were redrawn and the start-up changed. Neither moves a DC current: the
+trimsweep bench on the final core gives the same generic margins (3.818 and
+4.099 %). The plain unit is 1.4 % lower at tt than the generic one, which
+raises every current by about 3 %, so the plain range sits higher than the
+generic one. The drawn wiring lowers the generic margins to 3.70 and 3.59 %
+(see Wiring resistance of the trim array) and the plain ones, by the same
+shifts, to about 2.3 and 6.3 %.
+
+The span margin holds at least 0 under both definitions. Under the generic
+one it holds three sigma of the measured die spread (3.45 % from ``make
+montecarlo``) at both ends, with the wiring included. Under the plain one
+three sigma is missed at slow_cold (2.40 %), and that aim stands in
+signoff/pending with its best figure. The recorded attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Generic slow_cold / fast_hot (%)
+     - Plain slow_cold (%)
+   * - 77 fixed units, 5.80 um stripes
+     - schematic
+     - 4.89 / 2.18
+     - 3.47
+   * - 77 fixed units, 5.75 um
+     - schematic
+     - 3.58 / 3.60, about 3.0 with wiring
+     - not run
+   * - 76 fixed units, 5.80 and 5.85 um
+     - schematic
+     - 3.16 / 4.82 and 4.47 / 3.39
+     - not run
+   * - 76 fixed units, 5.825 um (kept)
+     - extracted
+     - 3.82 / 4.10, 3.70 / 3.59 with wiring
+     - 2.40
+
+The sum of the two margins is what the range leaves once the corners are
+covered, so the plain margin at slow_cold can rise only as the generic one
+at fast_hot falls under three sigma. A 75-unit string would give about
+3.5 % under the plain definition but a top step of 2.84 %, over the plan's
+2.8 % budget, and was not taken.
 
 Untrimmed mismatch
 ------------------
@@ -125,10 +235,13 @@ drains of MP1 and MP2.
    * - MP units 8/8, M units 8/8, 30 samples
      - 1.19 %, kept
 
-The chosen core holds a sigma of 1.18 % at tt on the drawn core, so three
-sigma (3.5 %) lies inside the span margins of 4.6 % at slow_cold and 4.1 %
-at fast_hot (the latter with the drawn array's wiring resistance, see
-Layout). The fourfold gate area on pg lowered the phase margin, which the
+The repaired drawn core holds a sigma of 1.149 % at tt, 1.131 % at
+slow_cold and 1.138 % at fast_hot (``make montecarlo``, 30 fixed-seed dies
+at each corner, extracted core), and no die has a code range that misses
+10 uA. Three sigma (3.45 %) lies inside the span margins of 3.70 % at
+slow_cold and 3.59 % at fast_hot, which include the drawn array's wiring
+resistance (see Layout). The first drawn core gave 1.181, 1.161 and
+1.176 %. The fourfold gate area on pg lowered the phase margin, which the
 nulling resistor later restored (see Loop).
 
 Loop
@@ -153,17 +266,22 @@ positive at dc.
      - Phase margin, code 0 / 31 (deg)
      - Unity gain, code 0 / 31 (MHz)
    * - tt
-     - 76.4 / 85.8
-     - 0.47 / 0.98
+     - 71.0 / 79.1
+     - 0.46 / 0.94
    * - slow_cold
-     - 73.0 / 82.4
+     - 68.0 / 76.0
      - 0.52 / 1.07
    * - fast_hot
-     - 76.9 / 88.8
-     - 0.39 / 0.83
+     - 71.2 / 81.8
+     - 0.37 / 0.75
 
-Run: ``signoff run signoff/bias.toml``, extracted core. The unity-gain
-frequency at code 0 lies below the plan's 0.5 MHz at tt and fast_hot. With
+Run: ``signoff sim signoff/bias.toml loop --corner X`` at each corner,
+extracted core. The unity-gain frequency at code 0 lies below the plan's
+0.5 MHz at tt and fast_hot. The repairs of the drawn core lowered the worst
+margin from 73.0 to 68.0 degrees. The matched units on islands of their own
+add drain junction on na and nb, and after that change alone the margin at
+slow_cold was 70.2 degrees (same bench). The three-stripe array and the
+start-up clamp take the rest, which was not split further. With
 the first nulling resistor (0.69/105, about 48 kΩ) the margin was 61.8 to
 72.4 degrees on the extracted core and fell to 58.8 degrees at the crossing
 of fast transistors and low resistor (see Crossings of the ranges). A scratch
@@ -177,10 +295,47 @@ Start-up
 --------
 
 The start-up senses na between a long pfet_01v8 pull-up and an nfet_01v8
-pull-down, and pulls pg low through a weak nfet while na is low. It draws no
-static current once the core runs. The startup bench ramps the supply of two
-whole parts, at codes 0 and 31, in 10 us, and reports the latest time that
-any of the sixteen outputs leaves its 1 % band.
+pull-down, and pulls pg low through a weak nfet (the kick) while na is low.
+An inverter drives awake, the inverse of sense, onto the gate of a pfet_01v8
+clamp from vdd to the OTA's first-stage output (first). While sense is high,
+the clamp holds first at vdd, so the OTA's driver is off and the kick wins.
+When na passes the trip point of sense, sense falls, awake rises and first
+returns to the loop. The OTA's tail is biased from na, so a starved first
+stage leaves first wherever it was, and without the clamp the driver could
+hold pg up against the kick (see Start from forced states).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - Pull-up
+     - pfet_01v8 0.42/20
+     - threshold near 1 V keeps it off once na has risen
+   * - Pull-down, kick
+     - nfet_01v8 0.42/4
+     - weak kick on pg
+   * - Inverter
+     - pfet_01v8 and nfet_01v8 0.42/1
+     - switches only during start-up
+   * - Clamp
+     - pfet_01v8 1/1
+     - holds the driver's Vsg under about 0.25 V against Cc while the kick
+       pulls pg down
+
+In regulation the kick's gate sits at 3.7 mV, 60 uV and 30 mV at tt,
+slow_cold and fast_hot, and awake within 0.3 mV of vdd (lowstart bench). The
+start-up cell draws 17.7 nA, 0.3 nA and 133 nA there, and the clamp leaks
+about 4 pA into first at fast_hot (scratch deck of the start-up cell alone at
+the regulated na, pg and first of code 0, schematic). The 133 nA at fast_hot
+flows through the sense divider, whose pull-up has 1.24 V of Vsg there. It
+is inside the plan's 1 uA budget, but it is not zero, and the inverter and
+the clamp add under 30 pA to it.
+
+The startup bench ramps the supply of two whole parts, at codes 0 and 31,
+in 10 us, and reports the latest time that any of the sixteen outputs
+leaves its 1 % band.
 
 .. list-table::
    :header-rows: 1
@@ -189,27 +344,101 @@ any of the sixteen outputs leaves its 1 % band.
      - Settling, code 0 / 31 (us)
      - Supply current of the part, code 0 / 31 (uA)
    * - tt
-     - 13.64 / 13.36
-     - 29.9 / 55.6
+     - 10.81 / 10.26
+     - 29.7 / 55.7
    * - slow_cold
-     - 12.93 / 12.85
-     - 35.5 / 66.9
+     - 11.55 / 13.03
+     - 36.0 / 68.5
    * - fast_hot
-     - 13.58 / 13.73
-     - 30.0 / 56.8
+     - 11.12 / 11.37
+     - 28.9 / 54.7
 
-Run: ``signoff run signoff/bias.toml``, extracted core. On the schematic
-core the same bench gives 13.11 / 12.89, 12.36 / 12.36 and 13.26 / 13.42 us
-(``signoff sim signoff/bias.toml startup --corner tt,slow_cold,fast_hot
---schematic``), so the drawn wiring adds 0.2 to 0.6 us. The first cut, with
+Run: ``signoff sim signoff/bias.toml startup --corner X`` at each corner,
+extracted core. Before the clamp the first drawn core settled in 13.64 /
+13.36, 12.93 / 12.85 and 13.58 / 13.73 us, because the clamp also holds the
+driver off while the kick pulls pg down from a supply ramp. The core alone
+(``signoff sim signoff/core.toml core --corner X``) settles in 10.60 /
+10.23, 11.47 / 12.90 and 10.70 / 11.02 us. The first cut, with
 standard-threshold tail and sink, settled in 25.0 us at slow_cold on the
-same bench. The plan's 12 us target is still missed by up to 1.3 us. The
-supply current of the part includes the logic and the eight sinks' gates,
-with the clients excluded, so it is not the core current row's figure. No latch was found at ss and 27 C
-or at ff and 0 C at codes 0, 16, 23, 28 and 31, or at the three corners at
-codes 16, 23 and 28 in scratch transients. The latch record bench now
-repeats the check at ss and 27 C and at ff and 0 C (see Crossings of the
-ranges).
+same bench. The supply current of the part includes the logic and the eight
+sinks' gates, with the clients excluded, so it is not the core current
+row's figure. No latch was found at ss and 27 C or at ff and 0 C at codes
+0, 16, 23, 28 and 31, or at the three corners at codes 16, 23 and 28 in
+scratch transients on the first drawn core. The latch record bench repeats
+the check at ss and 27 C and at ff and 0 C (see Crossings of the ranges),
+and gave the same figures with the clamp as without it at all seven of its
+corners (``signoff sim benches/records/crossings.toml latch --corner X``,
+with the clamp on the first drawn array).
+
+Start from forced states
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A supply dip, a code step or a wake from power-down can leave the core in a
+state that no supply ramp reaches. The lowstart bench starts six cores, each
+loaded by its dist, from initial conditions with uic, with the supply
+already up through 1 Ω. The operating point is skipped, because the solver
+can land in a second operating point and hold it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - pg
+     - na, nb
+     - first, diode, bias, cz, sense, awake
+   * - low
+     - vdd
+     - 0 V
+     - all at 0 V
+   * - high
+     - vdd
+     - 0 V
+     - all at vdd
+   * - trap
+     - vdd − 0.41 V
+     - 0.41 V
+     - bias 0.41 V, sense at vdd, diode at vdd − 0.41 V, first and cz at
+       vdd − 1.05 V, where the driver sources the kick's current
+
+Each state runs at codes 0 and 31. The bench prints settle_us, the latest
+time at which any core's branch current leaves 1 % of its mean over 35 to
+40 us, and sense_v and awake_v of each core. It stops with an error if a
+core carries 2 uA or less, has not settled by 30 us, or did not start within
+50 mV of its forced pg, na and first. The row core_start_any_state of
+signoff/bias.toml holds settle_us to at most 20 us at every corner. The
+forced nodes are nets of bias_core (ports of ota and startup) and are
+labelled in its top cell, because the extracted netlist names a child's net
+xota_first where the schematic names it xcore.xota.first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without the clamp
+     - With the clamp, worst of six (us)
+   * - tt
+     - low state stuck at 0 uA, trap state crawling at 3.4 and 9.0 uA at
+       40 us
+     - 5.79
+   * - slow_cold
+     - low state stuck at 0 uA, trap state held at 10 nA
+     - 5.65
+   * - fast_hot
+     - low state stuck at 56 nA, trap state 20.5 us
+     - 6.56
+
+Run: ``signoff sim signoff/bias.toml lowstart --corner X``, extracted core.
+The column without the clamp is the first drawn core with the forced nets
+brought out. In its stuck low state at slow_cold pg sat at 1.548 V and first
+near 0 V, and in its trap state pg at 1.205 V, na at 0.396 V and sense at
+1.619 V, the state that the design review reported. ``make startstates``
+runs the bench on 30 fixed-seed samples at slow_cold. Each core instance
+draws its own mismatch, so a sample covers six dies, each in one state at
+one code, 180 die and state combinations in all. Without the clamp every
+low-state and trap-state die stuck (120 of 180). With it none of the 180 stuck on the repaired core: settle_us
+ranged from 5.05 to 6.78 us over the 30 samples (sigma 0.41 us), and the
+final branch currents from 8.50 to 17.38 uA over codes 0 and 31 (``make
+startstates``, extracted core, about 18 minutes on 2 cores).
 
 Distribution and outputs
 ------------------------
@@ -237,9 +466,9 @@ while en is low and the pad gate while en is high.
      - 0.035
      - 0.107
    * - Output mismatch sigma, 30 samples (%)
-     - 0.494
-     - 0.492
-     - 0.414
+     - 0.512
+     - 0.505
+     - 0.433
    * - Gate drop at 1.62 V over 0.4 to 1.2 V (mV)
      - 8.5
      - 17.1
@@ -249,7 +478,8 @@ while en is low and the pad gate while en is high.
      - 100
      - 90
 
-Pad and mismatch are from ``signoff run signoff/bias.toml``. The gate drop and the output
+Pad and mismatch are from ``signoff sim signoff/bias.toml pad`` and ``mismatch``
+at each corner on the repaired core. The gate drop and the output
 resistance are from the gates record bench at 1.62 V and a scratch sweep.
 Just above the pad floor, between 0.40 and 0.45 V at fast_hot, the output
 resistance falls to about 35 MΩ, under the plan's 50 MΩ budget. The pad row
@@ -452,13 +682,13 @@ all eight outputs. No figure of that last run feeds the model.
      - fast_hot
    * - N0, Ru at 27 C (Ω)
      - drawn array alone (core unpowered, 10 uA), code 0, and N0 from cells/trim_array.py
-     - 77, 132.51
-     - 77, 114.06
-     - 77, 150.36
+     - 76, 134.23
+     - 76, 114.63
+     - 76, 152.85
    * - Ron of bits 0 to 4 (Ω)
      - the array at codes 1, 2, 4, 8 and 16
-     - 2.1 to 25.1
-     - 2.3 to 27.4
+     - 2.0 to 25.1
+     - 2.2 to 27.3
      - 1.9 to 22.7
    * - Vt, Ron drift
      - the array at code 31, gate at 1.62 V, 0 to 110 C
@@ -467,9 +697,9 @@ all eight outputs. No figure of that last run feeds the model.
      - fitted
    * - n, c at 27 C
      - core with dist and a sink, codes 0, 16 and 31
-     - −1.934, 0.409
-     - −2.058, 0.350
-     - −1.823, 0.403
+     - −1.933, 0.410
+     - −2.062, 0.346
+     - −1.819, 0.403
    * - n(T), c(T), h(T)
      - the same three codes swept 0 to 110 C
      - fitted
@@ -482,9 +712,9 @@ all eight outputs. No figure of that last run feeds the model.
      - 1.0019, 0.064
    * - σcore, σout (%)
      - recorded, not simulated by the bench
-     - 1.181, 0.607
-     - 1.161, 0.607
-     - 1.176, 0.607
+     - 1.149, 0.512
+     - 1.131, 0.512
+     - 1.138, 0.512
 
 The threshold Vt is a fitted figure that makes the small supply term of the
 switches come out right. It is not a device threshold. The mismatch sigmas
@@ -504,25 +734,26 @@ outputs, but this was not examined, and the trial is not part of the bench.
      - fast_hot
    * - Model's code, tester's code
      - 18, 18
-     - 3, 3
+     - 2, 2
      - 29, 29
    * - Model, whole circuit at the corner (uA)
-     - 10.032, 10.033
-     - 9.0395, 9.0375
-     - 13.277, 13.277
+     - 9.999, 9.9994
+     - 9.0239, 9.0219
+     - 12.773, 12.772
    * - model.trimmed_err_pct
-     - 0.004
-     - 0.022
-     - 0.0015
+     - 0.0041
+     - 0.0225
+     - 0.0093
    * - Model against the pad readings at 27 C (%)
      - 0.021
-     - 0.037
+     - 0.034
      - 0.035
 
-Run: ``signoff sim signoff/bias.toml model --corner tt,slow_cold,fast_hot``
-on the extracted core, 54 s for the three corners side by side (about 45 s
-of one core each, most of it the two or three pad readings and the part at
-the corner). A model fed blocks at 0 C would aim at 10 uA there, which is
+Run: ``signoff sim signoff/bias.toml model --corner X`` at each corner on the
+repaired extracted core, with the sigmas of the first drawn core still in
+model/blocks.py; they move only the model's spread figures, not its
+trimmed current. About 45 s of one core a corner, most of it the two pad
+readings and the part at the corner. A model fed blocks at 0 C would aim at 10 uA there, which is
 why every block runs at 27 C first.
 
 Output noise
@@ -541,17 +772,17 @@ printed by the same bench.
      - 10 Hz to 1 MHz (nA rms)
      - Poly resistors' share of the noise power (%)
    * - tt
-     - 29.6
-     - 7.71
-     - 12.0
+     - 29.5
+     - 7.91
+     - 12.4
    * - slow_cold
      - 28.4
-     - 7.72
-     - 12.9
+     - 7.95
+     - 13.3
    * - fast_hot
-     - 33.9
-     - 8.86
-     - 11.3
+     - 32.9
+     - 8.90
+     - 11.8
 
 The bench fails if no res_high_po unit is listed among the noise
 contributions, so a resistor model that has gone silent can't pass unseen.
@@ -565,10 +796,14 @@ Records
 corners and writes build/records/model.md, the output against temperature
 (0 to 110 C at the trimmed code and the corner's supply), against supply at
 27 C and against all 32 codes at 27 C and 1.8 V. Its figures come from the
-model and not from transistors. The trimmed output rises from 9.00 to
-13.37 uA at tt, 9.04 to 13.49 uA at slow_cold and 8.98 to 13.28 uA at
-fast_hot between 0 and 110 C, and moves by 0.09, 0.02 and 0.09 % between
-1.62 and 1.98 V at 27 C.
+model and not from transistors. On the first drawn core the trimmed output
+rose from 9.00 to 13.37 uA at tt, 9.04 to 13.49 uA at slow_cold and 8.98 to
+13.28 uA at fast_hot between 0 and 110 C, and moved by 0.09, 0.02 and
+0.09 % between 1.62 and 1.98 V at 27 C. The records were not rerun on the
+repaired core, whose gmr bench (transistors) gives 9.04 to 12.91 uA at tt,
+9.02 to 12.92 uA at slow_cold and 8.98 to 12.77 uA at fast_hot. The
+three-stripe unit is mostly body, whose coefficient is positive, so the
+current rises less at 110 C than before.
 
 Circuit fault
 ~~~~~~~~~~~~~
@@ -576,8 +811,9 @@ Circuit fault
 tests/faults/trim_segment_short_layout.patch moves the tap between the
 segments of bits 4 and 3 one unit towards the top of the drawn array, so bit
 4 shorts 15 units and bit 3 shorts 9. The row trim_step_min fails at every
-corner (−2.10 % at slow_cold, ``signoff run signoff/bias.toml --only
-faults``). The model reads the drawn array, so its smallest array step
+corner (−1.91 % at fast_hot on the three-stripe array, trimsweep on a
+patched copy; −2.10 % at slow_cold on the first drawn array, ``signoff run
+signoff/bias.toml --only faults``). The model reads the drawn array, so its smallest array step
 (array_step_min_ohm) falls from about one unit to about minus one unit. The
 model bench itself was not run on the faulted layout.
 
@@ -595,7 +831,7 @@ because the part stays powered and a step from code 16 to 29 moves the
 current by a third.
 
 The procedure follows the law I ~ (N − code)^−n, with the effective unit
-count N = 112 from the code sweep at tt (see Untrimmed spread and trim law).
+count N = 111 from the code sweep at tt (see Untrimmed spread and trim law).
 The code that the law puts at 10 uA from a reading I at code c is
 N − (N − c)·(I / 10 uA)^(1/n), with n = 2 for the first guess.
 
@@ -625,7 +861,7 @@ end code is kept only within half a step of 10 uA.
    * - First code
      - 16
    * - Effective unit count N
-     - 112
+     - 111
    * - Settle time after a code change
      - 20 us
    * - Readings, at most
@@ -666,9 +902,10 @@ codes whose currents differ, so a difference of zero never reaches a
 division. ``make pytest`` runs tests/test_trim.py: exponents −1.5, −1.6 and
 −2 with 10 uA near codes 0, 16 and 31 and just outside the range, the same
 laws at 639 crossings from code −0.45 to 31.45, the exact 1/R² law with
-10 uA at code 18 as a known answer, the code sweep of the extracted core at
-27 C and 1.8 V (tests/cases/trimsweep_27c_1v8.csv, from ``signoff sim
-signoff/bias.toml trimsweep --corner tt,slow_cold,fast_hot --at vdd=1.8``),
+10 uA at code 18 as a known answer, the code sweeps of the extracted core at
+27 C and 1.8 V (tests/cases/trimsweep_27c_1v8.csv of the first drawn core and
+tests/cases/trimsweep_stripes_27c_1v8.csv of the three-stripe core, each
+from ``signoff sim signoff/bias.toml trimsweep --corner X --at vdd=1.8``),
 brackets reached from either side with either reading kept, and every
 refusal above. Every law part and every recorded corner ends at its best
 code in at most four readings.
@@ -730,25 +967,26 @@ reads 1.73 uA at code 16 at tt and the procedure refuses the part.
    * - tt
      - 18 / 18
      - 2
-     - 0.281 / 0.327 / 0.361
-     - 0.327
+     - 0.052 / 0.006 / 0.028
+     - 0.006
    * - slow_cold
-     - 3 / 3
-     - 3
-     - 0.825 / 0.839 / 0.854
-     - 0.825
+     - 2 / 2
+     - 2
+     - 0.119 / 0.108 / 0.095
+     - 0.119
    * - fast_hot
      - 29 / 29
      - 2
-     - 0.122 / 0.085 / 0.066
-     - 0.066
+     - 0.833 / 0.795 / 0.777
+     - 0.777
 
-Run: ``signoff sim signoff/bias.toml trim top --corner
-tt,slow_cold,fast_hot -j 3``, extracted core, which took 3 min 25 s on
-three cores (9 min 23 s of CPU time). The command also runs function_typical
-at slow_cold and fast_hot at their own temperature, where the top bench
-chose codes 9 and 17 and read 0.882 and 0.605 %. Each run takes 27 to 53 s
-for five to seven transients of one thread. The rows of ``signoff run
+Run: ``signoff sim signoff/bias.toml trim --corner X`` and ``top --corner
+X`` at each corner, repaired extracted core. The top command also runs
+function_typical at slow_cold and fast_hot at their own temperature, where
+the top bench chose codes 8 and 19 and read 0.705 and 0.137 %. The first
+drawn core chose codes 18, 3 and 29 and read at worst 0.854 % (slow_cold,
+1.98 V). Each run takes 27 to 53 s for five to seven transients of one
+thread. The rows of ``signoff run
 signoff/bias.toml`` run the trim bench nine times and the top bench four
 times, 8.2 min of run time in all. The earlier deck, which ran the procedure
 in its own control loop with a fresh power-up for every reading, took about
@@ -763,11 +1001,13 @@ doc/bias_core_layout.png. The devices come from layout/mos.py (MOS rows,
 dummies and tie rings) and layout/passives.py (res_high_po units, the trim
 array, the resistor strips and the MIMs), and bias_core.py places the groups
 at fixed coordinates and wires them on metal 3 (vertical) and metal 4
-(horizontal) over the groups. ``signoff run signoff/core.toml`` passes with
-zero DRC errors in the kit's KLayout deck and Magic's full rules, and an LVS
-match of 220 devices and 11 ports. The cell is 148.8 by 146.1 um
-(bias_core.area_um2 = 21,743), inside the plan's 150 by 150 um, and its
-extracted wiring is 1,281 fF (bias_core.wiring_fF).
+(horizontal) over the groups. ``signoff run signoff/core.toml --only
+drc,lvs`` passes with zero DRC errors in the kit's KLayout deck and Magic's
+full rules, and an LVS match of 418 devices and 11 ports. The cell is 198.9
+by 199.5 um (bias_core.area_um2 = 39,677), inside the plan's 200 by 200 um,
+and its extracted wiring is 1,685 fF (bias_core.wiring_fF, ``signoff run
+signoff/core.toml --only pex``). The first drawn core was 148.8 by 146.1 um
+with 1,281 fF, and the three-stripe array takes most of the growth.
 
 .. image:: bias_core_layout.png
    :width: 400
@@ -778,130 +1018,232 @@ extracted wiring is 1,281 fF (bias_core.wiring_fF).
    * - Group
      - Size (um)
      - Place
-   * - Trim array, 108 units and five switches
-     - 109.8 × 71.3
-     - bottom left
+   * - Trim array, 107 units of three stripes and five switches
+     - 194.6 × 137.9
+     - bottom, the switches at the right
+   * - Rz, filter resistor and Rab
+     - 112.8 × 22.1
+     - above the array, left
    * - Cc (38 × 38 um) and Cf (27 × 27 um), MIM
      - 38.3 × 40.3, 27.3 × 29.3
-     - bottom right, Cf above Cc
-   * - Rz, filter resistor and Rab
-     - 112.8 × 22
-     - across the middle
+     - above the array, right of the strips
    * - OTA input pair, tail and sink, with the start-up to its right
-     - 88.9 × 10.5, 29.2 × 8.1
+     - 91.3 × 11.3, 35.3 × 9.7
      - above the strips
-   * - OTA load and driver, M1/M2 row, MP1/MP2 row
-     - 59.4 × 11.5, 63.5 × 11.5, 87.0 × 11.6
-     - stacked upwards, MP1/MP2 at the top
+   * - OTA load and driver, with the M1/M2 row to its right
+     - 61.8 × 11.5, 75.0 × 11.5
+     - above the OTA's n row
+   * - MP1/MP2 row
+     - 106.7 × 11.6
+     - top
 
 .. list-table::
    :header-rows: 1
 
    * - Pins
      - Metal and place
-   * - vss, vdd, pg
-     - metal 3
-   * - ns, oa
-     - metal 4, ns on the left edge and oa on the right
+   * - pg, oa
+     - metal 3, side by side on the top edge, 3 um apart
+   * - vss, vdd
+     - metal 3 spines on the left edge
+   * - ns
+     - metal 4 on the left edge
    * - rgnd, t0 to t4
      - metal 2 at the bottom edge
-   * - na, nb (labels only)
+   * - na, nb, first, diode, bias, cz (labels only)
      - metal 4
-   * - sense (label only)
+   * - sense, awake (labels only)
      - metal 2
 
-The matched groups follow the plan. MP1 and MP2 are one row
-D A B B A A B B A D in one n-well, and M1 and M2 one row D M2 M2 M1 M2 M2 D,
-each in its own tie ring. The OTA's input pair and its load are each a
-row D A B B A D of 0.5 um halves. Every dummy sits on its own diffusion with
-every terminal on its rail, so LVS drops it and the schematic stays as it is.
-Note that the gate spacing at the end of a row is therefore not the spacing
-inside it. The trim array is 12 by 9 units with the body along x, strung in
-a serpentine from the top left to the ground end at the bottom right, inside
-a full ring of dummy units tied to the substrate ring. The switches are
-stacked beside the ground-end rows with bit 0 lowest, and every other one is
-flipped so that neighbours share a node on one wide metal-1 bar. The taps to
-the switches run on metal 2 and are nested so that none cross. Rz, the
-filter resistor and Rab are three rows of straight strips with a dummy strip
-above and below each row, joined at alternate ends in metal 1. The MIMs have
-their top plate on metal 4 (cz and bias) and their bottom plate on a metal-3
-landing (oa and vss), and within 0.5 um of a MIM there is only its own metal
-3 and metal 4.
+oa and pg leave the core side by side, so the strap that closes the loop in
+the level above is a few microns of metal. The loop bench still breaks the
+loop between the two pins.
+
+The matched groups follow the plan, with every unit on its own island of
+one shape and a dummy island of the same shape at each end of its row, so
+that every active gate sees the same diffusion on both sides. MP1 and MP2
+are one row D A B B A A B B A D in one n-well, and M1 and M2 one row
+D M2 M2 M1 M2 M2 D, each in its own tie ring. Their 8/8 units have 1 um of
+diffusion beyond each gate edge. The OTA's input pair and its load are each
+a row D A B B A D of 0.5 um halves with 0.29 um ends. Every unit of a row has
+its source on the left. The gates of a row are joined in one metal-1 bar
+(the pair's halves are contacted above and below), and the drains on
+metal-2 buses. Every dummy has every terminal on its rail, so LVS drops it
+and the schematic stays as it is. The trim array is nine columns of twelve
+units, each unit three stripes along y joined at both heads, the units
+standing head to head and strung in a serpentine to the ground end. A dummy
+unit fills the one spare slot, and a ring of dummy stripes tied to the
+substrate ring surrounds the block. The switches are stacked beside the
+ground end with bit 0 lowest, and every other one is flipped so that
+neighbours share a node on one wide metal-1 bar. The taps to the switches
+run on metal 2 and are nested so that none cross. Rz, the filter resistor
+and Rab are three rows of straight strips with a dummy strip above and below
+each row, joined at alternate ends in metal 1. The MIMs have their top plate
+on metal 4 (cz and bias) and their bottom plate on a metal-3 landing (oa and
+vss), and within 0.5 um of a MIM there is only its own metal 3 and metal 4.
 
 Extraction moves only the transient and ac figures, because it adds
 capacitance and leaves every device and resistor as drawn. The table gives
-each row's worst figure on the schematic core (``signoff sim
-signoff/bias.toml BENCH --corner tt,slow_cold,fast_hot --schematic``) and on
-the extracted core (``signoff run signoff/bias.toml``).
+each row's worst figure on the first drawn core (``signoff run
+signoff/bias.toml``) and on the repaired one (each bench at each corner with
+``signoff sim signoff/bias.toml BENCH --corner X``), both extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Schematic
-     - Extracted
-     - Where
+     - First drawn core
+     - Repaired core
+     - Where, repaired
    * - Trimmed output against 10 uA (%)
      - 0.854
-     - 0.854
-     - slow_cold, 1.98 V
+     - 0.833
+     - fast_hot, 1.62 V
    * - gm·R drift (%)
      - 2.939
-     - 2.939
+     - 4.429
      - fast_hot
    * - Trim steps (%)
      - 1.576 to 2.748
-     - 1.576 to 2.748
+     - 1.587 to 2.789
      - fast_hot, slow_cold
    * - Span margin (%)
      - 4.617
-     - 4.617
+     - 3.818
      - slow_cold
    * - Output mismatch sigma (%)
-     - 0.602
      - 0.607
+     - 0.512
      - tt
    * - Pad against client (%)
      - 0.107
-     - 0.107
+     - 0.108
      - fast_hot
    * - Phase margin (deg)
-     - 74.0
      - 73.0
+     - 68.0
      - slow_cold, code 0
    * - Start-up (us)
-     - 13.42
      - 13.73
+     - 13.03
+     - slow_cold, code 31
+   * - Start from forced states (us)
+     - no figure, stuck
+     - 6.56
      - fast_hot
    * - Core start-up, core alone (us)
-     - 13.09
      - 13.40
-     - tt
+     - 12.90
+     - slow_cold, code 31
    * - Core current (uA)
      - 39.67
-     - 39.67
+     - 39.53
      - tt
    * - Whole circuit through the pad (%)
      - 0.825
-     - 0.825
-     - slow_cold
+     - 0.777
+     - fast_hot
 
-The schematic column of the mismatch row was run before the nulling resistor
-changed, which leaves every DC figure as it was. The core row is from
-``signoff sim signoff/core.toml core --corner tt,slow_cold,fast_hot
---schematic`` and ``signoff run signoff/core.toml``.
+The gm·R drift rose from 2.9 to 4.4 %, over the plan's 3 % budget and well
+inside the specification's 10 %. The three-stripe unit is mostly body,
+whose coefficient is positive and the heads' zero, so the core resistance
+rises more over temperature, and M2 away from strong inversion does not
+hold gm·R exactly. The output mismatch row draws other random values since
+the netlist changed, which moves its sigma.
+
+Diffusion ends
+~~~~~~~~~~~~~~
+
+The kit's BSIM4 models move a device's threshold and mobility with the
+distance from each gate edge to the end of its diffusion (sa and sb), and
+Magic's extraction passes neither, so the sign-off simulates every device
+as if its ends were far away. ``make diffusion`` measures those distances
+on the drawn core and simulates the extracted core with and without them,
+at tt, slow_cold and fast_hot, in about 12 s outside CI. Every gate finger
+in build/layout/bias_core.gds is found as poly over diffusion, its sa and sb
+are measured along the channel to the ends of its island, and it is matched
+to its line of the extracted netlist by model, size and nets
+(scripts/diffusion_ends.py). A line or an active finger left unmatched stops
+the record. sa goes to the line's source side, and the annotated copy is
+build/diffusion/bias_core.spice. The matched groups are found by their nets.
+
+Each offset is the change in vth(A) − vth(B) caused by the ends, in mV,
+with A being M1, MP1, the na side of the pair or the diode side of the
+load. ngspice reports a pfet's vth as a magnitude. The offset in the core
+compares each device at its own operating point with and without the ends.
+The held offset keeps the bias of the run without ends, so only the ends
+differ, and the current offset is the drain-current change at that held
+bias divided by gm, which includes the mobility term. The code-16 shift is
+taken at the corner's temperature, and the code range at 27 C, where the
+part is trimmed. The first column of each corner is the first drawn core,
+run once before the redraw, and the second the repaired core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before / after
+     - slow_cold, before / after
+     - fast_hot, before / after
+   * - M1 against M2, held (mV)
+     - 1.47 / 0.00
+     - 1.47 / 0.00
+     - 1.47 / 0.00
+   * - M1 against M2, current (mV)
+     - 1.49 / 0.016
+     - 1.50 / 0.019
+     - 1.49 / 0.014
+   * - MP1 against MP2, held / current (mV)
+     - −1.15 / −0.87, then 0 / 0
+     - −1.15 / −0.89, then 0 / 0
+     - −1.15 / −0.84, then 0 / 0
+   * - OTA pair, held (mV)
+     - 0.56 / 0.00
+     - 0.56 / 0.00
+     - 0.56 / 0.00
+   * - OTA load, held (mV)
+     - −1.00 / 0.00
+     - −1.00 / 0.00
+     - −1.00 / 0.00
+   * - na − nb held by the loop (mV)
+     - 1.02 / 0.037
+     - 1.08 / 0.041
+     - 0.99 / 0.045
+   * - Untrimmed current at code 16, shift (%)
+     - +2.93 / +0.006
+     - +3.00 / +0.008
+     - +2.51 / +0.002
+   * - Span margin at 27 C, without / with ends (%)
+     - 28.57 / 26.36, then 29.03 / 29.02
+     - 4.62 / 1.76, then 3.82 / 3.81
+     - 4.78 / 7.74, then 4.10 / 4.11
+
+Before the redraw M1 sat alone on a 0.29/0.29 um island, each M2 unit had
+ends of 0.29 and 8.58 um, MP1 owned both end fingers of its row, and the
+pair and load were four-finger islands. In the core M2 sits on ns, which
+rises with the current, so its body effect hid most of the M1 against M2
+shift; the held and current figures give the shift that the layout alone
+causes. The span margin at slow_cold fell from 4.62 to 1.76 %, under three
+sigma of the die spread. With every unit on its own island the offsets are
+under 0.02 mV, within the plan's 0.2 mV, and the current at code 16 moves by
+under 0.01 %, within the aim of 0.5 %. The 1 um ends of the 8/8 units were
+chosen from a hand estimate of the model card's mobility term, which gave a
+common shift near 0.3 %. The record gives under 0.01 %, and the difference
+was not examined further. dist and the sinks are not drawn and carry no
+ends.
 
 Wiring resistance of the trim array
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extraction holds capacitance only, so the drawn array's resistance was
-measured once with ``$PYTHON_EXE scripts/trim_resistance.py``. The script
-draws the array, extracts it with Magic's wire resistance (``signoff
-extract`` with ``parasitics = "rc"``), drives 10 uA into top at 27 C and
-each corner's process, resistor corner and gate supply, and compares the
-result with the schematic. Magic's network adds 5.56 Ω a unit in the heads,
-which the device model already holds, so that amount (measured on one unit
-extracted alone) is taken off once for every unit left in the string.
+The extraction holds capacitance only, so the drawn array's resistance is
+measured with ``$PYTHON_EXE scripts/trim_resistance.py``. The script draws
+the array and a lone three-stripe unit, extracts both with Magic's wire
+resistance (``signoff extract`` with ``parasitics = "rc"``), drives 10 uA
+into top at 27 C and each corner's process, resistor corner and gate
+supply, and compares the result with the schematic. Magic's network adds
+0.283 Ω a unit in the heads of the lone unit, which the device model
+already holds, so that amount is taken off once for every unit left in the
+string. The three-stripe array gave:
 
 .. list-table::
    :header-rows: 1
@@ -912,48 +1254,45 @@ extracted alone) is taken off once for every unit left in the string.
      - Code 31
      - Span margin, schematic to drawn (%)
    * - tt
-     - +10.9 Ω (0.077 %)
-     - +33.0 Ω (0.274 %)
-     - +40.0 Ω (0.395 %)
-     - 28.57 to 28.67
+     - −7.4 Ω (−0.052 %)
+     - +23.2 Ω (0.193 %)
+     - +30.4 Ω (0.303 %)
+     - 29.03 to 28.95
    * - slow_cold
-     - +10.8 Ω (0.087 %)
-     - +32.7 Ω (0.310 %)
-     - +39.7 Ω (0.447 %)
-     - 4.62 to 4.78
+     - −7.4 Ω (−0.060 %)
+     - +22.8 Ω (0.217 %)
+     - +30.0 Ω (0.340 %)
+     - 3.82 to 3.70
    * - fast_hot
-     - +10.9 Ω (0.069 %)
-     - +33.0 Ω (0.243 %)
-     - +40.2 Ω (0.354 %)
-     - 4.78 to 4.11
+     - −7.4 Ω (−0.047 %)
+     - +23.4 Ω (0.173 %)
+     - +30.6 Ω (0.271 %)
+     - 4.10 to 3.59
 
-The string adds about 0.10 Ω a unit, under the plan's 0.3 Ω. Most of the
-excess is on the switch side (taps, metal-1 straps and Magic's 185 Ω per
-n-diffusion contact), and it grows as switches close, from 13.2 Ω at code 1
-to 33.0 Ω at code 16 at tt. It lowers the span margin at fast_hot by 0.66
-points, which leaves 4.11 %. The span margins are rescaled from the
-trimsweep end currents with the exponents −1.91, −2.02 and −1.805, so the
-schematic column reads 4.780 % at fast_hot where the bench gives 4.784 %. This
-record was run on the array before the nulling resistor changed, which does
-not touch the array.
+With every switch open the drawn string is 7.4 Ω under the schematic, 0.1 Ω
+a unit, which lies within the head correction taken off; its cause was not
+examined further. The excess
+grows as switches close, because it sits on the switch side (taps, metal-1
+bars and the switches' contacts), and it reaches 30 Ω at code 31. It lowers
+the span margin at fast_hot by 0.51 points and at slow_cold by 0.12, which
+leaves 3.59 and 3.70 %, both over three sigma of the die spread (3.45 %).
+The span margins are rescaled from the trimsweep end currents with each
+corner's exponent. The first drawn array (77 one-stripe units) gave +10.9,
++33.0 and +40.0 Ω at codes 0, 16 and 31 at tt and lowered the fast_hot
+margin from 4.78 to 4.11 %.
 
-Magic names the standard-width units by the kit's fixed-width models
-(res_high_po_5p73, _0p69 and _0p35). Under the models that signoff
-simulates, the trim sweep with the schematic's units renamed to
-res_high_po_5p73 gave the generic model's currents within 0.01 % at all
-three corners (scratch copy, ``signoff sim signoff/bias.toml trimsweep
---corner tt,slow_cold,fast_hot --schematic``). The kit's plain ngspice
-library differs. Its 5p73 model gives a 1.055 um unit +1.8 %, −11 % and
-+12 % against the generic model at tt, slow_cold and fast_hot, because its
-end resistance and its corner spread are larger. The kit's combined model
-set, which signoff simulates, defines res_high_po_5p73 as the generic model
-at w = 5.73. The fixed-width spread would take the untrimmed current outside
-the code range at the resistor corners, so the trim range rests on the
-combined set's corners. This is an open point of the design (see the design
-review).
+The unit's spread under the kit's two definitions of the fixed-width model
+is in Trim resistor unit.
 
 Records
 -------
+
+The rows R2, R3, R6, R13, R14, R26, R17 and R27 were run on the repaired
+core. R4, R5 and R7 were run on the first drawn core and were not rerun
+after the repairs. R4 and R5 judge the distribution, the sinks and the pad
+path, which the repairs did not change. R7 judges the trim switches, and
+the bit-0 switch did change (18 fingers of 10/0.15 to 18 of 20/0.15), so
+its figure belongs to the first drawn core only.
 
 .. list-table::
    :header-rows: 1
@@ -965,17 +1304,18 @@ Records
    * - R2
      - ``make montecarlo``: 30 fixed-seed dies at each corner, trim sweep
        at 27 C
-     - On the extracted core with the 77-unit array, sigma of the code-16
-       current 1.181 % at tt (mean 9.629 uA), 1.161 % at slow_cold
-       (13.107 uA) and 1.176 % at fast_hot (7.537 uA). No die at any corner
-       has a code range that misses 10 uA. The 74-unit schematic core gave
-       1.187, 1.180 and 1.172 %.
+     - On the extracted core with the three-stripe 76-unit array, sigma of
+       the code-16 current 1.149 % at tt (mean 9.597 uA), 1.131 % at
+       slow_cold (13.272 uA) and 1.138 % at fast_hot (7.467 uA). No die at
+       any corner has a code range that misses 10 uA. The first drawn core
+       (77 units of one stripe) gave 1.181, 1.161 and 1.176 %, and the
+       74-unit schematic core 1.187, 1.180 and 1.172 %.
    * - R3
      - ``signoff sim signoff/bias.toml loop --corner tt,slow_cold,fast_hot``
-     - On the extracted core with the 70 kΩ nulling resistor, margin 73.0
-       to 88.8 degrees, unity gain 0.39 to 1.07 MHz (table under Loop). The
-       unity gain at code 0 lies below the plan's 0.5 MHz at tt and
-       fast_hot.
+     - On the repaired extracted core, margin 68.0 to 81.8 degrees, unity
+       gain 0.37 to 1.07 MHz (table under Loop). The unity gain at code 0
+       lies below the plan's 0.5 MHz at tt and fast_hot. The first drawn
+       core gave 73.0 to 88.8 degrees.
    * - R4
      - ``signoff sim signoff/bias.toml pad_floor --corner fast_hot``, code
        16, pad 0.30 to 0.50 V in 10 mV steps
@@ -994,14 +1334,42 @@ Records
    * - R6
      - ``signoff sim signoff/bias.toml trimsweep --corner
        tt,slow_cold,fast_hot``
-     - table under Untrimmed spread and trim law. Range I31/I0 is 1.95 at
-       tt, 2.03 at slow_cold and 1.88 at fast_hot.
+     - table under Untrimmed spread and trim law. Range I31/I0 is 1.92 at
+       tt, 2.00 at slow_cold and 1.85 at fast_hot on the three-stripe
+       array (1.95, 2.03 and 1.88 on the first drawn core).
    * - R7
      - ``signoff sim signoff/bias.toml trimsweep --corner tt --at
        vdd=1.62,1.8,1.98``
      - The code-31 branch current is 13.734, 13.747 and 13.755 uA at 1.62,
        1.8 and 1.98 V, a move of −0.09 % and +0.06 % from 1.8 V, within the
        0.25 % budget of the switches.
+   * - R13
+     - ``make diffusion``: each core finger's drawn sa and sb read from the
+       GDS, core simulated with and without them
+     - Before the redraw, M1 against M2 held 1.47 mV and MP1 against MP2
+       −1.15 mV at tt, and the code-16 current moved +2.93, +3.00 and
+       +2.51 % at tt, slow_cold and fast_hot. After it, every offset is
+       0.02 mV or less and the current moves +0.006, +0.008 and +0.002 %
+       (table under Diffusion ends).
+   * - R14, R26
+     - ``make resistor``: trim sweep with the trim units on the generic and
+       on the plain fixed-width model
+     - Three-stripe unit: spread −14.60/+13.87 % generic, −14.01/+14.01 %
+       plain; span margins 3.82 and 4.10 % generic, 2.40 and 6.83 % plain
+       at slow_cold and fast_hot; steps 1.59 to 2.79 % under both. The
+       plain slow_cold margin misses its three-sigma aim of 3.45 % (table
+       under Trim resistor unit; listed in signoff/pending).
+   * - R17
+     - ``signoff run signoff/core.toml`` (LVS and pins of bias_core), loop
+       bench
+     - oa sits on the top edge 3 um beside pg, both on metal 3; the loop
+       bench breaks the loop at the oa/pg strap.
+   * - R27
+     - ``signoff sim signoff/bias.toml lowstart --corner X`` and ``make
+       startstates``
+     - With the clamp every forced state settles within 5.65 to 6.56 us at
+       the three corners, codes 0 and 31 (table under Start from forced
+       states). Without it the low state stuck at every corner.
 
 Crossings of the ranges
 -----------------------
@@ -1012,7 +1380,9 @@ crossings pair each transistor corner with the other end of supply,
 temperature or passives. Each block's shortest bench was run once at each
 crossing with ``make crossings``, which runs ``signoff sim
 benches/records/crossings.toml startup loop trim trimsweep pad gmr supply
-latch -j 2``. The configuration lies outside signoff/, so CI does not run
+latch -j 2``. The figures below are of the first drawn core; the crossings
+were not rerun after the repairs of the drawn core (diffusion ends,
+three-stripe trim unit, start-up clamp). The configuration lies outside signoff/, so CI does not run
 it, and its rows carry the specification's limits. The trim and trim-law
 rows are defined at 27 C, where the part is trimmed, so those benches take
 the crossing's process, passives and supply at 27 C. The gmr bench sweeps
@@ -1457,3 +1827,68 @@ Contact rows one grid step too close
    Rounding each cut's position on its own to the 5 nm grid pulled some
    neighbours 5 nm closer than the cut spacing. Rows now step in whole
    nanometres from one rounded start.
+
+First pad of the OTA pair shorted to the load's diode
+   After the OTA pair went onto islands of their own, the pad that takes
+   first up to metal 3 sat at the x of the load's diode drop, 0.1 um from
+   it on metal 3, and LVS merged first with diode. The pad moved to the
+   source x of the right B unit.
+
+Load gate bar missed the right A drain
+   With one unit a island, the load's gate bar ended short of the diode
+   strap of the far unit. The bar now reaches across both diode straps.
+
+nb and bias on one track
+   The wider mirror_n row pushed the nb link onto the track that bias
+   runs on. The nb link now drops under the nb pad of mirror_p.
+
+Wide metal 1 too close between trim stripes
+   The metal 1 over the three stripes' heads is wide, and wide metal keeps
+   a larger spacing. The stripes stand 0.28 um apart.
+
+End dummies of the trim array too short in Magic
+   Magic takes 0.08 um off each end of a resistor body and wants 0.35 um
+   left. The end dummies keep a body of 0.6 um.
+
+p+ implant and n-well spacing
+   The tighter floorplan failed the implant spacing round the trim stripes
+   and the n-well spacing between the rows. The stripes keep 0.8 um round
+   them and the rows above the strips stand 1.5 um apart.
+
+ns shorted to oa
+   With the M1/M2 row beside the OTA load, its ns drop landed on the OTA's
+   oa drop. The row stands 3 um clear of the load.
+
+Trim taps crossed
+   With the new tap rows a tap ran across the bar of the tap below it. A
+   tap now runs above the bar of the tap below it, climbing in its own
+   column where it must, so the taps stay nested whatever the tap rows.
+
+Diffusion record read the span margin away from 27 C
+   The span margin is defined at 27 C, where the part is trimmed. The
+   record now takes the code range at 27 C with each corner's process and
+   passives, and the code-16 shift at the corner's temperature.
+
+Repairs of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Untrimmed current moved 3.00 % with the drawn diffusion ends
+   The first drawn core had M1, M2, MP1, MP2 and the OTA in continuous rows
+   with unequal ends, so M1 against M2 held 1.47 mV and the code-16 current
+   moved up to 3.00 %. Every matched unit is now on an island of its own
+   shape with 1 um ends, and the shift is under 0.01 %.
+
+Span margin of 2.40 % under the plain resistor definition
+   One 1.055 um long stripe a unit carried the plain model's 68 Ω end term,
+   whose corner spread took the untrimmed current at slow_cold 34.5 %
+   outside the code range under that definition. Three parallel
+   stripes of 5.825 um bring the plain spread to the generic's; the margin
+   reads 2.40 %, under its three-sigma aim of 3.45 % after three recorded
+   attempts (see Trim resistor unit).
+
+Start-up held in a low state and a trap state
+   With pg at vdd and first at 0 V, the OTA's output stage held pg high
+   against the kick, and in the trap state the kick and the driver
+   balanced near 34 nA. A clamp from vdd to first, gated by the start-up's
+   awake signal, now pulls first high whenever the sense node says the core
+   is off, so the driver lets go of pg.

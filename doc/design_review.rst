@@ -11,8 +11,11 @@ benches, the sign-off command's help and the kit's res_high_po model, Magic
 tech file and KLayout deck. The table keeps every fault that held, with its
 fix and the run that covers it. Rows L1 to L3 are repairs of the first
 landing, X1 was found at the crossings of the ranges, and X2 when the core
-was drawn and extracted. Runs are named by their command, and their results
-are in the design notes.
+was drawn and extracted. Rows R13, R14, R17, R26 and R27 come from a later
+reading of the drawn core against the kit's device models, in which each case
+was simulated on a scratch copy, except R17, which was read from the GDS; the
+repairs of the drawn core answer them. Runs are named by their command, and
+their results are in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +182,72 @@ are in the design notes.
      - ``signoff sim signoff/bias.toml loop --corner tt,slow_cold,fast_hot``
        after the change (61.6 to 73.6 degrees then), and the LVS of
        ``signoff run signoff/core.toml``.
+   * - R13
+     - Matched devices see different diffusion ends, which the extraction
+       does not pass on. M1 sat alone on a 0.29/0.29 um island, each M2 unit
+       had ends of 0.29 and 8.58 um and MP1 owned both end fingers of its
+       row. With each finger's drawn sa and sb, M1 against M2 moves 1.5 mV
+       and the untrimmed current at code 16 +2.9 to +3.0 %, and the span
+       margin at slow_cold falls from 4.6 to 1.8 %.
+     - serious
+     - Every unit of M1 with M2, MP1 with MP2, the OTA pair and its load sits
+       on an island of its own shape, with 1 um ends on the 8/8 units and
+       dummies of the same shape at the row ends. Offsets fall under
+       0.02 mV and the code-16 shift under 0.01 %.
+     - ``make diffusion`` (each finger's sa and sb from the GDS, the
+       extracted core with and without them at tt, slow_cold and fast_hot),
+       run on the first drawn core and on the repaired one;
+       tests/test_diffusion_ends.py.
+   * - R14
+     - The trim range holds only under one of the kit's two definitions of
+       the resistor unit. The plain fixed-width model puts 68 Ω in an end
+       term that moves about ±30 Ω at the corners, so the 5.73/1.055 unit
+       moves about ±24 % and the untrimmed current leaves the code range at
+       slow_cold by 34.5 %.
+     - serious
+     - A unit is three parallel 5.73/5.825 stripes, mostly body, and the
+       fixed string is 76 units. The unit spreads −14.60/+13.87 % under the
+       generic definition and ±14.01 % under the plain one.
+     - ``make resistor`` (trim sweep at tt, slow_cold and fast_hot under
+       both definitions); the trimsweep bench of ``signoff run
+       signoff/bias.toml``; tests/test_resistor_record.py.
+   * - R17
+     - oa and pg left the core on different edges and were joined about
+       150 um outside it, on wire that no extraction sees, where the loop
+       bench breaks the loop.
+     - minor
+     - oa leaves on the top edge 3 um beside pg, both on metal 3, so the
+       strap in the level above is a few microns.
+     - The LVS and pin check of ``signoff run signoff/core.toml``; the loop
+       bench, which breaks the loop at the oa/pg strap.
+   * - R26
+     - Two 5.73 by 3.4 um stripes spread ±15.7 % under the plain definition,
+       leave span margins near 0.5 and 1.2 % under it, and grow the core
+       past its area. Five bits with steps under 3 % cover a current ratio
+       of about 2.04 at most.
+     - serious
+     - Three stripes of 5.825 um, whose stripe length centres the range, in
+       a core of 198.86 by 199.52 um. Span margins 3.82 and 4.10 % under the
+       generic definition (3.70 and 3.59 % with the drawn wiring, over three
+       sigma of 3.45 %), 2.40 and 6.83 % under the plain one; steps 1.59 to
+       2.79 % under both. The plain slow_cold margin misses its three-sigma
+       aim after three recorded attempts and stands in signoff/pending.
+     - ``make resistor``; ``$PYTHON_EXE scripts/trim_resistance.py`` for the
+       wiring; the trim_span_margin and trim step rows of ``signoff run
+       signoff/bias.toml``.
+   * - R27
+     - With mismatch at ss, resistor low, 1.62 V and code 0 the core held
+       34 nA with the kick on and the OTA's output stage holding pg against
+       it. With pg at vdd and the OTA's first-stage node at 0 V the core
+       stayed off at every corner.
+     - serious
+     - A clamp from vdd to the OTA's first-stage node, gated by the start-up's
+       awake signal, holds the driver off while the sense node says the core
+       is off, so the kick wins.
+     - The lowstart bench and its row core_start_any_state (low, high and
+       trap states at codes 0 and 31, three corners, settled within 5.65 to
+       6.56 us), in ``signoff run signoff/bias.toml``; ``make startstates``
+       (30 fixed-seed samples at slow_cold).
    * - L1
      - The plan review's cases were described as worked by hand, which did
        not say what was computed, run or read.
@@ -202,10 +271,12 @@ are in the design notes.
        them over the plan's budgets of 2.8 % and 60 degrees.
      - serious
      - The fixed string became 77 units of 5.73/1.055 (top step 2.748 %),
-       and the nulling resistor about 70 kΩ (worst margin 73.0 degrees). On
-       the extracted core both hold at every corner.
-     - ``signoff run signoff/bias.toml``, extracted core: trim_step_max
-       2.748 % at slow_cold, loop_phase_margin 73.0 degrees at slow_cold.
+       and the nulling resistor about 70 kΩ (worst margin 73.0 degrees).
+       After the repairs of the drawn core the string is 76 three-stripe
+       units.
+     - ``signoff run signoff/bias.toml``, extracted repaired core:
+       trim_step_max 2.789 % at slow_cold, loop_phase_margin 68.0 degrees
+       at slow_cold.
    * - X1
      - At the crossing of fast transistors and low resistor (1.8 V, 27 C)
        the phase margin at code 0 was 59.3 degrees on the schematic core and
@@ -222,8 +293,7 @@ are in the design notes.
        code range. The kit's combined model set, which signoff simulates,
        defines res_high_po_5p73 as the generic model at w = 5.73 and gives
        the same currents for both names.
-     - open
-     - Not mended. The trim range rests on the generic model's corners, which
-       the design notes state.
-     - Scratch trim sweep with the units renamed (Layout in the design
-       notes).
+     - serious
+     - Mended with R14 and R26: the three-stripe unit spreads alike under
+       both definitions, and the range holds under both.
+     - ``make resistor``.

@@ -18,7 +18,7 @@ The beta multiplier (bgm) runs equal currents in its two branches, and the OTA h
 
 ## Results
 
-The core (bgm, ota, startup and trim_array) is drawn in layout/ and checked by `signoff run signoff/core.toml` (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and the core's own start-up row). It is 148.8 by 146.1 um (21,743 um²), with 1,281 fF of extracted wiring capacitance.
+The core (bgm, ota, startup and trim_array) is drawn in layout/ and checked by `signoff run signoff/core.toml` (SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and the core's own start-up row). It is 198.9 by 199.5 um (39,677 um²), with 1,685 fF of extracted wiring capacitance. Every unit of the matched rows sits on a diffusion island of its own shape, each trim unit is three parallel 5.73 um stripes of res_high_po, and oa leaves the core on its top edge beside pg.
 
 ![bias_core layout](doc/bias_core_layout.png)
 
@@ -26,28 +26,29 @@ Every row of `signoff run signoff/bias.toml` (SIGNOFF PASS) simulates the extrac
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Trimmed output against 10 uA, 27 C, supply 1.62 to 1.98 V | at most 3 % | 0.854 % | slow_cold, 1.98 V | extracted core | met |
-| The same, stretch | at most 2 % | 0.854 % | slow_cold, 1.98 V | extracted core | met |
-| gm·R drift from 0 to 110 C | at most 10 % | 2.94 % | fast_hot | extracted core | met |
-| Smallest trim step | at least 0.8 % | 1.576 % | fast_hot | extracted core | met |
-| Largest trim step | at most 3 % | 2.748 % | slow_cold | extracted core | met |
-| Span margin of codes 0 to 31 around 10 uA | at least 0 % | 4.62 % | slow_cold | extracted core | met |
-| Output mismatch sigma, 30 samples | at most 1.5 % | 0.607 % | tt | extracted core | met |
-| Pad against client, pad 0.4 to 1.2 V | at most 1 % | 0.107 % | fast_hot | extracted core | met |
-| Loop phase margin, codes 0 and 31 | at least 55 deg | 73.0 deg | slow_cold, code 0 | extracted core | met |
-| Start-up after a 10 us ramp, codes 0 and 31 | at most 20 us | 13.73 us | fast_hot, code 31 | extracted core | met |
-| Core supply current, outputs excluded | at most 80 uA | 39.7 uA | tt | extracted core | met |
-| Whole circuit trimmed through the pad, tt | at most 3 % | 0.327 % | tt | extracted core | met |
-| Whole circuit trimmed through the pad, every corner | at most 3 % | 0.825 % | slow_cold | extracted core | met |
-| Core alone, start-up at codes 0 and 31 (signoff/core.toml) | at most 20 us | 13.40 us | tt | extracted core | met |
+| Trimmed output against 10 uA, 27 C, supply 1.62 to 1.98 V | at most 3 % | 0.833 % | fast_hot, 1.62 V | extracted core | met |
+| The same, stretch | at most 2 % | 0.833 % | fast_hot, 1.62 V | extracted core | met |
+| gm·R drift from 0 to 110 C | at most 10 % | 4.43 % | fast_hot | extracted core | met |
+| Smallest trim step | at least 0.8 % | 1.587 % | fast_hot | extracted core | met |
+| Largest trim step | at most 3 % | 2.789 % | slow_cold | extracted core | met |
+| Span margin of codes 0 to 31 around 10 uA | at least 0 % | 3.82 % | slow_cold | extracted core | met |
+| Output mismatch sigma, 30 samples | at most 1.5 % | 0.512 % | tt | extracted core | met |
+| Pad against client, pad 0.4 to 1.2 V | at most 1 % | 0.108 % | fast_hot | extracted core | met |
+| Loop phase margin, codes 0 and 31 | at least 55 deg | 68.0 deg | slow_cold, code 0 | extracted core | met |
+| Start-up after a 10 us ramp, codes 0 and 31 | at most 20 us | 13.03 us | slow_cold, code 31 | extracted core | met |
+| Start from forced low states, codes 0 and 31 (own row core_start_any_state) | at most 20 us | 6.56 us | fast_hot | extracted core | met |
+| Core supply current, outputs excluded | at most 80 uA | 39.5 uA | tt | extracted core | met |
+| Whole circuit trimmed through the pad, tt | at most 3 % | 0.006 % | tt | extracted core | met |
+| Whole circuit trimmed through the pad, every corner | at most 3 % | 0.777 % | fast_hot | extracted core | met |
+| Core alone, start-up at codes 0 and 31 (signoff/core.toml) | at most 20 us | 12.90 us | slow_cold | extracted core | met |
 | Model against transistors, trimmed output at the corner | at most 2 % | 0.022 % | slow_cold | extracted core | met |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | Icarus, and ngspice at tt | RTL, yosys gate netlist, SPICE cell | met |
 | Flow violations | 0 | 0 | stock OpenROAD flow, sky130hd | flow's final netlist | met |
 | Flow slack with a 5 % derate, slow and fast Liberty | at least 0 ns | 2.856 and 4.141 ns | slow setup, fast hold | flow's final netlist | met |
 
-The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 3 and 29 at tt, slow_cold and fast_hot, the best code at each, in two or three pad readings. The design notes compare each row with the schematic core. Extraction moves only the phase margin (−1.0 degree) and the start-up (+0.3 us), because it adds capacitance and no resistance. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margin at fast_hot from 4.78 to 4.11 %.
+The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 2 and 29 at tt, slow_cold and fast_hot, the best code at each, in two or three pad readings. The design notes compare each row of the repaired core with the first drawn core, and the first drawn core with the schematic. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margins to 3.70 % at slow_cold and 3.59 % at fast_hot, still over three sigma of the die spread (3.45 %). Under the kit's plain fixed-width definition of the resistor unit the span margins are 2.40 and 6.83 % (`make resistor`); the first misses its three-sigma aim and stands in signoff/pending.
 
-The release runs end as follows: `signoff run signoff/core.toml --release` with "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and `signoff run signoff/bias.toml --release` with "SIGNOFF PASS bias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". Nothing stands in [signoff/pending](signoff/pending). The design-review records are in the design notes.
+[signoff/pending](signoff/pending) holds two open items: the span margin under the plain resistor definition at slow_cold, under its three-sigma aim, and a planted circuit fault that moves a figure of the model, which is not built yet. A release run (`signoff run ... --release`) allows nothing open, so the repaired core is not released; the first drawn core's release runs ended "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF PASS bias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". The design-review records are in the design notes.
 
 ## Pins
 
@@ -72,7 +73,7 @@ Run the sign-off at every corner and the project's own tests:
 
     make test
 
-Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 241 s on 8 cores, of which the core's sign-off takes about 20 s and the whole circuit's about 220 s, with the logic and flow benches (about 35 and 60 s on their own, `make logic`) and the three planted faults. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow.
+Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 241 s on 8 cores, of which the core's sign-off takes about 20 s and the whole circuit's about 220 s, with the logic and flow benches (about 35 and 60 s on their own, `make logic`) and the three planted faults. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow. `make diffusion` simulates the core with each finger's drawn diffusion ends, `make resistor` records the trim sweep under both of the kit's definitions of the resistor unit (about 14 minutes), and `make startstates` starts the core from forced low states on 30 fixed-seed samples at slow_cold (about 18 minutes on 2 cores); all three run outside CI.
 
 ## Files
 
@@ -86,6 +87,6 @@ Both commands draw the core first (`make layout` writes build/layout/bias_core.g
 | signoff/ | the configurations of the whole circuit (bias.toml) and of the drawn core (core.toml), the locked limits and the open items |
 | tester/ | the tester's trim procedure, product Python with no dependence on ngspice |
 | model/ | the Python model of output current and the block simulations that fill its parameters |
-| scripts/ | the Monte Carlo record of the untrimmed spread, the trim array's wiring resistance record, the model's records and the datasheet's plots |
+| scripts/ | the Monte Carlo record of the untrimmed spread, the trim array's wiring resistance record, the diffusion-end measurement of the drawn core, the model's records and the datasheet's plots |
 | tests/ | the project's own tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots, the design notes, the design review and the layout plot |
