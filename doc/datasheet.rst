@@ -116,17 +116,17 @@ Distribution and outputs and Records).
      - Run
    * - Trimmed output current
      - trimmed at 27 C and 1.8 V, read at 27 C and 1.62 to 1.98 V
-     - 9.988
-     - 10.033
-     - 10.085
+     - 9.917
+     - 9.999
+     - 10.003
      - uA
      - extracted
      - A
    * - Trimmed error, output 0
      - as above
      -
-     - 0.33
-     - 0.85
+     - 0.01
+     - 0.83
      - %
      - extracted
      - A
@@ -167,7 +167,7 @@ Distribution and outputs and Records).
      - 1.62 to 1.98 V, 27 C
      -
      - 0.08
-     - 0.09
+     - 0.08
      - %
      - extracted
      - A
@@ -348,7 +348,7 @@ In test mode the selected output leaves its client and sinks into the pad,
 while the other seven stay on their clients. The pad current matches the
 same output's current into its client within 0.11 % for a pad voltage of
 0.4 to 1.2 V. After test mode is left, the top bench reads the eight outputs
-20 us later, and each is within 0.83 % of 10 uA at every corner (run A).
+20 us later, and each is within 0.78 % of 10 uA at every corner (run A).
 
 Start-up and loop
 -----------------

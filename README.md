@@ -73,7 +73,7 @@ Run the sign-off at every corner and the project's own tests:
 
     make test
 
-Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 241 s on 8 cores, of which the core's sign-off takes about 20 s and the whole circuit's about 220 s, with the logic and flow benches (about 35 and 60 s on their own, `make logic`) and the three planted faults. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow. `make diffusion` simulates the core with each finger's drawn diffusion ends, `make resistor` records the trim sweep under both of the kit's definitions of the resistor unit (about 14 minutes), and `make startstates` starts the core from forced low states on 30 fixed-seed samples at slow_cold (about 18 minutes on 2 cores); all three run outside CI.
+Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 294 s on 8 cores (26 minutes of processor time), of which the core's sign-off takes about 50 s and the whole circuit's about 245 s, with the logic and flow benches (about 35 and 60 s on their own, `make logic`) and the three planted faults. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow. `make diffusion` simulates the core with each finger's drawn diffusion ends, `make resistor` records the trim sweep under both of the kit's definitions of the resistor unit (about 14 minutes), and `make startstates` starts the core from forced low states on 30 fixed-seed samples at slow_cold (about 18 minutes on 2 cores); all three run outside CI.
 
 ## Files
 
