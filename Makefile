@@ -1,7 +1,9 @@
 # rindle-bias
 
 SIGNOFF ?= signoff
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 CONFIG := signoff/bias.toml
 CROSSINGS := benches/records/crossings.toml
 DIFFUSION := benches/records/diffusion.toml

@@ -63,7 +63,7 @@ The tester's trim procedure (tester/trim.py, product Python run by the trim and 
 
 ## Using the project
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, KLayout with its Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3 in CI), Magic, netgen, Icarus Verilog, yosys, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, make, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A, default /opt/pdk in the Makefile), ngspice, KLayout with its Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3), Magic, netgen, Icarus Verilog, yosys, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, make, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 Run the whole circuit at tt (power-up, trim through the pad, then the eight output currents and the chosen trim code):
 
