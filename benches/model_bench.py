@@ -3,13 +3,96 @@ import os
 import sys
 from pathlib import Path
 
-from benches.ngspice_part import TRIM_SUPPLY_V, NgspicePart, SimulationError as PartError
+from benches.ngspice_part import OUTPUTS, PAD_V, TRIM_SUPPLY_V, NgspicePart, SimulationError as PartError, top_subcircuit
 from model import bias_model, blocks
 from tester.trim import SETTLE_S, TrimError, trim_part
+
+# Points between the fit's temperatures and supplies
+TEMPS = (50.0, 80.0)
+SUPPLIES = (1.7, 1.9)
+
+# Largest gap between an operating point and the powered part at the corner
+AGREEMENT_PCT = 0.1
+
+# whole circuit at one code in normal mode, at several temperatures and supplies
+# Each point is an operating point guided to the running state, which costs
+# about a third of a second against several seconds for a transient.
+WHOLE = """
+TOP_CELL
+vsup vsupf 0 {vdd}
+rsup vsupf vdd 1
+TRIM_DRIVERS
+rtest test 0 1k
+rsel0 sel0 0 1k
+rsel1 sel1 0 1k
+rsel2 sel2 0 1k
+vpad padf 0 PAD_LEVEL
+rpad padf pad 100
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test sel0 sel1 sel2
++ OUTPUT_PINS pad bias_top
+OUTPUT_METERS
+.nodeset v(xdut.pg)={vdd-0.85} v(xdut.xcore.na)=0.82 v(xdut.xcore.nb)=0.82 v(xdut.ns)=0.12
+
+.control
+OPERATING_POINTS
+.endc
+.end
+"""
+
+POINT = """
+option temp={temp}
+alter vsup dc={vdd}
+op
+let offset = v(xdut.xcore.na) - v(xdut.xcore.nb)
+echo point_{index}_offset = $&offset
+{outputs}
+"""
 
 
 def say(text):
     print(f"model: {text}", flush=True)
+
+
+def whole_deck(code, points):
+    """The whole circuit's deck, trim pins at the code and tied to the supply, one operating point a (temp, vdd)."""
+    pins = "\n".join(f"etr{bit} tr{bit}d 0 vsupf 0 {code >> bit & 1}\nrtr{bit} tr{bit}d trim{bit} 1k" for bit in range(5))
+    meters = "\n".join(f"vm{index} out{index} c{index} 0\nxcl{index} c{index} vdd client" for index in range(OUTPUTS))
+    steps = []
+    for index, (temp, vdd) in enumerate(points):
+        outputs = "\n".join(f"let value = -i(vm{output})\necho point_{index}_out{output}_a = $&value" for output in range(OUTPUTS))
+        steps.append(POINT.format(temp=temp, vdd=vdd, index=index, outputs=outputs))
+    return (WHOLE.replace("TOP_CELL", top_subcircuit()).replace("TRIM_DRIVERS", pins).replace("PAD_LEVEL", f"{PAD_V}")
+            .replace("OUTPUT_PINS", " ".join(f"out{index}" for index in range(OUTPUTS)))
+            .replace("OUTPUT_METERS", meters).replace("OPERATING_POINTS", "".join(steps)))
+
+
+def whole_points(simulator, code, temp, vdd, points):
+    """The eight output currents in uA at each point, from operating points of the whole circuit."""
+    text = simulator.run("whole", simulator.deck("Whole circuit at the tester's code", whole_deck(code, points), temp, vdd))
+    names = [f"point_{index}_{kind}" for index in range(len(points))
+             for kind in ["offset", *(f"out{output}_a" for output in range(OUTPUTS))]]
+    values = blocks.read_figures(text, names)
+    currents = []
+    for index, point in enumerate(points):
+        if abs(values[f"point_{index}_offset"]) > 5e-3:
+            raise blocks.SimulationError(f"whole: not in the running state at {point[0]:g} C and {point[1]:g} V")
+        currents.append([1e6 * values[f"point_{index}_out{output}_a"] for output in range(OUTPUTS)])
+    return currents
+
+
+def hertz(value):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if value >= scale:
+            return f"{value / scale:g} {unit}"
+    return f"{value:g} Hz"
+
+
+def signed_worst(model_ua, currents):
+    """The model's error against the output that lies furthest from it, in %, with its sign."""
+    if not currents or any(not current > 0 for current in currents):
+        raise ValueError(f"no positive output currents to compare: {currents!r}")
+    errors = [100 * (model_ua / current - 1) for current in currents]
+    return max(errors, key=abs)
 
 
 def run(folder, corner, temp, vdd):
@@ -37,7 +120,23 @@ def run(folder, corner, temp, vdd):
     outputs.set_code(result.code)
     currents = outputs.read_outputs_ua(SETTLE_S)
     trimmed = bias_model.output_ua(parameters, result.code, temp, vdd)
-    errors = [100 * abs(trimmed / current - 1) for current in currents]
+    corner_err = signed_worst(trimmed, currents)
+
+    # read the whole circuit between the fit points, and at the corner to check the method
+    names = [f"err_{point:g}c_pct" for point in TEMPS] + [f"err_{point:.2f}_pct".replace(".", "v") for point in SUPPLIES]
+    points = [(point, vdd) for point in TEMPS] + [(temp, point) for point in SUPPLIES]
+    say("operating points of the whole circuit at " + ", ".join(f"{t:g} C and {v:g} V" for t, v in points))
+    readings = whole_points(simulator, result.code, temp, vdd, [(temp, vdd), *points])
+    method_gap = max(100 * abs(point / current - 1) for point, current in zip(readings[0], currents))
+    if method_gap > AGREEMENT_PCT:
+        raise blocks.SimulationError(f"whole: the operating point lies {method_gap:.3f} % from the powered part at the corner")
+    comparisons = []
+    for name, (point_temp, point_vdd), point_currents in zip(names, points, readings[1:]):
+        model_ua = bias_model.output_ua(parameters, result.code, point_temp, point_vdd)
+        error = signed_worst(model_ua, point_currents)
+        say(f"{point_temp:g} C and {point_vdd:g} V: model {model_ua:.5f} uA, "
+            f"outputs {min(point_currents):.5f} to {max(point_currents):.5f} uA")
+        comparisons.append((name, error))
 
     # estimate the output noise of one sink
     noise = blocks.noise(simulator, result.code, temp, vdd)
@@ -51,6 +150,9 @@ def run(folder, corner, temp, vdd):
     print(f"exponent_code31 = {bias_model.local_exponent(parameters, 31):.4f}")
     print(f"mirror_ratio = {parameters.ratio:.5f}")
     print(f"supply_pct_per_v = {100 * parameters.supply_per_v:.4f}")
+    print(f"mismatch_samples = {blocks.MISMATCH_SAMPLES}")
+    print(f"core_sigma_pct = {parameters.core_sigma_pct:.3f}")
+    print(f"output_sigma_pct = {parameters.output_sigma_pct:.3f}")
     print(f"model_untrimmed_ua = {prediction.untrimmed_ua:.4f}")
     print(f"model_untrimmed_sigma_pct = {prediction.untrimmed_sigma_pct:.3f}")
     print(f"model_trimmed_sigma_pct = {prediction.trimmed_sigma_pct:.3f}")
@@ -62,11 +164,24 @@ def run(folder, corner, temp, vdd):
     print(f"model_trimmed_ua = {trimmed:.5f}")
     for index, current in enumerate(currents):
         print(f"out{index}_ua = {current:.5f}")
-    print(f"trimmed_err_pct = {max(errors):.4f}")
+    print(f"err_corner_pct = {corner_err:.4f}")
+    for name, error in comparisons:
+        print(f"{name} = {error:.4f}")
+    print(f"op_against_part_pct = {method_gap:.4f}")
+    print(f"trimmed_err_pct = {max(abs(error) for error in [corner_err, *(error for _, error in comparisons)]):.4f}")
     say("output noise below is an estimate from .noise of the core and one sink at the tester's code")
+    if noise["resistor_flicker_pct"] == 0:
+        say("the kit's res_high_po has no flicker term, so the resistors' share is thermal noise only")
+    else:
+        say(f"the resistors' flicker term holds {noise['resistor_flicker_pct']:.2f} % of their noise power")
+    say(f"the decade from {hertz(noise['decade_hz'])} to {hertz(10 * noise['decade_hz'])} holds "
+        f"{noise['decade_share_pct']:.1f} % of the noise power from {hertz(blocks.NOISE_BAND[0])} to {hertz(blocks.NOISE_BAND[1])}")
     print(f"noise_1khz_pa_rthz = {noise['density_pa']:.3f}")
     print(f"noise_10hz_1mhz_na = {noise['total_na']:.4f}")
     print(f"noise_resistor_share_pct = {noise['resistor_share_pct']:.2f}")
+    print(f"noise_resistor_flicker_pct = {noise['resistor_flicker_pct']:.2f}")
+    print(f"noise_largest_decade_hz = {noise['decade_hz']:g}")
+    print(f"noise_largest_decade_pct = {noise['decade_share_pct']:.1f}")
 
 
 def main():

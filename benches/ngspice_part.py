@@ -18,6 +18,7 @@ STEP_S = 20e-9
 PAD_V = 0.8
 OUTPUTS = 8
 
+# ngspice set-up of each run folder
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
@@ -36,6 +37,14 @@ class State:
     code: int
     test: bool
     supply_v: float
+
+
+def spice_folder(folder):
+    """Create a run folder with the project's ngspice set-up in it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
 
 
 def bits(value, width):
@@ -57,9 +66,7 @@ class NgspicePart:
     """
 
     def __init__(self, folder, supply_v=TRIM_SUPPLY_V, test=True, select=0, temp_c=None, name="part", header=None, netlist=None):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.folder = spice_folder(folder)
         self.header = header or os.environ["SIGNOFF_HEADER"]
         self.netlist = netlist or os.environ["SIGNOFF_NETLIST"]
         self.select = select

@@ -14,6 +14,7 @@ CODES = range(2 ** BITS)
 class Parameters:
     corner: str
     fixed_units: int
+    segment_units: tuple
     unit_ohm: float
     unit_drift: tuple
     switch_ohm: tuple
@@ -49,6 +50,10 @@ class Parameters:
                 converted[name] = str(value)
             elif name == "fixed_units":
                 converted[name] = integer(name, value)
+            elif name == "segment_units":
+                if not isinstance(value, (list, tuple)):
+                    raise ValueError(f"segment_units is not a list of counts: {value!r}")
+                converted[name] = tuple(integer(name, item) for item in value)
             elif isinstance(value, (list, tuple)):
                 converted[name] = tuple(number(name, item) for item in value)
             else:
@@ -86,6 +91,9 @@ def check(parameters):
             raise ValueError(f"{name} must be positive, got {getattr(parameters, name)!r}")
     if parameters.fixed_units < 1:
         raise ValueError(f"fixed_units must be positive, got {parameters.fixed_units}")
+    segments = parameters.segment_units
+    if not isinstance(segments, tuple) or len(segments) != BITS or min(segments) < 1:
+        raise ValueError(f"segment_units needs {BITS} positive counts, got {parameters.segment_units!r}")
     if not parameters.switch_threshold < TRIM_VDD - 0.5:
         raise ValueError(f"switch_threshold {parameters.switch_threshold!r} leaves the switches off")
     if not -3 < parameters.exponent < -1:
@@ -128,7 +136,7 @@ def bits_of(code):
 def array_ohm(parameters, code, temp=TRIM_TEMP, vdd=TRIM_VDD):
     """Array resistance: units left in the string plus the closed switches."""
     bits = bits_of(code)
-    units = parameters.fixed_units + sum(2 ** bit for bit, closed in enumerate(bits) if not closed)
+    units = parameters.fixed_units + sum(count for count, closed in zip(parameters.segment_units, bits) if not closed)
     unit = parameters.unit_ohm * drift(parameters.unit_drift, temp)
 
     # switch gates sit at the supply

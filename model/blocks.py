@@ -1,15 +1,19 @@
 # Block simulations for the model
+import contextlib
+import io
 import math
 import pathlib
 import re
+import statistics
 import subprocess
 
+from benches.ngspice_part import spice_folder
+from cells import trim_array
 from model import bias_model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CLIENT = ROOT / "benches" / "client.sp"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 CORE_CODES = (0, 8, 16, 24, 31)
 LAW_CODES = (0, 16, 31)
 
@@ -31,15 +35,9 @@ foreach degrees 0 27 55 110
 end
 """
 
-# Mismatch sigmas in percent, the core's from make montecarlo (code 16, 30
-# dies) and the output's as the worst of the mismatch row at every corner.
-# They are recorded because a Monte Carlo of its own would cost this bench
-# minutes at each corner.
-RECORDED_SIGMA = {
-    "tt": {"core_sigma_pct": 1.149, "output_sigma_pct": 0.512},
-    "slow_cold": {"core_sigma_pct": 1.131, "output_sigma_pct": 0.512},
-    "fast_hot": {"core_sigma_pct": 1.138, "output_sigma_pct": 0.512},
-}
+# Monte Carlo of the blocks, seeds 1 to 20
+MISMATCH_SAMPLES = 20
+MISMATCH_CODE = 16
 NOISE_BAND = (10.0, 1e6)
 
 # trim pins follow a drive node through their drivers' resistance
@@ -161,6 +159,29 @@ print all
 .end
 """
 
+MISMATCH = """
+* One die of the core, reference and two sinks
+.param code=CODE
+TRIM_PINS
+PART
+xsink1 vdd 0 vbn vbc en en_b out1 pad sink
+vm1 out1 client1 0
+xcl1 client1 vdd client
+
+.control
+op
+let branch = i(vrgnd)
+let first = -i(vm)
+let second = -i(vm1)
+echo mismatch_core_a = $&branch
+echo mismatch_out0_a = $&first
+echo mismatch_out1_a = $&second
+let offset = v(xcore.na) - v(xcore.nb)
+echo mismatch_offset = $&offset
+.endc
+.end
+"""
+
 
 class SimulationError(RuntimeError):
     pass
@@ -172,18 +193,17 @@ class Simulator:
     def __init__(self, header, netlist, folder):
         self.header = pathlib.Path(header).read_text()
         self.netlist = pathlib.Path(netlist).resolve()
-        self.folder = pathlib.Path(folder).resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.folder = spice_folder(pathlib.Path(folder).resolve())
 
-    def header_at(self, temp, vdd):
-        """The corner's header with the run's own temperature and supply."""
-        lines = [line for line in self.header.splitlines()
+    def header_at(self, temp, vdd, seed=None):
+        """The corner's header with the run's own temperature and supply, and its mismatch sample if seeded."""
+        header = self.header if seed is None else sampled_header(self.header, seed)
+        lines = [line for line in header.splitlines()
                  if not line.lower().startswith((".temp", ".param vdd="))]
         return "\n".join([*lines, f".temp {temp}", f".param vdd={vdd}"]) + "\n"
 
-    def deck(self, title, body, temp, vdd, drive="vdd"):
-        lines = self.header_at(temp, vdd).splitlines()
+    def deck(self, title, body, temp, vdd, drive="vdd", seed=None):
+        lines = self.header_at(temp, vdd, seed).splitlines()
         head = [f"* {title}", *lines[1:], f".include {self.netlist}", f".include {CLIENT}"]
         return "\n".join(head) + "\n" + body.replace("TRIM_PINS", TRIM_PINS.replace("DRIVE", drive)).replace("PART", PART)
 
@@ -199,6 +219,20 @@ class Simulator:
         if result.returncode != 0 or failed:
             raise SimulationError(f"{name}: ngspice exited {result.returncode}: {'; '.join(failed[:3])}")
         return result.stdout
+
+
+def sampled_header(text, seed):
+    """A corner's header as one mismatch sample: the kit's mismatch switched on and the seed set."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise ValueError(f"seed must be a positive whole number, got {seed!r}")
+    switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+    option = re.compile(r"^(\.options?\b.*?\bseed\s*=\s*)\d+", re.IGNORECASE | re.MULTILINE)
+    if len(switch.findall(text)) != 1:
+        raise ValueError("header: no single .param MC_MM_SWITCH line to switch the kit's mismatch on")
+    if len(option.findall(text)) != 1:
+        raise ValueError("header: no single .option line with a seed")
+    text = switch.sub(".param MC_MM_SWITCH=1", text)
+    return option.sub(lambda match: f"{match[1]}{seed}", text)
 
 
 def read_figures(text, names):
@@ -258,7 +292,7 @@ end
 
 def array(simulator):
     """Unit and switch resistances of the drawn array, at 27 C."""
-    from_writer = fixed_units()
+    fixed, segments = array_units()
     codes = " ".join(str(code) for code in bias_model.CODES)
     sweeps = "".join(ARRAY_SWEEP.format(code=code) for code in (0, 31))
     control = ARRAY.replace("CODES", codes).replace("SWEEPS", sweeps)
@@ -270,23 +304,23 @@ def array(simulator):
     ohm = [values[f"array_ohm_{code}"] for code in bias_model.CODES]
 
     # unit from code 0, each switch from the code that closes it alone
-    total_units = from_writer + 2 ** bias_model.BITS - 1
-    unit = ohm[0] / total_units
-    switches = tuple(ohm[2 ** bit] - ohm[0] + 2 ** bit * unit for bit in range(bias_model.BITS))
+    unit = ohm[0] / (fixed + sum(segments))
+    switches = tuple(ohm[2 ** bit] - ohm[0] + segments[bit] * unit for bit in range(bias_model.BITS))
 
     # unit drift from code 0, switch drift from what code 31 adds to its units
     unit_drift = quadratic(*(values[f"array_ohm_0_temp_{temp}"] for temp in (0, 27, 110)))
 
     def closed(temp):
-        return values[f"array_ohm_31_temp_{temp}"] - from_writer * unit * bias_model.drift(unit_drift, temp)
+        return values[f"array_ohm_31_temp_{temp}"] - fixed * unit * bias_model.drift(unit_drift, temp)
     switch_drift = quadratic(closed(0), closed(27), closed(110))
 
     # gate threshold from the closed switches at the low drive
     # R_on(V) = R_on(1.8)(1.8 - Vt)/(V - Vt), so k = R_on(1.62)/R_on(1.8) gives Vt.
-    ratio = (values["array_ohm_31_drive_low"] - from_writer * unit) / closed(27)
+    ratio = (values["array_ohm_31_drive_low"] - fixed * unit) / closed(27)
     threshold = (1.8 - 1.62 * ratio) / (1 - ratio)
     return {
-        "fixed_units": from_writer,
+        "fixed_units": fixed,
+        "segment_units": segments,
         "unit_ohm": unit,
         "unit_drift": unit_drift,
         "switch_ohm": switches,
@@ -295,13 +329,26 @@ def array(simulator):
     }, values
 
 
-def fixed_units():
-    """The fixed string's unit count, from the array's own generator."""
-    text = (ROOT / "cells" / "trim_array.py").read_text()
-    match = re.search(r"^FIXED_UNITS\s*=\s*(\d+)", text, re.MULTILINE)
-    if not match:
-        raise ValueError("cells/trim_array.py gives no FIXED_UNITS")
-    return int(match[1])
+def array_units():
+    """Fixed and segment unit counts, from the array's own generator."""
+    with contextlib.redirect_stdout(io.StringIO()):
+        text = trim_array.netlist()
+    fixed, segments = count_units(text, trim_array.STRIPES)
+    if fixed != trim_array.FIXED_UNITS:
+        raise ValueError(f"the generator writes {fixed} fixed units, not its FIXED_UNITS of {trim_array.FIXED_UNITS}")
+    return fixed, segments
+
+
+def count_units(text, stripes):
+    """Units of the fixed string (xrfK) and of each bit's segment (xrsB_K), each unit a group of stripes."""
+    names = [line.split()[0] for line in text.splitlines() if re.match(r"xr[fs]", line)]
+    fixed = len([name for name in names if name.startswith("xrf")])
+    segments = [len([name for name in names if name.startswith(f"xrs{bit}_")]) for bit in range(bias_model.BITS)]
+    if fixed == 0 or 0 in segments:
+        raise ValueError(f"the array netlist lacks units: {fixed} fixed, segments {segments}")
+    if any(count % stripes for count in [fixed, *segments]):
+        raise ValueError(f"the array netlist's resistors are not whole units of {stripes} stripes")
+    return fixed // stripes, tuple(count // stripes for count in segments)
 
 
 def core(simulator):
@@ -352,27 +399,77 @@ def core(simulator):
     }, values
 
 
-def extract(simulator, corner):
+def mismatch(simulator, nominal_ua, samples=MISMATCH_SAMPLES):
+    """Core and output sigmas from one die a seed, seeds 1 to samples, at 27 C and 1.8 V."""
+    names = ["mismatch_core_a", "mismatch_out0_a", "mismatch_out1_a", "mismatch_offset"]
+    body = MISMATCH.replace("CODE", str(MISMATCH_CODE))
+    dies = []
+    for seed in range(1, samples + 1):
+        text = simulator.run(f"mismatch_{seed}", simulator.deck(f"Mismatch sample {seed}", body, 27, 1.8, seed=seed))
+        values = read_figures(text, names)
+        # a die far from the nominal current has settled in another state
+        if abs(1e6 * values["mismatch_core_a"] / nominal_ua - 1) > 0.3 or abs(values["mismatch_offset"]) > 0.02:
+            raise SimulationError(f"mismatch: sample {seed} is not in the running state")
+        dies.append({"core": values["mismatch_core_a"], "first": values["mismatch_out0_a"],
+                     "second": values["mismatch_out1_a"]})
+    return mismatch_sigmas(dies)
+
+
+def mismatch_sigmas(dies):
+    """Sigma of the core current, and of the difference between two sinks over their mean divided by sqrt(2), in %."""
+    if len(dies) < 2:
+        raise ValueError(f"a sigma needs two samples or more, got {len(dies)}")
+    for index, die in enumerate(dies):
+        if not all(die[name] > 0 for name in ("core", "first", "second")):
+            raise ValueError(f"sample {index + 1} has a current that is not positive: {die}")
+    core = [die["core"] for die in dies]
+    differences = [(die["first"] - die["second"]) / ((die["first"] + die["second"]) / 2) for die in dies]
+    core_sigma = 100 * statistics.stdev(core) / statistics.fmean(core)
+    output_sigma = 100 * statistics.stdev(differences) / math.sqrt(2)
+
+    # identical samples mean that the kit's mismatch never reached the devices
+    if core_sigma == 0 or output_sigma == 0:
+        raise ValueError("the samples do not differ, so the kit's mismatch was not applied")
+    return {"core_sigma_pct": core_sigma, "output_sigma_pct": output_sigma}
+
+
+def extract(simulator, corner, samples=MISMATCH_SAMPLES):
     """Every model parameter of one process corner, from its block simulations."""
     array_values, _ = array(simulator)
     core_values, _ = core(simulator)
-    if corner not in RECORDED_SIGMA:
-        raise ValueError(f"no recorded mismatch for corner {corner}")
-    sigmas = RECORDED_SIGMA[corner]
+    sigmas = mismatch(simulator, core_values["reference_ua"], samples)
     return bias_model.Parameters.from_dict({"corner": corner, **array_values, **core_values, **sigmas})
 
 
 def noise(simulator, code, temp, vdd, band=NOISE_BAND):
-    """Output noise of one sink from .noise: density at 1 kHz, integral, resistors' share."""
+    """Output noise of one sink from .noise at one code, temperature and supply."""
     body = NOISE.replace("CODE", str(code)).replace("BAND_LOW", f"{band[0]:g}").replace("BAND_HIGH", f"{band[1]:g}")
     body = body.replace("SPECTRUM", "noise_spectrum.txt")
     text = simulator.run("noise", simulator.deck("Output noise", body, temp, vdd))
+    return noise_figures(text, read_spectrum(simulator.folder / "noise_spectrum.txt"))
+
+
+def read_spectrum(path):
+    """Frequency and density columns of a wrdata file."""
+    rows = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        if line.strip():
+            try:
+                rows.append([float(word) for word in line.split()[:2]])
+            except ValueError:
+                raise ValueError(f"{path}: garbled line {line.strip()!r}") from None
+    if len(rows) < 2 or any(len(row) != 2 for row in rows):
+        raise ValueError(f"{path}: no spectrum")
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def noise_figures(text, spectrum):
+    """Density at 1 kHz, total, the poly resistors' share and the decade that holds most of the power."""
+    frequency, density = spectrum
 
     # density at 1 kHz, interpolated in log frequency
-    rows = [[float(word) for word in line.split()] for line in
-            (simulator.folder / "noise_spectrum.txt").read_text().splitlines() if line.strip()]
-    frequency = [row[0] for row in rows]
-    density = [row[1] for row in rows]
+    if not frequency[0] <= 1e3 <= frequency[-1]:
+        raise ValueError(f"the spectrum from {frequency[0]:g} to {frequency[-1]:g} Hz does not hold 1 kHz")
     index = next(k for k, f in enumerate(frequency) if f >= 1e3)
     if frequency[index] == 1e3 or index == 0:
         at_1k = density[index]
@@ -382,10 +479,47 @@ def noise(simulator, code, temp, vdd, band=NOISE_BAND):
 
     # contributions are rms, so they add in squares
     total = read_figures(text, ["onoise_total"])["onoise_total"]
-    resistors = [float(match[1]) for match in
-                 re.finditer(r"^onoise_total_r\.\S+\.r(?:body|head)\s*=\s*(\S+)$", text, re.MULTILINE)]
+    resistors = contributions(text, "")
     if not resistors:
-        raise SimulationError("noise: no resistor contribution listed")
-    resistor_share = 100 * sum(value ** 2 for value in resistors) / total ** 2
-    return {"density_pa": at_1k * 1e12, "total_na": total * 1e9, "resistor_share_pct": resistor_share,
-            "resistors": len(resistors)}
+        raise ValueError("noise: ngspice lists no res_high_po contribution, so the resistors' share can't be given")
+    flicker = contributions(text, "_1overf")
+    if len(flicker) != len(resistors):
+        raise ValueError(f"noise: {len(flicker)} flicker terms listed for {len(resistors)} res_high_po contributions")
+    resistor_power = sum(value ** 2 for value in resistors)
+
+    # compare the spectrum's own integral with ngspice's total
+    decades = decade_power(frequency, density)
+    power = sum(decades.values())
+    if not math.isclose(math.sqrt(power), total, rel_tol=0.01):
+        raise ValueError(f"noise: the spectrum integrates to {math.sqrt(power):.4g}, ngspice's total is {total:.4g}")
+    largest = max(decades, key=decades.get)
+    return {"density_pa": at_1k * 1e12, "total_na": total * 1e9,
+            "resistor_share_pct": 100 * resistor_power / total ** 2,
+            "resistor_flicker_pct": 100 * sum(value ** 2 for value in flicker) / resistor_power,
+            "resistors": len(resistors), "decade_hz": largest, "decade_share_pct": 100 * decades[largest] / power}
+
+
+def contributions(text, suffix):
+    """Integrated noise of each poly resistor body and head that ngspice lists, with the given term suffix."""
+    pattern = rf"^onoise_total_r\.\S+\.r(?:body|head){suffix}\s*=\s*(\S+)$"
+    return [float(match[1]) for match in re.finditer(pattern, text, re.MULTILINE)]
+
+
+def decade_power(frequency, density):
+    """Noise power in each decade, by its lower edge, taking the density as a power of frequency between points."""
+    if any(high <= low for low, high in zip(frequency, frequency[1:])) or frequency[0] <= 0:
+        raise ValueError("the spectrum's frequencies do not rise")
+    decades = {}
+    for low, high, low_density, high_density in zip(frequency, frequency[1:], density, density[1:]):
+        ratio = high / low
+        if low_density <= 0 or high_density <= 0:
+            power = (low_density ** 2 + high_density ** 2) / 2 * (high - low)
+        else:
+            slope = 2 * math.log(high_density / low_density) / math.log(ratio)
+            if abs(slope + 1) < 1e-9:
+                power = low_density ** 2 * low * math.log(ratio)
+            else:
+                power = low_density ** 2 * low * (ratio ** (slope + 1) - 1) / (slope + 1)
+        edge = 10.0 ** math.floor(math.log10(math.sqrt(low * high)))
+        decades[edge] = decades.get(edge, 0.0) + power
+    return decades
