@@ -15,8 +15,8 @@ SUPPLIES = (1.7, 1.9)
 AGREEMENT_PCT = 0.1
 
 # whole circuit at one code in normal mode, at several temperatures and supplies
-# Each point is an operating point guided to the running state, which costs
-# about a third of a second against several seconds for a transient.
+# Each point is an operating point guided to the running state, about half a
+# second against five to eight seconds for a transient of the powered part.
 WHOLE = """
 TOP_CELL
 vsup vsupf 0 {vdd}
@@ -39,6 +39,7 @@ OPERATING_POINTS
 .end
 """
 
+# option temp re-evaluates every device before the next op, as a dc temp sweep does
 POINT = """
 option temp={temp}
 alter vsup dc={vdd}
