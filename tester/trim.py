@@ -8,7 +8,12 @@ MIDDLE_CODE = 16
 CODES = range(0, 32)
 UNITS = 111
 SETTLE_S = 20e-6
-MAX_READINGS = 6
+
+# A part that follows the law needs at most five readings: code 16, the law
+# code, the corrected code, the neighbour that closes the bracket, and the
+# kept code read again. Two more let the walk recover from a corrected code
+# two codes off before the part is binned.
+MAX_READINGS = 7
 
 # A healthy part reads 0.5 to 2 times the target over its code range. The
 # wider window still catches a reading taken in amperes or nanoamperes.
@@ -17,14 +22,41 @@ READING_SPAN = (0.25, 4.0)
 # Trim steps of 0.8 to 3 % put the local exponent near 1 to 3. Two readings
 # outside this window mean that the current does not follow the code.
 EXPONENT_SPAN = (0.75, 4.0)
-VERIFY_SHARE = 0.4
+
+# Over 1000 units the law's steps stay under 0.5 % at any accepted exponent,
+# and over about 1e16 two unit counts differ by nothing in a float.
+UNIT_SPAN = (CODES[-1], 1000)
+
+# acceptance limits
+KEPT_PCT = 1.5
+STEP_PCT = (0.8, 3.0)
+
+# A code set again must read within 0.2 % of its first reading. A code that
+# did not take is off by a whole step, at least 0.8 %, while a settled part
+# repeats far closer than 0.2 %.
+REPEAT_PCT = 0.2
 
 
 class TrimError(Exception):
     """The part or its readings can't be trimmed. The message says why."""
 
 
-class StaleReading(TrimError):
+class AcceptanceError(TrimError):
+    """The readings fail an acceptance condition, and the part is binned.
+
+    conditions holds the key of each failed one: target (kept reading more
+    than 1.5 % from the target), step (bracket step outside 0.8 to 3 %), rise
+    (the current does not rise with the code) or repeat (a code read again
+    disagrees with its first reading).
+    """
+
+    def __init__(self, conditions, reason, readings):
+        self.conditions = tuple(conditions)
+        self.readings = tuple(readings)
+        super().__init__(f"{reason}; readings {format_readings(readings)}")
+
+
+class StaleReading(AcceptanceError):
     """A reading repeats the previous one exactly at another code."""
 
 
@@ -46,16 +78,29 @@ class TrimResult:
         return 100 * (self.current_ua - self.target_ua) / self.target_ua
 
 
+def format_readings(readings):
+    return ", ".join(f"{reading.code}: {reading.current_ua:.6g} uA" for reading in readings) or "none"
+
+
 def law_code(code, current_ua, target_ua=TARGET_UA, units=UNITS, exponent=2.0):
     """The code whose current the law I ~ (units - code)^-exponent puts at the target."""
-    return units - (units - code) * (current_ua / target_ua) ** (1 / exponent)
+    try:
+        return units - (units - code) * (current_ua / target_ua) ** (1 / exponent)
+    except OverflowError:
+        raise TrimError(
+            f"the law overflows for a reading at code {code} with exponent {exponent:.3g}, "
+            "so the reading is far outside any current of the part"
+        ) from None
 
 
 def local_exponent(first, second, units=UNITS):
     """The exponent n of I ~ (units - code)^-n through two readings at different codes."""
     if first.code == second.code:
         raise TrimError(f"two readings at code {first.code} give no exponent")
-    exponent = math.log(second.current_ua / first.current_ua) / math.log((units - first.code) / (units - second.code))
+    try:
+        exponent = math.log(second.current_ua / first.current_ua) / math.log((units - first.code) / (units - second.code))
+    except (OverflowError, ValueError, ZeroDivisionError):
+        raise TrimError(f"the readings at codes {first.code} and {second.code} give no exponent") from None
     if not EXPONENT_SPAN[0] <= exponent <= EXPONENT_SPAN[1]:
         raise TrimError(
             f"the current does not follow the code: {first.current_ua:.6g} uA at code {first.code} and "
@@ -69,12 +114,22 @@ def checked_reading(value, code, target_ua=TARGET_UA):
     """The reading as a float, or a TrimError for a missing, garbled, negative or out-of-range one."""
     if value is None:
         raise TrimError(f"no reading at code {code}")
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+    if isinstance(value, bool) or not isinstance(value, Real):
         raise TrimError(f"the reading at code {code} is not a number: {value!r}")
-    value = float(value)
+    lowest, highest = (share * target_ua for share in READING_SPAN)
+
+    # convert huge integers and fractions without an OverflowError
+    try:
+        value = float(value)
+    except OverflowError:
+        raise TrimError(
+            f"the reading at code {code} lies outside {lowest:.6g} to {highest:.6g} uA, "
+            "too large to convert to a float"
+        ) from None
+    if not math.isfinite(value):
+        raise TrimError(f"the reading at code {code} is not a number: {value!r}")
     if value < 0:
         raise TrimError(f"negative reading of {value:.6g} uA at code {code}")
-    lowest, highest = (share * target_ua for share in READING_SPAN)
     if not lowest <= value <= highest:
         raise TrimError(f"the reading of {value:.6g} uA at code {code} lies outside {lowest:.6g} to {highest:.6g} uA")
     return value
@@ -85,10 +140,21 @@ def trim_part(set_code, read_pad_ua, target_ua=TARGET_UA, units=UNITS, settle_s=
 
     set_code(code) applies a code from 0 to 31. read_pad_ua(settle_s) returns
     the pad current in uA, taken no earlier than settle_s after the last code
-    change. Returns a TrimResult, or raises TrimError.
+    change. Returns a TrimResult, whose readings hold every pad reading in
+    order, or raises TrimError. A part that fails the acceptance raises
+    AcceptanceError.
     """
-    if units <= CODES[-1]:
-        raise TrimError(f"an effective unit count of {units} leaves no resistance at code {CODES[-1]}")
+    if isinstance(units, bool) or not isinstance(units, Real):
+        raise TrimError(f"the effective unit count is not a number: {type(units).__name__}")
+    try:
+        unit_count = float(units)
+    except OverflowError:
+        unit_count = math.inf
+    if not UNIT_SPAN[0] < unit_count <= UNIT_SPAN[1]:
+        raise TrimError(
+            f"an effective unit count of {unit_count:.6g} lies outside {UNIT_SPAN[0]} (no resistance left at "
+            f"code {CODES[-1]}) to {UNIT_SPAN[1]}"
+        )
     readings = []
     applied = None
 
@@ -99,33 +165,96 @@ def trim_part(set_code, read_pad_ua, target_ua=TARGET_UA, units=UNITS, settle_s=
     def error(reading):
         return abs(reading.current_ua - target_ua)
 
+    def history():
+        return format_readings(readings)
+
+    # Turn a StopIteration from the tester's calls into a TrimError, because
+    # it would otherwise end a caller's loop over parts without a word.
     def apply(code):
         nonlocal applied
         if code not in CODES:
             raise TrimError(f"code {code} lies outside {CODES[0]} to {CODES[-1]}")
-        set_code(code)
+        try:
+            set_code(code)
+        except StopIteration:
+            raise TrimError(f"the tester ran out while setting code {code}; readings {history()}") from None
         applied = code
+
+    def read(code):
+        try:
+            value = read_pad_ua(settle_s)
+        except StopIteration:
+            raise TrimError(f"the tester ran out of readings at code {code}; readings {history()}") from None
+        return checked_reading(value, code, target_ua)
 
     def measure(code):
         if len(readings) == MAX_READINGS:
             raise TrimError(f"no code brackets {target_ua} uA after {MAX_READINGS} readings: {history()}")
         apply(code)
-        value = checked_reading(read_pad_ua(settle_s), code, target_ua)
+        value = read(code)
         if readings and readings[-1].code != code and value == readings[-1].current_ua:
             raise StaleReading(
+                ["rise"],
                 f"the reading at code {code} repeats {value!r} uA from code {readings[-1].code} exactly, "
-                "so the pad was not read again"
+                "so either the pad was not read again or the current does not rise with the code",
+                readings + [Reading(code, value)],
             )
         reading = Reading(code, value)
         for other in readings:
             if other.code != code and (other.current_ua - value) * (other.code - code) <= 0:
-                raise TrimError(f"the current does not rise with the code: {history()}, {code}: {value:.6g} uA")
+                raise AcceptanceError(
+                    ["rise"], f"the current does not rise with the code at code {code}", readings + [reading]
+                )
         readings.append(reading)
         say(f"reading {len(readings)}: {value:.6g} uA at code {code}")
         return reading
 
-    def history():
-        return ", ".join(f"{reading.code}: {reading.current_ua:.6g} uA" for reading in readings)
+    def read_again(first):
+        if len(readings) == MAX_READINGS:
+            raise TrimError(f"no reading left after {MAX_READINGS} to read code {first.code} again: {history()}")
+        apply(first.code)
+        again = Reading(first.code, read(first.code))
+        readings.append(again)
+        say(f"reading {len(readings)}: {again.current_ua:.6g} uA at code {again.code} again")
+        change_pct = 100 * (again.current_ua - first.current_ua) / first.current_ua
+        if abs(change_pct) > REPEAT_PCT:
+            raise AcceptanceError(
+                ["repeat"],
+                f"code {first.code} reads {change_pct:+.3g} % from its first reading when set again, "
+                f"more than {REPEAT_PCT} %",
+                readings,
+            )
+        return again
+
+    def accept(kept, bracket):
+        failed = []
+        reasons = []
+        off_pct = 100 * (kept.current_ua - target_ua) / target_ua
+        if abs(off_pct) > KEPT_PCT:
+            failed.append("target")
+            where = "beyond the code range" if bracket is None else "off target"
+            reasons.append(
+                f"{target_ua} uA lies {where}: code {kept.code} reads {kept.current_ua:.6g} uA, "
+                f"{off_pct:+.3g} %, more than {KEPT_PCT} % away"
+            )
+        if bracket is not None:
+            lower, upper = bracket
+            step_pct = 100 * (upper.current_ua - lower.current_ua) / lower.current_ua
+            if not STEP_PCT[0] <= step_pct <= STEP_PCT[1]:
+                failed.append("step")
+                reasons.append(
+                    f"the bracket of codes {lower.code} and {upper.code} steps by {step_pct:.3g} %, "
+                    f"outside {STEP_PCT[0]} to {STEP_PCT[1]} %"
+                )
+        if failed:
+            raise AcceptanceError(failed, "; ".join(reasons), readings)
+
+    def finish(kept, bracket):
+        accept(kept, bracket)
+        if applied != kept.code:
+            kept = read_again(kept)
+        say(f"chosen code {kept.code} at {kept.current_ua:.6g} uA after {len(readings)} readings")
+        return TrimResult(kept.code, kept.current_ua, tuple(readings), target_ua)
 
     def rounded(code):
         return min(max(math.floor(code + 0.5), CODES[0]), CODES[-1])
@@ -133,20 +262,10 @@ def trim_part(set_code, read_pad_ua, target_ua=TARGET_UA, units=UNITS, settle_s=
     def neighbour(reading):
         return reading.code + (1 if reading.current_ua < target_ua else -1)
 
-    def within_step(reading, exponent, share):
-        guess = reading.current_ua * ((units - reading.code) / (units - neighbour(reading))) ** exponent
-        return error(reading) <= share * abs(guess - reading.current_ua)
-
-    def finish(reading):
-        if applied != reading.code:
-            apply(reading.code)
-        say(f"chosen code {reading.code} at {reading.current_ua:.6g} uA after {len(readings)} readings")
-        return TrimResult(reading.code, reading.current_ua, tuple(readings), target_ua)
-
     # read the middle code
     first = measure(MIDDLE_CODE)
 
-    # set and verify the code of the 1/R^2 law
+    # set and read the code of the 1/R^2 law
     code = rounded(law_code(first.code, first.current_ua, target_ua, units))
     say(f"law code {code}")
     if code == first.code:
@@ -154,10 +273,6 @@ def trim_part(set_code, read_pad_ua, target_ua=TARGET_UA, units=UNITS, settle_s=
     latest = measure(code)
     exponent = local_exponent(first, latest, units)
     say(f"local exponent {exponent:.3f}")
-    # Accept the verified code only well inside half a step, because the
-    # exponent comes from a chord and near a tie the bracket decides.
-    if within_step(latest, exponent, VERIFY_SHARE) and neighbour(latest) in CODES:
-        return finish(latest)
 
     # correct once from the local exponent
     code = rounded(law_code(latest.code, latest.current_ua, target_ua, units, exponent))
@@ -174,15 +289,10 @@ def trim_part(set_code, read_pad_ua, target_ua=TARGET_UA, units=UNITS, settle_s=
             if code + 1 in by_code and by_code[code].current_ua <= target_ua <= by_code[code + 1].current_ua
         ]
         if brackets:
-            lower, upper = brackets[0]
-            return finish(min((lower, upper), key=lambda reading: (error(reading), reading.code)))
+            bracket = brackets[0]
+            return finish(min(bracket, key=lambda reading: (error(reading), reading.code)), bracket)
         nearest = min(readings, key=lambda reading: (error(reading), reading.code))
         code = neighbour(nearest)
         if code not in CODES:
-            if within_step(nearest, exponent, 0.5):
-                return finish(nearest)
-            raise TrimError(
-                f"{target_ua} uA lies beyond the code range: code {nearest.code} reads {nearest.current_ua:.6g} uA, "
-                "more than half a step away"
-            )
+            return finish(nearest, None)
         measure(code)

@@ -1,11 +1,15 @@
 # Tester trim procedure
 import csv
 import math
+import re
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
-from tester.trim import MAX_READINGS, SETTLE_S, UNITS, StaleReading, TrimError, law_code, trim_part
+from tester.trim import (
+    MAX_READINGS, SETTLE_S, UNITS, AcceptanceError, Reading, StaleReading, TrimError, law_code, local_exponent, trim_part,
+)
 
 CASES = Path(__file__).resolve().parent / "cases"
 TARGET = 10.0
@@ -83,6 +87,7 @@ def test_dense_crossings_end_at_best_code(exponent):
 
 # Known answers
 
+@pytest.mark.xfail(strict=True, reason="the law code now needs its neighbour, code 17, read for a bracket, and is read again")
 def test_known_answer_of_the_law():
     print(f"exact 1/R^2 law with {UNITS} units and 10 uA at code 18")
     part = Part(lambda code: TARGET * ((UNITS - 18) / (UNITS - code)) ** 2)
@@ -90,6 +95,17 @@ def test_known_answer_of_the_law():
     result = trim_part(part.set_code, part.read_pad_ua)
     assert [(reading.code, reading.current_ua) for reading in result.readings] == [
         (16, TARGET * ((UNITS - 18) / (UNITS - 16)) ** 2), (18, TARGET)]
+    assert result.code == 18
+    assert result.error_pct == pytest.approx(0, abs=1e-12)
+
+
+def test_known_answer_with_its_bracket():
+    print(f"exact 1/R^2 law with {UNITS} units and 10 uA at code 18, bracketed by code 17")
+    part = Part(lambda code: TARGET * ((UNITS - 18) / (UNITS - code)) ** 2)
+    result = trim_part(part.set_code, part.read_pad_ua)
+    assert [(reading.code, reading.current_ua) for reading in result.readings] == [
+        (16, TARGET * ((UNITS - 18) / (UNITS - 16)) ** 2), (18, TARGET), (17, TARGET * ((UNITS - 18) / (UNITS - 17)) ** 2),
+        (18, TARGET)]
     assert result.code == 18
     assert result.error_pct == pytest.approx(0, abs=1e-12)
 
@@ -121,9 +137,11 @@ def test_recorded_code_sweep(sweep, corner, best):
 @pytest.mark.parametrize(
     "exponent, crossing, codes, chosen",
     [
-        (1.5, 0.2, [16, 4, 0, 1], 0),
+        pytest.param(1.5, 0.2, [16, 4, 0, 1], 0, marks=pytest.mark.xfail(
+            strict=True, reason="the kept code 0 is set and read again after code 1, so the readings end with 0")),
         (1.5, 17.6, [16, 17, 18], 18),
-        (1.5, 0.6, [16, 4, 1, 0], 1),
+        pytest.param(1.5, 0.6, [16, 4, 1, 0], 1, marks=pytest.mark.xfail(
+            strict=True, reason="the kept code 1 is set and read again after code 0, so the readings end with 1")),
         (1.6, 12.2, [16, 13, 12], 12),
     ],
     ids=["from below, first kept", "from below, second kept", "from above, first kept", "from above, second kept"],
@@ -134,6 +152,20 @@ def test_bracket_keeps_the_closer_reading(exponent, crossing, codes, chosen):
     result = trim_part(part.set_code, part.read_pad_ua)
     assert [reading.code for reading in result.readings] == codes
     assert result.code == chosen
+    check_promise(part, result)
+
+
+@pytest.mark.parametrize(
+    "crossing, codes, chosen", [(0.2, [16, 4, 0, 1, 0], 0), (0.6, [16, 4, 1, 0, 1], 1)],
+    ids=["from below, first kept", "from above, first kept"],
+)
+def test_first_of_the_bracket_is_read_again(crossing, codes, chosen):
+    print(f"bracket of codes {codes[-3:-1]} on exponent -1.5, keeping code {chosen} and reading it again")
+    part = law_part(1.5, crossing)
+    result = trim_part(part.set_code, part.read_pad_ua)
+    assert [reading.code for reading in result.readings] == codes
+    assert result.code == chosen
+    assert part.reads[-1] == (chosen, SETTLE_S, True)
     check_promise(part, result)
 
 
@@ -263,3 +295,264 @@ def test_unit_count_must_exceed_the_codes():
     with pytest.raises(TrimError, match="unit count"):
         trim_part(part.set_code, part.read_pad_ua, units=31)
     assert math.isclose(law_code(16, TARGET), 16)
+
+
+# Acceptance of the kept code
+
+def array_part(array, crossing, exponent=2.0, units=UNITS):
+    """10 uA at the fractional array setting crossing, with array(code) the setting that the code reaches."""
+    return Part(lambda code: TARGET * ((units - crossing) / (units - array(code))) ** exponent)
+
+
+def reversed_bits(code):
+    return int(f"{code:05b}"[::-1], 2)
+
+
+def stuck_bit(bit, level):
+    return lambda code: code | 1 << bit if level else code & ~(1 << bit)
+
+
+def shorted_segment(bit):
+    return lambda code: code | 1 << bit
+
+
+FAULTS = {
+    "reversed bits": reversed_bits,
+    "bit 2 stuck at 0": stuck_bit(2, 0),
+    "bit 2 stuck at 1": stuck_bit(2, 1),
+    "bit 0 segment shorted": shorted_segment(0),
+    "bit 1 segment shorted": shorted_segment(1),
+}
+
+
+@pytest.mark.parametrize(
+    "fault, exponent, crossing, codes, kept, kept_pct, conditions",
+    [
+        ("reversed bits", 2.0, 22.8, [16, 31, 27, 26], 27, 10.25, {"target", "step"}),
+        ("reversed bits", 2.0, 5.1, [16, 20, 21], 20, -0.19, {"step"}),
+        ("reversed bits", 2.0, -0.5, [16, 15], None, None, {"rise"}),
+        ("bit 2 stuck at 0", 2.0, 5.5, [16, 6, 8, 7], 7, -4.58, {"target", "step"}),
+        ("bit 2 stuck at 1", 2.0, 9.4, [16, 5, 8, 7], 7, -4.56, {"target", "step"}),
+        ("bit 0 segment shorted", 2.0, 22.0, [16, 21, 22], 21, -2.21, {"target", "step"}),
+        ("bit 1 segment shorted", 1.6, 24.0, [16, 21, 22], None, None, {"rise"}),
+    ],
+)
+def test_faulty_part_is_refused(fault, exponent, crossing, codes, kept, kept_pct, conditions):
+    print(f"{fault}: exponent -{exponent}, 10 uA at array setting {crossing}")
+    part = array_part(FAULTS[fault], crossing, exponent)
+    error = refused(part, "readings 16: ")
+    assert isinstance(error, AcceptanceError)
+    assert set(error.conditions) == conditions
+    assert [reading.code for reading in error.readings] == codes
+    assert [code for code, _, _ in part.reads] == codes
+    assert ("beyond" in str(error) or "off target" in str(error)) == ("target" in conditions)
+    assert ("steps by" in str(error)) == ("step" in conditions)
+    if kept is not None:
+        print(f"  code {kept} would have left {kept_pct:+} %")
+        assert 100 * (part.current(kept) - TARGET) / TARGET == pytest.approx(kept_pct, abs=0.005)
+
+
+def test_equal_readings_of_a_shorted_segment():
+    print("bit 0 segment shorted: codes 20 and 21 read exactly the same")
+    part = array_part(shorted_segment(0), 22.0, 1.6)
+    error = refused(part, "does not rise with the code")
+    assert isinstance(error, StaleReading)
+    assert error.conditions == ("rise",)
+    assert [reading.code for reading in error.readings] == [16, 20, 21]
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+@pytest.mark.parametrize("exponent", [1.6, 2.0])
+def test_faulty_part_passes_only_within_the_limits(fault, exponent):
+    print(f"{fault}: exponent -{exponent}, 10 uA at array settings -0.5 to 31.5 in steps of 0.1")
+    outcomes = {"passed": 0, "refused": 0}
+    for step in range(-5, 316):
+        part = array_part(FAULTS[fault], step / 10, exponent)
+        try:
+            result = trim_part(part.set_code, part.read_pad_ua)
+        except TrimError:
+            outcomes["refused"] += 1
+            continue
+        outcomes["passed"] += 1
+        assert abs(result.error_pct) <= 1.5, step / 10
+        first = {}
+        for reading in result.readings:
+            first.setdefault(reading.code, reading.current_ua)
+        ordered = [first[code] for code in sorted(first)]
+        assert all(low < high for low, high in zip(ordered, ordered[1:])), step / 10
+        brackets = [
+            (first[code], first[code + 1])
+            for code in (result.code - 1, result.code)
+            if code in first and code + 1 in first and first[code] <= TARGET <= first[code + 1]
+        ]
+        assert brackets or result.code in (0, 31), step / 10
+        for lower, upper in brackets[:1]:
+            assert 0.8 <= 100 * (upper - lower) / lower <= 3.0, step / 10
+    print(f"  {outcomes['passed']} passed, {outcomes['refused']} refused")
+    assert outcomes["refused"] > 0
+
+
+def bracket_part(step_pct):
+    """A law part whose codes 18 and 19 read 9.99 uA and a step of step_pct above it."""
+    law = array_part(lambda code: code, 18.1).current
+    return Part(lambda code: {18: 9.99, 19: 9.99 * (1 + step_pct / 100)}.get(code, law(code)))
+
+
+@pytest.mark.parametrize("step_pct, accepted", [(0.7, False), (0.9, True), (2.9, True), (3.1, False)])
+def test_bracket_step_limits(step_pct, accepted):
+    print(f"bracket of codes 18 and 19 with a step of {step_pct} %, code 18 at -0.1 %")
+    part = bracket_part(step_pct)
+    if accepted:
+        result = trim_part(part.set_code, part.read_pad_ua)
+        assert [reading.code for reading in result.readings] == [16, 18, 19, 18]
+        assert result.code == 18
+        return
+    error = refused(part, f"steps by {step_pct:.3g} %, outside 0.8 to 3.0 %")
+    assert error.conditions == ("step",)
+    assert [reading.code for reading in error.readings] == [16, 18, 19]
+
+
+def end_part(code, offset_pct):
+    """An exact 1/R^2 law whose end code reads offset_pct from 10 uA."""
+    crossing = UNITS - (UNITS - code) * (1 + offset_pct / 100) ** 0.5
+    return array_part(lambda setting: setting, crossing)
+
+
+@pytest.mark.parametrize("code, offset_pct", [(0, 1.4), (31, -1.4)])
+def test_good_part_at_an_end_code(code, offset_pct):
+    print(f"10 uA beyond code {code}, which reads {offset_pct:+} %")
+    part = end_part(code, offset_pct)
+    result = trim_part(part.set_code, part.read_pad_ua)
+    assert [reading.code for reading in result.readings] == [16, code]
+    assert result.code == code
+    assert result.error_pct == pytest.approx(offset_pct, abs=1e-9)
+    check_promise(part, result)
+
+
+@pytest.mark.parametrize("code, offset_pct", [(0, 1.6), (31, -1.6)])
+def test_part_just_outside_at_an_end_code(code, offset_pct):
+    print(f"10 uA beyond code {code}, which reads {offset_pct:+} %")
+    error = refused(end_part(code, offset_pct), re.escape(f"beyond the code range: code {code} reads"))
+    assert f"{offset_pct:+.3g} %, more than 1.5 % away" in str(error)
+    assert error.conditions == ("target",)
+    assert [reading.code for reading in error.readings] == [16, code]
+
+
+# Reading a code again on return
+
+class DriftingPart(Part):
+    """A part whose current at a code moves by drift_pct once another code has been set."""
+
+    def __init__(self, current, drift_pct):
+        super().__init__(current)
+        self.drift_pct = drift_pct
+        self.visited = set()
+
+    def set_code(self, code):
+        if self.code is not None:
+            self.visited.add(self.code)
+        super().set_code(code)
+
+    def read_pad_ua(self, settle_s):
+        value = super().read_pad_ua(settle_s)
+        return value * (1 + self.drift_pct / 100) if self.code in self.visited else value
+
+
+@pytest.mark.parametrize("drift_pct", [0.19, -0.19])
+def test_return_within_the_tolerance(drift_pct):
+    print(f"kept code 0 reads {drift_pct:+} % when set again")
+    part = DriftingPart(law_part(1.5, 0.2).current, drift_pct)
+    result = trim_part(part.set_code, part.read_pad_ua)
+    assert [reading.code for reading in result.readings] == [16, 4, 0, 1, 0]
+    assert result.code == 0
+    assert result.current_ua == pytest.approx(part.current(0) * (1 + drift_pct / 100), rel=1e-12)
+
+
+@pytest.mark.parametrize("drift_pct", [0.21, -0.21])
+def test_return_outside_the_tolerance(drift_pct):
+    print(f"kept code 0 reads {drift_pct:+} % when set again")
+    part = DriftingPart(law_part(1.5, 0.2).current, drift_pct)
+    error = refused(part, re.escape(f"code 0 reads {drift_pct:+.3g} % from its first reading when set again"))
+    assert error.conditions == ("repeat",)
+    assert [reading.code for reading in error.readings] == [16, 4, 0, 1, 0]
+
+
+def test_code_that_does_not_take_on_return():
+    print("part that ignores the second setting of a code and stays at code 1")
+
+    class StickyPart(Part):
+        def set_code(self, code):
+            if code not in [code for code, _, _ in self.reads]:
+                super().set_code(code)
+
+    part = StickyPart(law_part(1.5, 0.2).current)
+    error = refused(part, "code 0 reads")
+    assert error.conditions == ("repeat",)
+    assert error.readings[-1] == Reading(0, part.current(1))
+
+
+# Instrument that runs out, and extreme values
+
+def test_readings_that_run_out():
+    print("tester that plays two recorded readings and then runs out")
+    values = iter([9.6, 10.1])
+    with pytest.raises(TrimError, match="ran out of readings at code") as caught:
+        trim_part(lambda code: None, lambda settle_s: next(values))
+    print(f"  refused: {caught.value}")
+    assert not isinstance(caught.value, StopIteration)
+
+
+def test_codes_that_run_out():
+    print("tester whose code slots run out after two settings")
+    slots = iter(range(2))
+    part = law_part(1.6, 22.4)
+
+    def set_code(code):
+        next(slots)
+        part.set_code(code)
+
+    with pytest.raises(TrimError, match="ran out while setting code") as caught:
+        trim_part(set_code, part.read_pad_ua)
+    print(f"  refused: {caught.value}")
+
+
+def test_running_out_does_not_end_a_loop_over_parts():
+    print("loop over two parts whose first instrument runs out")
+    values = iter([9.6])
+    parts = [lambda settle_s: next(values), law_part(1.6, 22.4).read_pad_ua]
+    with pytest.raises(TrimError, match="ran out"):
+        list(map(lambda read: trim_part(lambda code: None, read), parts))
+
+
+@pytest.mark.parametrize("value", [10**400, Fraction(10**400, 3)], ids=["integer", "fraction"])
+def test_huge_reading(value):
+    print("reading too large for a float")
+    error = refused(replaced(1, value), "too large to convert")
+    assert "outside 2.5 to 40 uA" in str(error)
+
+
+@pytest.mark.parametrize(
+    "current, exponent", [(1e300, 0.75), (10**400, 2.0)], ids=["power", "integer"],
+)
+def test_law_code_of_a_huge_reading(current, exponent):
+    print(f"law code of a huge reading with exponent {exponent}")
+    with pytest.raises(TrimError, match="overflows"):
+        law_code(16, current, exponent=exponent)
+
+
+@pytest.mark.parametrize("current", [10**400, 0.0], ids=["huge", "zero"])
+def test_exponent_of_an_extreme_reading(current):
+    print(f"local exponent with a reading of {'a huge number' if current else 'zero'}")
+    with pytest.raises(TrimError, match="give no exponent"):
+        local_exponent(Reading(16, current), Reading(18, TARGET))
+
+
+@pytest.mark.parametrize(
+    "units", [10**400, 1e17, float("inf"), float("nan"), "111"], ids=["1e400", "1e17", "inf", "nan", "text"],
+)
+def test_extreme_unit_count(units):
+    print(f"effective unit count {units if isinstance(units, (str, float)) else '10**400'!r}")
+    part = law_part(1.6, 22.4)
+    with pytest.raises(TrimError, match="unit count"):
+        trim_part(part.set_code, part.read_pad_ua, units=units)
+    assert part.reads == []
