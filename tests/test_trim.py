@@ -87,7 +87,7 @@ def test_dense_crossings_end_at_best_code(exponent):
 
 # Known answers
 
-@pytest.mark.xfail(strict=True, reason="the law code now needs its neighbour, code 17, read for a bracket, and is read again")
+@pytest.mark.xfail(strict=True, reason="the law code needs its neighbour, code 17, read for a bracket, and is read again")
 def test_known_answer_of_the_law():
     print(f"exact 1/R^2 law with {UNITS} units and 10 uA at code 18")
     part = Part(lambda code: TARGET * ((UNITS - 18) / (UNITS - code)) ** 2)
