@@ -326,15 +326,23 @@ The tester's procedure (tester/trim.py) trims one output through the pad at
 #. Read the pad current at code 16, 20 us after the code is set.
 #. Set the code that the 1/R² law with an effective unit count of 111 puts
    at 10 uA, and read it.
-#. Correct the code from the local exponent of the two readings if needed,
-   then step one code at a time until two readings bracket 10 uA, and keep
-   the closer code.
+#. Correct the code from the local exponent of the two readings, then step
+   one code at a time until two readings bracket 10 uA, keep the closer
+   code, and read it again if another code was read last.
 #. Program the code, and set test to 0.
 
-It takes at most six readings (two to three on the simulated corners, which
-chose codes 18, 2 and 29 at tt, slow_cold and fast_hot, each the best code).
-It refuses a missing, non-numeric, negative, out-of-range or stale reading
-and a target outside the code range, with an error that lists the readings.
+A part passes the trim only if the kept pad reading lies within 1.5 % of
+10 uA, the two readings at adjacent codes that bracket 10 uA differ by 0.8
+to 3 % of the lower one, and every reading rises with the code. At code 0
+or 31, where no bracket exists, the part passes only if that code reads
+within 1.5 % of 10 uA. The kept code read again must agree with its first
+reading within 0.2 %. Otherwise the procedure raises AcceptanceError, which
+names each failed condition (target, step, rise or repeat) and lists the
+readings, and you bin the part. It also refuses a missing, non-numeric,
+negative, out-of-range or stale reading with an error that lists the
+readings. A part needs at most five readings, and the procedure gives up
+after seven. The simulated corners took four and chose codes 18, 2 and 29
+at tt, slow_cold and fast_hot, each the best code (run A).
 The other seven outputs are not read, so their error holds the mismatch
 between outputs as well as the code step. Over 30 fixed-seed dies at tt the
 error of all eight outputs has a mean of −0.08 % and a sigma of 0.85 %, its

@@ -838,18 +838,22 @@ N − (N − c)·(I / 10 uA)^(1/n), with n = 2 for the first guess.
 #. The pad is read at code 16.
 #. The law code is set and read. If it rounds to 16, the neighbour towards
    10 uA is read instead.
-#. The local exponent n is taken from these two readings. The code is kept
-   if its reading lies within 0.4 of the step that n predicts towards
-   10 uA. The bound is tighter than half a step because n comes from a
-   chord, and near a tie the bracket decides.
-#. Otherwise the law with n gives a corrected code, which is set and read.
+#. The local exponent n is taken from these two readings, and the law with
+   n gives a corrected code, which is set and read if it is new.
 #. From the reading closest to 10 uA, the code moves one step at a time
    towards 10 uA until two readings at adjacent codes bracket 10 uA, and the
    closer of the two is kept.
+#. If the last reading was not at the kept code, the kept code is set again
+   and read once more.
 
-The part is left at the kept code, and the result holds that code's own
-reading and every reading taken. At 0 and 31 no bracket is possible, so an
-end code is kept only within half a step of 10 uA.
+The part is then accepted or refused. It passes only if the kept reading
+lies within 1.5 % of 10 uA (half the largest allowed step), the two
+bracketing readings differ by 0.8 to 3 % of the lower one, every reading
+rises with the code, and the kept code read again agrees with its first
+reading within 0.2 %. A code that did not take is off by a whole step of at
+least 0.8 %, while a settled part repeats far closer. At code 0 or 31 no
+bracket is possible, so an end code passes only within 1.5 % of 10 uA. The
+result holds the kept code, its reading and every reading taken.
 
 .. list-table::
    :header-rows: 1
@@ -861,18 +865,30 @@ end code is kept only within half a step of 10 uA.
    * - First code
      - 16
    * - Effective unit count N
-     - 111
+     - 111 (accepted from 31 to 1000)
    * - Settle time after a code change
      - 20 us
    * - Readings, at most
-     - 6
+     - 7
    * - Accepted reading
      - 2.5 to 40 uA
    * - Accepted local exponent
      - 0.75 to 4
+   * - Kept reading
+     - within 1.5 % of 10 uA
+   * - Bracket step
+     - 0.8 to 3 % of the lower reading
+   * - Kept code read again
+     - within 0.2 % of its first reading
+
+A part that follows the law needs at most five readings (code 16, the law
+code, the corrected code, the neighbour and the kept code again). The two
+spare readings let the walk recover from a corrected code two codes off.
 
 The procedure refuses a part with ``TrimError``, whose message names the
-code and lists the readings so far.
+code and lists the readings so far. A refusal of the acceptance is an
+``AcceptanceError``, which also names each failed condition (target, step,
+rise or repeat), so the tester bins the part.
 
 .. list-table::
    :header-rows: 1
@@ -883,18 +899,30 @@ code and lists the readings so far.
      - no reading at the code
    * - A string, a boolean, NaN or infinity
      - not a number
+   * - A reading too large to convert to a float
+     - not a number
    * - A reading below zero
      - negative reading
    * - A reading outside 2.5 to 40 uA, such as one in amperes or an open pad
      - outside the accepted range
+   * - A set or read call that raises StopIteration (an exhausted instrument)
+     - the tester ran out
+   * - An effective unit count outside 31 to 1000, or not a number
+     - unit count outside 31 to 1000, or not a number
    * - Exactly the previous value at another code
-     - ``StaleReading``, the pad was not read again
-   * - A current that falls as the code rises, or two readings whose
-       exponent lies outside 0.75 to 4 (nearly equal readings)
+     - ``StaleReading`` (rise): the pad was not read again, or the current
+       does not rise
+   * - A current that falls as the code rises
+     - rise
+   * - Two readings whose exponent lies outside 0.75 to 4
      - the current does not follow the code
-   * - 10 uA more than half a step beyond code 0 or 31
-     - beyond the code range
-   * - No bracket after six readings
+   * - Kept reading more than 1.5 % from 10 uA, at an end code too
+     - target (beyond the code range at an end code)
+   * - Bracketing readings less than 0.8 % or more than 3 % apart
+     - step
+   * - The kept code read again more than 0.2 % from its first reading
+     - repeat
+   * - No bracket after seven readings
      - no code brackets 10 uA
 
 Every exponent and corrected code comes from two readings at different
@@ -907,8 +935,19 @@ laws at 639 crossings from code −0.45 to 31.45, the exact 1/R² law with
 tests/cases/trimsweep_stripes_27c_1v8.csv of the three-stripe core, each
 from ``signoff sim signoff/bias.toml trimsweep --corner X --at vdd=1.8``),
 brackets reached from either side with either reading kept, and every
-refusal above. Every law part and every recorded corner ends at its best
-code in at most four readings.
+refusal above. It also holds synthetic faulty parts: the trim code's bits
+reaching the array in reverse order (the old procedure kept +10.25 %), bit
+2 stuck at 0 or at 1 (−4.58 and −4.56 %) and the bit-0 segment shorted
+(−2.21 %), each refused, and each over 321 crossings either refused or
+passed within 1.5 % with rising readings and a step of 0.8 to 3 %. A fault
+that leaves the codes read near 10 uA untouched passes correctly trimmed
+(bit 2 stuck at 0 passes at 114 to 133 of the 321 crossings). Good parts at
+code 0 (+1.4 %) and code 31 (−1.4 %) pass, and ±1.6 % there is refused.
+Every law part and every recorded corner ends at its best code in at most
+five readings. Three tests that spell out the reading sequence before the
+acceptance limits stay in as listed misses (strict xfail): the known answer
+of the law and two cases of the bracket test, whose new sequences are
+tested beside them.
 
 Benches
 ~~~~~~~

@@ -46,7 +46,7 @@ Every row of `signoff run signoff/bias.toml` (SIGNOFF PASS) simulates the extrac
 | Flow violations | 0 | 0 | stock OpenROAD flow, sky130hd | flow's final netlist | met |
 | Flow slack with a 5 % derate, slow and fast Liberty | at least 0 ns | 2.856 and 4.141 ns | slow setup, fast hold | flow's final netlist | met |
 
-The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 2 and 29 at tt, slow_cold and fast_hot, the best code at each, in two or three pad readings. The design notes compare each row of the repaired core with the first drawn core, and the first drawn core with the schematic. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margins to 3.70 % at slow_cold and 3.59 % at fast_hot, still over three sigma of the die spread (3.45 %). Under the kit's plain fixed-width definition of the resistor unit the span margins are 2.40 and 6.83 % (`make resistor`); the first misses its three-sigma aim and stands in signoff/pending.
+The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 2 and 29 at tt, slow_cold and fast_hot, the best code at each, in four pad readings, and accepted each part by its acceptance limits (kept reading within 1.5 % of 10 uA, bracket step 0.8 to 3 %, readings rising with the code). The design notes compare each row of the repaired core with the first drawn core, and the first drawn core with the schematic. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margins to 3.70 % at slow_cold and 3.59 % at fast_hot, still over three sigma of the die spread (3.45 %). Under the kit's plain fixed-width definition of the resistor unit the span margins are 2.40 and 6.83 % (`make resistor`); the first misses its three-sigma aim and stands in signoff/pending.
 
 [signoff/pending](signoff/pending) holds two open items: the span margin under the plain resistor definition at slow_cold, under its three-sigma aim, and a planted circuit fault that moves a figure of the model, which is not built yet. A release run (`signoff run ... --release`) allows nothing open, so the repaired core is not released; the first drawn core's release runs ended "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF PASS bias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". The design-review records are in the design notes.
 
