@@ -2,10 +2,13 @@
 .subckt sink vdd vss vbn vbc en en_b out pad
 
 * cascoded mirror
-* 80 um2 at Vov near 0.12 V for matching. The cascode is wide enough to sit
-* in weak inversion, and long enough to hold the output resistance near
-* 100 MOhm with the mirror drain at about 0.25 V.
-xmm mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The mirror's mismatch is almost all threshold, so it is made longer as well
+* as larger: 196 um2 at W/L 4 (Vov near 0.14 V at 27 C) for about 0.3 % sigma
+* an output. Its Vdsat rises about 11 mV over a W/L of 5, which the cascode
+* bias in dist follows. The cascode is wide enough to sit in weak inversion,
+* and long enough to hold the output resistance near 100 MOhm with the mirror
+* drain at about 0.25 V.
+xmm mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=7 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xmc cascode vbc mirror vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * client gate, on while en is low
