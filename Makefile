@@ -9,7 +9,7 @@ RESISTOR := benches/records/resistor.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all run test signoff pytest venv montecarlo records crossings diffusion resistor startstates logic layout plots clean
+.PHONY: all run test signoff pytest venv montecarlo records crossings diffusion resistor startstates outputs logic layout plots clean
 
 all: run
 
@@ -64,6 +64,10 @@ resistor: layout
 # Start the core from forced low states on 30 fixed-seed dies at slow_cold
 startstates: layout
 	$(SIGNOFF) sim $(CONFIG) lowstart --corner slow_cold --samples 30 -j 2
+
+# Trim 30 fixed-seed dies on out[0] at each corner and print the worst of the eight outputs
+outputs: layout
+	$(SIGNOFF) sim $(CONFIG) top --corner tt,slow_cold,fast_hot --samples 30 -j 2
 
 # Check the decoder and take it through the stock flow
 logic: layout
