@@ -16,7 +16,8 @@ xmrm mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=7 ad=8.12 as=8.12 pd=56.5
 * about 45 mV up. The 1/1.1 diode above it runs 44 times denser than the
 * sink cascode, and its extra Vgs puts the mirror drains near 0.25 V at 27 C,
 * about 0.11 V over Vdsat. Both devices follow the sink's own over process and
-* temperature, so vbc moves by under 70 mV across the three corners.
+* temperature, so at the trimmed current vbc moves by under 20 mV across the
+* three corners.
 xmp4a vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp4b vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbc vbc vbc replica vss sky130_fd_pr__nfet_01v8 w=1 l=1.1 ad=0.29 as=0.29 pd=2.58 ps=2.58
