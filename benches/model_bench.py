@@ -107,6 +107,26 @@ def run(folder, corner, temp, vdd):
     model_code = bias_model.tester_code(parameters)
     prediction = bias_model.predict(parameters, temp, vdd)
 
+    # Print the block figures before the whole circuit is trimmed, so that a
+    # part the tester refuses still shows them.
+    print(f"unit_ohm = {parameters.unit_ohm:.4f}")
+    print(f"array_ohm_code16 = {bias_model.array_ohm(parameters, 16):.2f}")
+    print(f"array_step_min_ohm = {min(bias_model.array_ohm(parameters, code) - bias_model.array_ohm(parameters, code + 1) for code in range(31)):.3f}")
+    print(f"exponent_code16 = {bias_model.local_exponent(parameters, 16):.4f}")
+    print(f"exponent_code0 = {bias_model.local_exponent(parameters, 0):.4f}")
+    print(f"exponent_code31 = {bias_model.local_exponent(parameters, 31):.4f}")
+    print(f"mirror_ratio = {parameters.ratio:.5f}")
+    print(f"supply_pct_per_v = {100 * parameters.supply_per_v:.4f}")
+    print(f"mismatch_samples = {blocks.MISMATCH_SAMPLES}")
+    print(f"core_sigma_pct = {parameters.core_sigma_pct:.3f}")
+    print(f"output_sigma_pct = {parameters.output_sigma_pct:.3f}")
+    print(f"model_untrimmed_ua = {prediction.untrimmed_ua:.4f}")
+    print(f"model_untrimmed_sigma_pct = {prediction.untrimmed_sigma_pct:.3f}")
+    print(f"model_trimmed_sigma_pct = {prediction.trimmed_sigma_pct:.3f}")
+    print(f"model_code_sigma = {prediction.code_sigma:.3f}")
+    print(f"model_code = {model_code}")
+    sys.stdout.flush()
+
     # trim the whole circuit at 27 C and 1.8 V
     trim_header = folder / "header_trim.spice"
     trim_header.write_text(simulator.header_at(bias_model.TRIM_TEMP, TRIM_SUPPLY_V))
@@ -142,23 +162,7 @@ def run(folder, corner, temp, vdd):
     # estimate the output noise of one sink
     noise = blocks.noise(simulator, result.code, temp, vdd)
 
-    # print the figures
-    print(f"unit_ohm = {parameters.unit_ohm:.4f}")
-    print(f"array_ohm_code16 = {bias_model.array_ohm(parameters, 16):.2f}")
-    print(f"array_step_min_ohm = {min(bias_model.array_ohm(parameters, code) - bias_model.array_ohm(parameters, code + 1) for code in range(31)):.3f}")
-    print(f"exponent_code16 = {bias_model.local_exponent(parameters, 16):.4f}")
-    print(f"exponent_code0 = {bias_model.local_exponent(parameters, 0):.4f}")
-    print(f"exponent_code31 = {bias_model.local_exponent(parameters, 31):.4f}")
-    print(f"mirror_ratio = {parameters.ratio:.5f}")
-    print(f"supply_pct_per_v = {100 * parameters.supply_per_v:.4f}")
-    print(f"mismatch_samples = {blocks.MISMATCH_SAMPLES}")
-    print(f"core_sigma_pct = {parameters.core_sigma_pct:.3f}")
-    print(f"output_sigma_pct = {parameters.output_sigma_pct:.3f}")
-    print(f"model_untrimmed_ua = {prediction.untrimmed_ua:.4f}")
-    print(f"model_untrimmed_sigma_pct = {prediction.untrimmed_sigma_pct:.3f}")
-    print(f"model_trimmed_sigma_pct = {prediction.trimmed_sigma_pct:.3f}")
-    print(f"model_code_sigma = {prediction.code_sigma:.3f}")
-    print(f"model_code = {model_code}")
+    # print the figures of the whole circuit
     print(f"tester_code = {result.code}")
     print(f"pad_readings = {len(result.readings)}")
     print(f"model_pad_err_pct = {max(pad_errors):.4f}")
