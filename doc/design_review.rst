@@ -11,7 +11,7 @@ benches, the sign-off command's help and the kit's res_high_po model, Magic
 tech file and KLayout deck. The table keeps every fault that held, with its
 fix and the run that covers it. Rows L1 to L3 are repairs of the first
 landing, X1 was found at the crossings of the ranges, and X2 when the core
-was drawn and extracted. Rows R13, R14, R17, R26 and R27 come from a later
+was drawn and extracted. Rows R13 to R17 and R26 to R28 come from a later
 reading of the drawn core against the kit's device models, in which each case
 was simulated on a scratch copy, except R17, which was read from the GDS; the
 repairs of the drawn core answer them. Runs are named by their command, and
@@ -211,6 +211,36 @@ their results are in the design notes.
      - ``make resistor`` (trim sweep at tt, slow_cold and fast_hot under
        both definitions); the trimsweep bench of ``signoff run
        signoff/bias.toml``; tests/test_resistor_record.py.
+   * - R15
+     - The tester's procedure passed any part that it could bracket. With
+       the trim code's bits reversed it kept a code that leaves +10.3 %,
+       with trim bit 2 stuck −4.5 % and with one segment shorted −2.2 %,
+       and reported each as trimmed.
+     - serious
+     - A part passes only if the kept reading is within 1.5 % of 10 uA, the
+       bracketing readings differ by 0.8 to 3 %, the readings rise with the
+       code and the kept code read again agrees within 0.2 %; at an end code
+       only within 1.5 %. Otherwise AcceptanceError names the condition and
+       the readings.
+     - tests/test_trim.py: synthetic laws for reversed bits, bit 2 stuck at
+       0 and at 1 and a shorted segment (each refused), good parts at both
+       end codes (passed) and just outside them (refused); the trim and top
+       benches of ``signoff run signoff/bias.toml``.
+   * - R16
+     - The model was fitted at 0, 27 and 110 C and at 1.62 and 1.98 V and
+       compared only at the corner's own point, so the model row measured
+       the fit's residual and would not see a wrong temperature or supply
+       law.
+     - serious
+     - The model bench also compares the model with the whole circuit at 50
+       and 80 C and at 1.7 and 1.9 V (operating points of the whole circuit,
+       checked against the powered part at the corner within 0.1 %), and
+       model.trimmed_err_pct is the worst of all. The mismatch sigmas come
+       from a 20-sample fixed-seed Monte Carlo of the blocks in the same
+       bench.
+     - The model bench of ``signoff run signoff/bias.toml`` (row
+       model_agreement); tests/test_bias_model.py, whose known answers lie
+       at 50 and 80 C and at 1.7 and 1.9 V, between the fit points.
    * - R17
      - oa and pg left the core on different edges and were joined about
        150 um outside it, on wire that no extraction sees, where the loop
