@@ -107,8 +107,8 @@ def run(folder, corner, temp, vdd):
     model_code = bias_model.tester_code(parameters)
     prediction = bias_model.predict(parameters, temp, vdd)
 
-    # Print the block figures before the whole circuit is trimmed, so that a
-    # part the tester refuses still shows them.
+    # Print the block figures first, so that the log holds them if a later
+    # simulation fails.
     print(f"unit_ohm = {parameters.unit_ohm:.4f}")
     print(f"array_ohm_code16 = {bias_model.array_ohm(parameters, 16):.2f}")
     print(f"array_step_min_ohm = {min(bias_model.array_ohm(parameters, code) - bias_model.array_ohm(parameters, code + 1) for code in range(31)):.3f}")
@@ -131,41 +131,53 @@ def run(folder, corner, temp, vdd):
     trim_header = folder / "header_trim.spice"
     trim_header.write_text(simulator.header_at(bias_model.TRIM_TEMP, TRIM_SUPPLY_V))
     part = NgspicePart(folder / "tester", name="pad", header=str(trim_header))
-    result = trim_part(part.set_code, part.read_pad_ua, report=say)
+    # A refused part is still compared, at the model's code, because the
+    # model's agreement with the transistors does not need a trimmed part.
+    try:
+        result = trim_part(part.set_code, part.read_pad_ua, report=say)
+        code, pad_readings, refused = result.code, result.readings, False
+    except TrimError as error:
+        say(f"the tester refused the part: {error}")
+        say(f"comparing at the model's code {model_code} instead")
+        code, pad_readings, refused = model_code, getattr(error, "readings", ()), True
     pad_errors = [100 * abs(bias_model.output_ua(parameters, reading.code) / reading.current_ua - 1)
-                  for reading in result.readings]
+                  for reading in pad_readings]
 
-    # read a fresh part at the tester's code at the corner's own temperature and supply
-    say(f"powering up a part at code {result.code} in normal mode")
+    # read a fresh part at the compared code at the corner's own temperature and supply
+    say(f"powering up a part at code {code} in normal mode")
     outputs = NgspicePart(folder / "outputs", supply_v=vdd, test=False, name="outputs")
-    outputs.set_code(result.code)
+    outputs.set_code(code)
     currents = outputs.read_outputs_ua(SETTLE_S)
-    trimmed = bias_model.output_ua(parameters, result.code, temp, vdd)
+    trimmed = bias_model.output_ua(parameters, code, temp, vdd)
     corner_err = signed_worst(trimmed, currents)
 
     # read the whole circuit between the fit points, and at the corner to check the method
     names = [f"err_{point:g}c_pct" for point in TEMPS] + [f"err_{point:.2f}_pct".replace(".", "v") for point in SUPPLIES]
     points = [(point, vdd) for point in TEMPS] + [(temp, point) for point in SUPPLIES]
     say("operating points of the whole circuit at " + ", ".join(f"{t:g} C and {v:g} V" for t, v in points))
-    readings = whole_points(simulator, result.code, temp, vdd, [(temp, vdd), *points])
+    readings = whole_points(simulator, code, temp, vdd, [(temp, vdd), *points])
     method_gap = max(100 * abs(point / current - 1) for point, current in zip(readings[0], currents))
     if method_gap > AGREEMENT_PCT:
         raise blocks.SimulationError(f"whole: the operating point lies {method_gap:.3f} % from the powered part at the corner")
     comparisons = []
     for name, (point_temp, point_vdd), point_currents in zip(names, points, readings[1:]):
-        model_ua = bias_model.output_ua(parameters, result.code, point_temp, point_vdd)
+        model_ua = bias_model.output_ua(parameters, code, point_temp, point_vdd)
         error = signed_worst(model_ua, point_currents)
         say(f"{point_temp:g} C and {point_vdd:g} V: model {model_ua:.5f} uA, "
             f"outputs {min(point_currents):.5f} to {max(point_currents):.5f} uA")
         comparisons.append((name, error))
 
     # estimate the output noise of one sink
-    noise = blocks.noise(simulator, result.code, temp, vdd)
+    noise = blocks.noise(simulator, code, temp, vdd)
 
     # print the figures of the whole circuit
-    print(f"tester_code = {result.code}")
-    print(f"pad_readings = {len(result.readings)}")
-    print(f"model_pad_err_pct = {max(pad_errors):.4f}")
+    print(f"tester_refused = {int(refused)}")
+    if not refused:
+        print(f"tester_code = {code}")
+    print(f"compared_code = {code}")
+    print(f"pad_readings = {len(pad_readings)}")
+    if pad_errors:
+        print(f"model_pad_err_pct = {max(pad_errors):.4f}")
     print(f"model_trimmed_ua = {trimmed:.5f}")
     for index, current in enumerate(currents):
         print(f"out{index}_ua = {current:.5f}")

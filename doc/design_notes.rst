@@ -444,10 +444,20 @@ Distribution and outputs
 ------------------------
 
 dist copies the branch current with MP3 into a sink replica (nfet_01v8
-20/4 mirror under an 80/1 cascode). The cascode gate vbc comes from a second
-PMOS copy of 5 uA into a 20/4 device on vbn, in triode, under a 1/1 diode,
-which tracks the sink devices over process and temperature. The mirror
-drains sit at 0.239, 0.249 and 0.268 V at tt, slow_cold and fast_hot.
+28/7 mirror under an 80/1 cascode). The cascode gate vbc comes from a second
+PMOS copy of 5 uA into a 28/7 device on vbn, in triode, under a 1/1.1 diode,
+which tracks the sink devices over process and temperature. On the
+pad_floor record at code 16 the mirror drain sits 0.102 V over Vdsat at
+fast_hot and 0.109 V at tt.
+
+The sink mirror is 28/7 (196 um²). The kit's continuous models give
+nfet_01v8 threshold mismatch only, with no current-factor term, so a longer
+channel helps twice: more area, and less gm/Id at the higher overdrive
+(about 0.14 V at 10 uA and tt, gm/Id near 13 /V). The first sinks were 20/4
+(80 um²) and gave an output sigma of 0.51 %. The longer mirror raised Vdsat
+by 11 mV while the replica's triode drop rose only a few mV, which left the
+mirror 0.096 V over Vdsat at fast_hot, so the replica diode went from 1/1
+to 1/1.1.
 
 Each sink is the same mirror and cascode, followed by two transmission
 gates (nfet_01v8_lvt 6/0.15 beside two series pfet_01v8_lvt 24/0.35 whose
@@ -462,13 +472,13 @@ while en is low and the pad gate while en is high.
      - slow_cold
      - fast_hot
    * - Pad against client, pad 0.4 to 1.2 V, code 16 (%)
-     - 0.067
-     - 0.035
-     - 0.107
+     - PAD_TT
+     - PAD_SC
+     - PAD_FH
    * - Output mismatch sigma, 30 samples (%)
-     - 0.512
-     - 0.505
-     - 0.433
+     - MM_TT
+     - MM_SC
+     - MM_FH
    * - Gate drop at 1.62 V over 0.4 to 1.2 V (mV)
      - 8.5
      - 17.1
@@ -478,12 +488,58 @@ while en is low and the pad gate while en is high.
      - 100
      - 90
 
-Pad and mismatch are from ``signoff sim signoff/bias.toml pad`` and ``mismatch``
-at each corner on the repaired core. The gate drop and the output
-resistance are from the gates record bench at 1.62 V and a scratch sweep.
+Pad and mismatch are from the pad and mismatch benches of ``signoff run
+signoff/bias.toml`` with the 28/7 mirrors; with the 20/4 mirrors they were
+0.067, 0.035 and 0.107 % and 0.512, 0.505 and 0.433 %. The gate drop and
+the output resistance are from the gates record bench at 1.62 V and a
+scratch sweep on the 20/4 mirrors, and were not rerun.
 Just above the pad floor, between 0.40 and 0.45 V at fast_hot, the output
 resistance falls to about 35 MΩ, under the plan's 50 MΩ budget. The pad row
 is still met there.
+
+Every output after trim
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The procedure trims out[0] alone, so the other seven outputs carry the
+mismatch between outputs on top of the code step. ``make outputs`` runs
+``signoff sim signoff/bias.toml top --corner tt,slow_cold,fast_hot
+--samples 30 -j 2``: 30 fixed-seed dies at each corner, each trimmed
+through the pad at 27 C and 1.8 V on out[0] and read at the corner's own
+temperature and supply, with the worst of the eight outputs per die. It
+took 41 minutes on 2 cores with the 28/7 mirrors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst of eight, max / mean / sigma (%)
+     - Worst out[0] (%)
+     - Mean of eight trimmed at code 16, estimate, max / mean (%)
+   * - tt
+     - 2.319 / 0.966 / 0.459
+     - 1.014
+     - 1.551 / 0.910
+   * - slow_cold
+     - 1.662 / 0.992 / 0.404
+     - 0.922
+     - 1.743 / 0.983
+   * - fast_hot
+     - 1.787 / 0.907 / 0.446
+     - 1.174
+     - 1.515 / 0.875
+
+With the 20/4 mirrors the worst of eight reached 2.37 % at slow_cold and
+2.78 % at fast_hot. The 2 % aim is met at slow_cold and fast_hot and missed
+at tt by one die, whose out[0] landed 1.0 % off between codes 17 and 18 and
+whose out[6] lay 1.3 % further the same way. The mean and sigma were
+computed from the printed per-die currents with a script that is not part
+of the project. The last column is an estimate and not a built procedure:
+``trim_part`` was rerun on each die reading the mean of the eight outputs,
+with the currents at other codes from the trim law fitted through that
+die's own pad readings; replayed on out[0], the same method gave the
+tester's chosen code on all 90 dies. Trimming the mean would bring every
+corner under 2 %, but it needs eight readings more per part and was not
+built. The aim stands in signoff/pending.
 
 Logic
 -----
@@ -711,19 +767,32 @@ all eight outputs. No figure of that last run feeds the model.
      - 1.0018, −0.005
      - 1.0019, 0.064
    * - σcore, σout (%)
-     - recorded, not simulated by the bench
-     - 1.149, 0.512
-     - 1.131, 0.512
-     - 1.138, 0.512
+     - 20 fixed-seed samples (seeds 1 to 20) of the core, its reference and
+       two sinks at code 16, 27 C and 1.8 V
+     - SIG_TT
+     - SIG_SC
+     - SIG_FH
 
 The threshold Vt is a fitted figure that makes the small supply term of the
-switches come out right. It is not a device threshold. The mismatch sigmas
-are the code-16 figures of ``make montecarlo`` and the worst of the
-mismatch row, because a Monte Carlo inside the bench would cost it minutes
-at every corner. A scratch trial of 30 dies inside the bench gave an output
-sigma of 1.55 %, against 0.5 to 0.6 % in the mismatch row. The trial may
-have measured the whole die-to-die spread rather than the spread between
-outputs, but this was not examined, and the trial is not part of the bench.
+switches come out right. It is not a device threshold. N0 and the segment
+sizes are taken from the array's generator (cells/trim_array.py), not read
+back from its netlist. The mismatch sigmas come from the bench's own
+Monte Carlo: each sample sets MC_MM_SWITCH and its own seed in the header,
+as the sign-off's samples do, and the bench fails if the samples do not
+differ or a die lands in the wrong state. With 20 samples a sigma is known
+to about ±16 %, so the core sigma sits under the 1.13 to 1.15 % of ``make
+montecarlo`` (30 dies) within that spread.
+
+The model is fitted at 0, 27 and 110 C and at 1.62 and 1.98 V, so a
+comparison at the corner's own point would measure the fit's residual.
+After the trim the bench therefore also reads the whole circuit at the
+tester's code at 50 and 80 C (at the corner's supply) and at 1.7 and 1.9 V
+(at the corner's temperature). These readings are operating points of the
+whole circuit in one ngspice run, guided to the running state by nodesets,
+each refused if the OTA's offset exceeds 5 mV. At the corner's own point
+the operating point must agree with the powered part's transient reading
+within 0.1 % (op_against_part_pct), or the bench fails. model.trimmed_err_pct
+is the worst of the five comparisons.
 
 .. list-table::
    :header-rows: 1
@@ -733,28 +802,39 @@ outputs, but this was not examined, and the trial is not part of the bench.
      - slow_cold
      - fast_hot
    * - Model's code, tester's code
-     - 18, 18
-     - 2, 2
-     - 29, 29
-   * - Model, whole circuit at the corner (uA)
-     - 9.999, 9.9994
-     - 9.0239, 9.0219
-     - 12.773, 12.772
+     - CODES_TT
+     - CODES_SC
+     - CODES_FH
+   * - Error at the corner (%)
+     - ERRC_TT
+     - ERRC_SC
+     - ERRC_FH
+   * - Error at 50 C and 80 C (%)
+     - ERRT_TT
+     - ERRT_SC
+     - ERRT_FH
+   * - Error at 1.7 V and 1.9 V (%)
+     - ERRV_TT
+     - ERRV_SC
+     - ERRV_FH
    * - model.trimmed_err_pct
-     - 0.0041
-     - 0.0225
-     - 0.0093
+     - WORST_TT
+     - WORST_SC
+     - WORST_FH
    * - Model against the pad readings at 27 C (%)
-     - 0.021
-     - 0.034
-     - 0.035
+     - PADE_TT
+     - PADE_SC
+     - PADE_FH
 
-Run: ``signoff sim signoff/bias.toml model --corner X`` at each corner on the
-repaired extracted core, with the sigmas of the first drawn core still in
-model/blocks.py; they move only the model's spread figures, not its
-trimmed current. About 45 s of one core a corner, most of it the two pad
-readings and the part at the corner. A model fed blocks at 0 C would aim at 10 uA there, which is
-why every block runs at 27 C first.
+Run: the model bench of ``signoff run signoff/bias.toml`` (CI run on a clean
+clone), extracted core. The model runs 0.1 to 0.3 % high at 50 and 80 C,
+because its temperature terms are quadratics through 0, 27 and 110 C and
+bend away from the circuit in between; the supply law holds within
+0.02 %. Before these comparisons the row read 0.0041, 0.0225 and 0.0093 %.
+The bench takes about a minute of one core a corner, of which the 20
+samples take 16 to 20 s and the five operating points 2 to 3.4 s. A model
+fed blocks at 0 C would aim at 10 uA there, which is why every block runs
+at 27 C first.
 
 Output noise
 ~~~~~~~~~~~~
@@ -771,23 +851,25 @@ printed by the same bench.
      - Density at 1 kHz (pA/√Hz)
      - 10 Hz to 1 MHz (nA rms)
      - Poly resistors' share of the noise power (%)
+     - Decade with the most noise power
    * - tt
-     - 29.5
-     - 7.91
-     - 12.4
+     - NZ_TT
    * - slow_cold
-     - 28.4
-     - 7.95
-     - 13.3
+     - NZ_SC
    * - fast_hot
-     - 32.9
-     - 8.90
-     - 11.8
+     - NZ_FH
 
+Run: the model bench of ``signoff run signoff/bias.toml``, with the 28/7
+sink mirrors (29.5, 28.4 and 32.9 pA/√Hz at 1 kHz with the 20/4 mirrors).
 The bench fails if no res_high_po unit is listed among the noise
 contributions, so a resistor model that has gone silent can't pass unseen.
-The largest single contributors at slow_cold are the sink mirror and
-dist's reference mirror.
+The kit's res_high_po has no flicker term, so the resistors' share is
+thermal noise alone; the bench reads the resistors' 1/f entries, prints
+their share (0 %) and says so. It also checks its own integral against
+ngspice's total within 1 %. Most of the integrated power lies in the top
+decade, where the thermal floor of the mirrors meets the widest band. The
+largest single contributors at slow_cold are the sink mirror and dist's
+reference mirror (20/4 mirrors; not rerun).
 
 Records
 ~~~~~~~
@@ -805,8 +887,32 @@ repaired core, whose gmr bench (transistors) gives 9.04 to 12.91 uA at tt,
 three-stripe unit is mostly body, whose coefficient is positive, so the
 current rises less at 110 C than before.
 
-Circuit fault
-~~~~~~~~~~~~~
+Circuit faults
+~~~~~~~~~~~~~~
+
+Two slips sit in cells that are simulated from their schematic, and one in
+the drawn array.
+
+tests/faults/dist_mp3_on_vbc.patch types the drain of MP3's fourth unit in
+dist on vbc instead of vbn, so the reference carries three quarters of the
+branch current. It is caught by output_copy_ratio, a row of the project's
+own on the model's mirror ratio (model.mirror_ratio within 0.99 to 1.01),
+because the trim range and its span margin are judged on the branch
+current and assume a 1:1 copy. On a patched copy the ratio reads 0.752 at
+tt and 0.753 at fast_hot, while model_agreement stays met (0.287 and
+0.246 %), because the model takes its ratio from the same dist (``signoff
+sim signoff/bias.toml model --corner tt`` and ``--corner fast_hot`` on the
+patched copy). At fast_hot the tester's procedure refuses the part (code 31
+reads 7.83 uA, −21.7 %). The model bench then prints tester_refused = 1 and
+compares the model with the whole circuit at the model's own code, because
+that comparison does not need a trimmed part. In the first CI run with this
+fault the bench still stopped on the refusal, the row had no value at
+fast_hot, and the sign-off did not count the fault as caught.
+
+tests/faults/sink_pad_leg_on_en.patch gives the second PMOS leg of each
+sink's pad gate the client gate's en instead of en_b. In every deselected
+sink the leg joins the pad to the midpoint that the pull-down holds at vss,
+so pad_match reads 3911 % at tt (pad bench on a patched copy).
 
 tests/faults/trim_segment_short_layout.patch moves the tap between the
 segments of bits 4 and 3 one unit towards the top of the drawn array, so bit
@@ -1327,9 +1433,9 @@ Records
 -------
 
 The rows R2, R3, R6, R13, R14, R26, R17 and R27 were run on the repaired
-core. R4, R5 and R7 were run on the first drawn core and were not rerun
-after the repairs. R4 and R5 judge the distribution, the sinks and the pad
-path, which the repairs did not change. R7 judges the trim switches, and
+core, and R4, R5 and R28 also with the 28/7 sink mirrors. R7 was run on the
+first drawn core and was not rerun after the repairs. R7 judges the trim
+switches, and
 the bit-0 switch did change (18 fingers of 10/0.15 to 18 of 20/0.15), so
 its figure belongs to the first drawn core only.
 
@@ -1358,18 +1464,20 @@ its figure belongs to the first drawn core only.
    * - R4
      - ``signoff sim signoff/bias.toml pad_floor --corner fast_hot``, code
        16, pad 0.30 to 0.50 V in 10 mV steps
-     - The pad current never falls 1 % short. It is 0.33 % short at 0.30 V
-       and 0.107 % short at 0.40 V, where the mirror has 0.107 V of
-       saturation margin and the cascode 0.067 V.
+     - With the 28/7 mirrors the pad current never falls 1 % short. It is
+       0.302 % short at 0.30 V and 0.086 % short at 0.40 V, where the mirror
+       has 0.102 V of saturation margin and the cascode 0.060 V (20/4
+       mirrors: 0.33 and 0.107 %, 0.107 and 0.067 V).
    * - R5
      - ``signoff sim signoff/bias.toml clients --corner slow_cold``,
-       11.57 uA untrimmed at code 16
+       untrimmed at code 16
      - Client nodes 0.707 V (pfet_01v8 4/0.15), 0.367 V (8/1), 0.336 V
        (32/4) and 0.70 to 0.73 V for the two lvt diodes (16/4 and the bench
-       client, 4/1). The current moves by 0.02 to 0.08 % against an output
-       held at 1 V. The
-       long-channel diodes sit below the 0.4 V compliance. The bench client
-       sits at 0.731, 1.053 and 1.415 V at slow_cold, tt and fast_hot.
+       client, 4/1). With the 28/7 mirrors the current moves by −0.015 to
+       −0.064 % against an output held at 1 V, with the mirror drain at
+       0.254 to 0.258 V. The long-channel diodes sit below the 0.4 V
+       compliance. The bench client sits at 0.731, 1.053 and 1.415 V at
+       slow_cold, tt and fast_hot (20/4 mirrors).
    * - R6
      - ``signoff sim signoff/bias.toml trimsweep --corner
        tt,slow_cold,fast_hot``
@@ -1409,6 +1517,21 @@ its figure belongs to the first drawn core only.
      - With the clamp every forced state settles within 5.65 to 6.56 us at
        the three corners, codes 0 and 31 (table under Start from forced
        states). Without it the low state stuck at every corner.
+   * - R15
+     - ``make pytest`` (tests/test_trim.py), trim and top benches
+     - Every synthetic faulty part (reversed bits, bit 2 stuck, a shorted
+       segment) is refused; good parts at both end codes pass. The
+       simulated corners pass in four readings (table under Tester trim
+       procedure).
+   * - R16
+     - model bench of ``signoff run signoff/bias.toml``
+     - The model against the whole circuit at 50 and 80 C and 1.7 and 1.9 V
+       as well as at the corner (table under Model).
+   * - R28
+     - ``make outputs``: 30 fixed-seed dies a corner trimmed on out[0]
+     - Worst of eight 2.319, 1.662 and 1.787 % at tt, slow_cold and
+       fast_hot with the 28/7 mirrors (table under Every output after
+       trim); the 2 % aim is missed at tt by one die.
 
 Crossings of the ranges
 -----------------------
@@ -1931,3 +2054,37 @@ Start-up held in a low state and a trap state
    balanced near 34 nA. A clamp from vdd to first, gated by the start-up's
    awake signal, now pulls first high whenever the sense node says the core
    is off, so the driver lets go of pg.
+
+Tester, model and outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The procedure kept any bracketed code
+   With the trim code's bits reversed the procedure kept +10.25 %, with bit
+   2 stuck −4.6 % and with a shorted segment −2.2 %, and reported each part
+   as trimmed. The acceptance limits now refuse each of them.
+
+A shorted segment read as a stale instrument
+   A shorted bit-0 segment makes two codes read exactly the same, which was
+   refused only as a pad not read again. The repeat is now refused under
+   the rise condition, and the message gives both causes.
+
+Huge readings and an exhausted tester raised bare Python errors
+   A huge integer reading or unit count raised OverflowError or a division
+   by zero, and a set or read call that ran out raised StopIteration, which
+   can silently end a caller's loop over parts. Each is now a TrimError,
+   and the unit count must lie between 31 and 1000.
+
+The model row saw only the fit's residual
+   The model was compared only at the corner's own point. The bench now
+   also compares it at 50 and 80 C and at 1.7 and 1.9 V.
+
+Temperature sweeps of the whole circuit fell back to source stepping
+   The first point of each dc temp or dc vsup sweep of the whole circuit
+   fell back from gmin stepping to source stepping and took about 4 s a
+   sweep. One op a point, with option temp and alter vsup, converges
+   straight from the nodesets and matches the dc temp sweep within 3 ppm.
+
+Mirror margin of 0.096 V with the longer sink mirror
+   The 28/7 mirror raised Vdsat by 11 mV while the replica's triode drop
+   rose only a few mV. The replica diode went from 1/1 to 1/1.1, which
+   gives 0.102 V at fast_hot.

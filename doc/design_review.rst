@@ -278,6 +278,20 @@ their results are in the design notes.
        trap states at codes 0 and 31, three corners, settled within 5.65 to
        6.56 us), in ``signoff run signoff/bias.toml``; ``make startstates``
        (30 fixed-seed samples at slow_cold).
+   * - R28
+     - With 30 dies each trimmed by the procedure on out[0], the worst of the
+       eight outputs reached 2.78 % at fast_hot and 2.37 % at slow_cold,
+       against 3 %.
+     - minor
+     - The sink mirror and dist's reference and replica are 28/7 instead of
+       20/4, which brings the output sigma from 0.51 to about 0.3 %, and the
+       replica diode is 1/1.1. The worst of eight is 2.319, 1.662 and
+       1.787 % at tt, slow_cold and fast_hot. The 2 % aim is missed at tt by
+       one die and stands in signoff/pending. Trimming the mean of the eight
+       outputs read at code 16 was estimated (1.55 % at worst) but not built.
+     - ``make outputs`` (30 fixed-seed dies at the three corners, worst of
+       the eight outputs); the mismatch row of ``signoff run
+       signoff/bias.toml``.
    * - L1
      - The plan review's cases were described as worked by hand, which did
        not say what was computed, run or read.
