@@ -96,10 +96,10 @@ Electrical characteristics
 Typical figures are at tt, and minimum and maximum figures are the extremes
 over the three corners unless a corner is named.
 Runs: A is ``signoff run signoff/bias.toml`` (``make test``), B is ``make
-montecarlo``, C is ``signoff sim signoff/bias.toml top --corner tt
---samples 30`` on the first drawn core, not rerun after the repairs of the
-drawn core, D is ``signoff run signoff/core.toml``, and E is a record
-run on the schematic core before it was drawn (design notes, sections
+montecarlo``, C is ``make outputs`` (``signoff sim signoff/bias.toml top
+--corner tt,slow_cold,fast_hot --samples 30``), D is ``signoff run
+signoff/core.toml``, and E is a record run on the schematic core before it
+was drawn (design notes, sections
 Distribution and outputs and Records).
 
 .. list-table::
@@ -116,26 +116,26 @@ Distribution and outputs and Records).
      - Run
    * - Trimmed output current
      - trimmed at 27 C and 1.8 V, read at 27 C and 1.62 to 1.98 V
-     - 9.917
-     - 9.999
-     - 10.003
+     - 9.915
+     - 9.998
+     - 10.001
      - uA
      - extracted
      - A
    * - Trimmed error, output 0
      - as above
      -
-     - 0.01
-     - 0.83
+     - 0.02
+     - 0.85
      - %
      - extracted
      - A
-   * - Trimmed error, all eight outputs
-     - tt, 30 fixed-seed dies, output 0 trimmed through the pad, mean and
-       worst (three sigma about the mean in brackets)
+   * - Trimmed error, worst of all eight outputs
+     - 30 fixed-seed dies a corner, output 0 trimmed through the pad, read
+       at the corner's temperature and supply, mean and worst at tt
      -
-     - −0.08
-     - 2.24 (2.63)
+     - 0.97
+     - 2.32
      - %
      - extracted
      - C
@@ -206,16 +206,16 @@ Distribution and outputs and Records).
    * - Output mismatch sigma between outputs
      - untrimmed, 30 dies a corner
      -
-     - 0.51
-     - 0.51
+     - 0.30
+     - 0.30
      - %
      - extracted
      - A
    * - Pad current against client current
      - pad 0.4 to 1.2 V
      -
-     - 0.067
-     - 0.108
+     - 0.052
+     - 0.086
      - %
      - extracted
      - A
@@ -230,8 +230,8 @@ Distribution and outputs and Records).
    * - Start-up after a 10 us supply ramp
      - to within 1 % of final, codes 0 and 31
      -
-     - 10.81
-     - 13.03
+     - 10.88
+     - 13.07
      - us
      - extracted
      - A
@@ -261,25 +261,26 @@ Distribution and outputs and Records).
      - A
    * - Output noise density, one output
      - 1 kHz, trimmed code
-     - 28.4
-     - 29.5
-     - 32.9
+     - 24.1
+     - 25.2
+     - 28.5
      - pA/√Hz
      - estimate from .noise
      - A
    * - Output noise, one output
      - 10 Hz to 1 MHz
-     - 7.91
-     - 7.91
-     - 8.90
+     - 7.58
+     - 7.58
+     - 8.56
      - nA rms
      - estimate from .noise
      - A
    * - Model against transistors
-     - trimmed output at the corner's temperature and supply
+     - trimmed output at the corner's temperature and supply, and at 50 C,
+       80 C, 1.7 V and 1.9 V
      -
      -
-     - 0.022
+     - 0.26
      - %
      - model
      - A
@@ -343,20 +344,21 @@ negative, out-of-range or stale reading with an error that lists the
 readings. A part needs at most five readings, and the procedure gives up
 after seven. The simulated corners took four and chose codes 18, 2 and 29
 at tt, slow_cold and fast_hot, each the best code (run A).
+
 The other seven outputs are not read, so their error holds the mismatch
-between outputs as well as the code step. Over 30 fixed-seed dies at tt the
-error of all eight outputs has a mean of −0.08 % and a sigma of 0.85 %, its
-worst is 2.24 % and three sigma about the mean reaches 2.63 %. The trimmed
-output itself is never more than 0.96 % off (run C, first drawn core).
+between outputs as well as the code step. Over 30 fixed-seed dies a corner,
+each trimmed on out[0] and read at the corner's temperature and supply, the
+worst of the eight outputs reached 2.32 % at tt (one die), 1.66 % at
+slow_cold and 1.79 % at fast_hot, and out[0] itself at most 1.17 % (run C).
 
 Test mode and pad
 -----------------
 
 In test mode the selected output leaves its client and sinks into the pad,
 while the other seven stay on their clients. The pad current matches the
-same output's current into its client within 0.11 % for a pad voltage of
+same output's current into its client within 0.09 % for a pad voltage of
 0.4 to 1.2 V. After test mode is left, the top bench reads the eight outputs
-20 us later, and each is within 0.78 % of 10 uA at every corner (run A).
+20 us later, and each is within 0.80 % of 10 uA at every corner (run A).
 
 Start-up and loop
 -----------------
@@ -379,8 +381,10 @@ The output noise is an estimate from ``.noise`` of the extracted core, dist
 and one sink into its client, at the tester's code and each corner's
 temperature and supply, printed by the model bench (run A). ngspice's
 devices are silent in a transient, so no transient figure contains noise.
-The poly resistors carry 12 to 13 % of the noise power, and the sink mirror
-and the reference mirror most of the rest.
+The poly resistors carry 12.7 to 14.3 % of the noise power, all of it
+thermal (the kit's res_high_po has no flicker term), and the sink mirror
+and the reference mirror most of the rest. Between 10 Hz and 1 MHz, 80 to
+83 % of the noise power lies in the decade from 100 kHz to 1 MHz.
 
 Layout
 ------

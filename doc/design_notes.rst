@@ -472,13 +472,13 @@ while en is low and the pad gate while en is high.
      - slow_cold
      - fast_hot
    * - Pad against client, pad 0.4 to 1.2 V, code 16 (%)
-     - PAD_TT
-     - PAD_SC
-     - PAD_FH
+     - 0.052
+     - 0.027
+     - 0.086
    * - Output mismatch sigma, 30 samples (%)
-     - MM_TT
-     - MM_SC
-     - MM_FH
+     - 0.295
+     - 0.289
+     - 0.252
    * - Gate drop at 1.62 V over 0.4 to 1.2 V (mV)
      - 8.5
      - 17.1
@@ -769,9 +769,9 @@ all eight outputs. No figure of that last run feeds the model.
    * - σcore, σout (%)
      - 20 fixed-seed samples (seeds 1 to 20) of the core, its reference and
        two sinks at code 16, 27 C and 1.8 V
-     - SIG_TT
-     - SIG_SC
-     - SIG_FH
+     - 0.976, 0.308
+     - 0.966, 0.271
+     - 0.964, 0.337
 
 The threshold Vt is a fitted figure that makes the small supply term of the
 switches come out right. It is not a device threshold. N0 and the segment
@@ -802,29 +802,29 @@ is the worst of the five comparisons.
      - slow_cold
      - fast_hot
    * - Model's code, tester's code
-     - CODES_TT
-     - CODES_SC
-     - CODES_FH
+     - 18, 18
+     - 2, 2
+     - 29, 29
    * - Error at the corner (%)
-     - ERRC_TT
-     - ERRC_SC
-     - ERRC_FH
+     - −0.004
+     - +0.021
+     - +0.009
    * - Error at 50 C and 80 C (%)
-     - ERRT_TT
-     - ERRT_SC
-     - ERRT_FH
+     - +0.111, +0.210
+     - +0.148, +0.261
+     - +0.128, +0.211
    * - Error at 1.7 V and 1.9 V (%)
-     - ERRV_TT
-     - ERRV_SC
-     - ERRV_FH
+     - −0.006, −0.001
+     - +0.011, +0.008
+     - +0.003, +0.004
    * - model.trimmed_err_pct
-     - WORST_TT
-     - WORST_SC
-     - WORST_FH
+     - 0.210
+     - 0.261
+     - 0.211
    * - Model against the pad readings at 27 C (%)
-     - PADE_TT
-     - PADE_SC
-     - PADE_FH
+     - 0.016
+     - 0.036
+     - 0.028
 
 Run: the model bench of ``signoff run signoff/bias.toml`` (CI run on a clean
 clone), extracted core. The model runs 0.1 to 0.3 % high at 50 and 80 C,
@@ -853,11 +853,20 @@ printed by the same bench.
      - Poly resistors' share of the noise power (%)
      - Decade with the most noise power
    * - tt
-     - NZ_TT
+     - 25.2
+     - 7.58
+     - 13.4
+     - 100 kHz to 1 MHz, 81 %
    * - slow_cold
-     - NZ_SC
+     - 24.1
+     - 7.64
+     - 14.3
+     - 100 kHz to 1 MHz, 83 %
    * - fast_hot
-     - NZ_FH
+     - 28.5
+     - 8.56
+     - 12.7
+     - 100 kHz to 1 MHz, 80 %
 
 Run: the model bench of ``signoff run signoff/bias.toml``, with the 28/7
 sink mirrors (29.5, 28.4 and 32.9 pA/√Hz at 1 kHz with the 20/4 mirrors).
@@ -1294,7 +1303,9 @@ inside the specification's 10 %. The three-stripe unit is mostly body,
 whose coefficient is positive and the heads' zero, so the core resistance
 rises more over temperature, and M2 away from strong inversion does not
 hold gm·R exactly. The output mismatch row draws other random values since
-the netlist changed, which moves its sigma.
+the netlist changed, which moves its sigma. The 28/7 sink mirrors that
+followed moved the mismatch, pad, trimmed output and start-up figures again
+(see Distribution and outputs and the README's results).
 
 Diffusion ends
 ~~~~~~~~~~~~~~

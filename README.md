@@ -26,29 +26,30 @@ Every row of `signoff run signoff/bias.toml` (SIGNOFF PASS) simulates the extrac
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Trimmed output against 10 uA, 27 C, supply 1.62 to 1.98 V | at most 3 % | 0.833 % | fast_hot, 1.62 V | extracted core | met |
-| The same, stretch | at most 2 % | 0.833 % | fast_hot, 1.62 V | extracted core | met |
+| Trimmed output against 10 uA, 27 C, supply 1.62 to 1.98 V | at most 3 % | 0.847 % | fast_hot, 1.62 V | extracted core | met |
+| The same, stretch | at most 2 % | 0.847 % | fast_hot, 1.62 V | extracted core | met |
 | gm·R drift from 0 to 110 C | at most 10 % | 4.43 % | fast_hot | extracted core | met |
 | Smallest trim step | at least 0.8 % | 1.587 % | fast_hot | extracted core | met |
 | Largest trim step | at most 3 % | 2.789 % | slow_cold | extracted core | met |
 | Span margin of codes 0 to 31 around 10 uA | at least 0 % | 3.82 % | slow_cold | extracted core | met |
-| Output mismatch sigma, 30 samples | at most 1.5 % | 0.512 % | tt | extracted core | met |
-| Pad against client, pad 0.4 to 1.2 V | at most 1 % | 0.108 % | fast_hot | extracted core | met |
+| Output mismatch sigma, 30 samples | at most 1.5 % | 0.295 % | tt | extracted core | met |
+| Pad against client, pad 0.4 to 1.2 V | at most 1 % | 0.086 % | fast_hot | extracted core | met |
 | Loop phase margin, codes 0 and 31 | at least 55 deg | 68.0 deg | slow_cold, code 0 | extracted core | met |
-| Start-up after a 10 us ramp, codes 0 and 31 | at most 20 us | 13.03 us | slow_cold, code 31 | extracted core | met |
+| Start-up after a 10 us ramp, codes 0 and 31 | at most 20 us | 13.07 us | slow_cold, code 31 | extracted core | met |
 | Start from forced low states, codes 0 and 31 (own row core_start_any_state) | at most 20 us | 6.56 us | fast_hot | extracted core | met |
 | Core supply current, outputs excluded | at most 80 uA | 39.5 uA | tt | extracted core | met |
-| Whole circuit trimmed through the pad, tt | at most 3 % | 0.006 % | tt | extracted core | met |
-| Whole circuit trimmed through the pad, every corner | at most 3 % | 0.777 % | fast_hot | extracted core | met |
-| Core alone, start-up at codes 0 and 31 (signoff/core.toml) | at most 20 us | 12.90 us | slow_cold | extracted core | met |
-| Model against transistors, trimmed output at the corner | at most 2 % | 0.022 % | slow_cold | extracted core | met |
+| Whole circuit trimmed through the pad, tt | at most 3 % | 0.021 % | tt | extracted core | met |
+| Whole circuit trimmed through the pad, every corner | at most 3 % | 0.797 % | fast_hot | extracted core | met |
+| Core alone, start-up at codes 0 and 31 (signoff/core.toml) | at most 20 us | 12.89 us | slow_cold | extracted core | met |
+| Model against transistors, trimmed output at the corner and at 50 C, 80 C, 1.7 V and 1.9 V | at most 2 % | 0.261 % | slow_cold, 80 C | extracted core | met |
+| Output against branch current in the model's blocks (own row output_copy_ratio) | 0.99 to 1.01 | 1.0017 | fast_hot | extracted core | met |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | Icarus, and ngspice at tt | RTL, yosys gate netlist, SPICE cell | met |
 | Flow violations | 0 | 0 | stock OpenROAD flow, sky130hd | flow's final netlist | met |
 | Flow slack with a 5 % derate, slow and fast Liberty | at least 0 ns | 2.856 and 4.141 ns | slow setup, fast hold | flow's final netlist | met |
 
-The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 2 and 29 at tt, slow_cold and fast_hot, the best code at each, in four pad readings, and accepted each part by its acceptance limits (kept reading within 1.5 % of 10 uA, bracket step 0.8 to 3 %, readings rising with the code). The design notes compare each row of the repaired core with the first drawn core, and the first drawn core with the schematic. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margins to 3.70 % at slow_cold and 3.59 % at fast_hot, still over three sigma of the die spread (3.45 %). Under the kit's plain fixed-width definition of the resistor unit the span margins are 2.40 and 6.83 % (`make resistor`); the first misses its three-sigma aim and stands in signoff/pending.
+The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 2 and 29 at tt, slow_cold and fast_hot, the best code at each, in four pad readings (the kept code read again included), and accepted each part by its acceptance limits (kept reading within 1.5 % of 10 uA, bracket step 0.8 to 3 %, readings rising with the code). The design notes compare each row of the repaired core with the first drawn core, and the first drawn core with the schematic. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margins to 3.70 % at slow_cold and 3.59 % at fast_hot, still over three sigma of the die spread (3.45 %). Under the kit's plain fixed-width definition of the resistor unit the span margins are 2.40 and 6.83 % (`make resistor`); the first misses its three-sigma aim and stands in signoff/pending.
 
-[signoff/pending](signoff/pending) holds two open items: the span margin under the plain resistor definition at slow_cold, under its three-sigma aim, and a planted circuit fault that moves a figure of the model, which is not built yet. A release run (`signoff run ... --release`) allows nothing open, so the repaired core is not released; the first drawn core's release runs ended "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF PASS bias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". The design-review records are in the design notes.
+[signoff/pending](signoff/pending) holds three open items: the span margin under the plain resistor definition at slow_cold, under its three-sigma aim; the worst of the eight outputs over 30 dies trimmed on out[0], 2.319 % at tt against the 2 % aim (`make outputs`); and three procedure tests kept as listed misses. A release run (`signoff run ... --release`) allows nothing open, so the repaired core is not released; the first drawn core's release runs ended "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF PASS bias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". The design-review records are in the design notes.
 
 ## Pins
 
@@ -73,7 +74,7 @@ Run the sign-off at every corner and the project's own tests:
 
     make test
 
-Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 294 s on 8 cores (26 minutes of processor time), of which the core's sign-off takes about 50 s and the whole circuit's about 245 s, with the logic and flow benches (about 35 and 60 s on their own, `make logic`) and the three planted faults. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow. `make diffusion` simulates the core with each finger's drawn diffusion ends, `make resistor` records the trim sweep under both of the kit's definitions of the resistor unit (about 14 minutes), and `make startstates` starts the core from forced low states on 30 fixed-seed samples at slow_cold (about 18 minutes on 2 cores); all three run outside CI.
+Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 828 s on 8 cores (44 minutes of processor time) while other simulations shared the machine, of which the core's sign-off takes about 45 s and the whole circuit's about 785 s, with the logic and flow benches (about 35 and 60 s on their own, `make logic`) and the five planted faults of the whole circuit (390 s; a fault reruns its row at every corner). One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow. `make diffusion` simulates the core with each finger's drawn diffusion ends, `make resistor` records the trim sweep under both of the kit's definitions of the resistor unit (about 14 minutes), and `make startstates` starts the core from forced low states on 30 fixed-seed samples at slow_cold (about 18 minutes on 2 cores); `make outputs` trims 30 fixed-seed dies a corner on out[0] and prints the worst of the eight outputs (about 41 minutes on 2 cores). All four run outside CI.
 
 ## Files
 
