@@ -15,8 +15,15 @@ CELL_MODELS = [CELLS / "verilog" / "primitives.v", CELLS / "verilog" / "sky130_f
 TESTBENCH = ROOT / "benches" / "bias_ctrl_tb.sv"
 RTL = ROOT / "rtl" / "bias_ctrl.sv"
 
-COMBINATIONS = 512
+SELECT_CODES = 32
 STEP_NS = 20
+
+# Trim and ptrim patterns for the SPICE table
+# Both buses are plain buffers, independent of test and sel, so the SPICE
+# cell walks a one and a zero through the ten bits under every select code
+# instead of counting through all 1024 codes.
+BUS_PATTERNS = [0, 1023] + [1 << bit for bit in range(10)] + [1023 ^ 1 << bit for bit in range(10)]
+SPICE_STEPS = SELECT_CODES * len(BUS_PATTERNS)
 
 
 def run(command, log):
@@ -70,20 +77,26 @@ def synthesise(work):
     return netlist
 
 
-def expected(code):
-    """Decoder outputs for one code of {test, sel[2:0], trim[4:0]}."""
-    trim = code & 31
-    select = (code >> 5) & 7
-    test = code >> 8
-    enables = [1 if test and k == select else 0 for k in range(8)]
-    return enables + [1 - e for e in enables] + [(trim >> k) & 1 for k in range(5)]
+def expected(test, select, trim, ptrim):
+    """Decoder outputs for one combination of its inputs."""
+    enables = [1 if test and k == select else 0 for k in range(10)]
+    return enables + [1 - e for e in enables] + [(trim >> k) & 1 for k in range(5)] + [(ptrim >> k) & 1 for k in range(5)]
+
+
+def spice_step(step):
+    """test, sel, trim and ptrim at one step of the SPICE table, select code fastest."""
+    select_code = step % SELECT_CODES
+    bus = BUS_PATTERNS[step // SELECT_CODES]
+    return select_code >> 4, select_code & 15, bus & 31, bus >> 5
 
 
 def spice_deck(work):
-    """Write the transistor-level deck that steps through every code."""
-    inputs = [f"trim{k}" for k in range(5)] + [f"sel{k}" for k in range(3)] + ["test"]
-    outputs = [f"en{k}" for k in range(8)] + [f"en_b{k}" for k in range(8)] + [f"t{k}" for k in range(5)]
-    stop = COMBINATIONS * STEP_NS
+    """Write the transistor-level deck that steps through the table."""
+    select_pins = [f"sel{k}" for k in range(4)] + ["test"]
+    bus_pins = [f"trim{k}" for k in range(5)] + [f"ptrim{k}" for k in range(5)]
+    outputs = ([f"en{k}" for k in range(10)] + [f"en_b{k}" for k in range(10)]
+               + [f"t{k}" for k in range(5)] + [f"pt{k}" for k in range(5)])
+    stop = SPICE_STEPS * STEP_NS
     lines = [
         "* Decoder truth table on kit cells",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -92,15 +105,28 @@ def spice_deck(work):
         "vdd vdd 0 {vdd}",
     ]
 
-    # Count through the codes with the trim bits fastest
-    lines.append("* pins counting through every code behind 1 kOhm drivers")
-    for bit, pin in enumerate(inputs):
+    # Count through the select codes with sel0 fastest
+    lines.append("* select pins counting through every code behind 1 kOhm drivers")
+    for bit, pin in enumerate(select_pins):
         half = STEP_NS * 2**bit
         lines.append(f"v{pin} {pin}_drive 0 pulse(0 {{vdd}} {half}n 1n 1n {half - 1}n {2 * half}n)")
         lines.append(f"r{pin} {pin}_drive {pin} 1k")
 
+    # Walk the trim buses, one pattern for each pass of the select codes
+    lines.append("* trim and ptrim pins walking a one and a zero behind 1 kOhm drivers")
+    for bit, pin in enumerate(bus_pins):
+        points = [f"0 {{vdd*{BUS_PATTERNS[0] >> bit & 1}}}"]
+        for index in range(1, len(BUS_PATTERNS)):
+            before, after = (BUS_PATTERNS[index - 1] >> bit & 1, BUS_PATTERNS[index] >> bit & 1)
+            if before != after:
+                edge = index * SELECT_CODES * STEP_NS
+                points += [f"{edge}n {{vdd*{before}}}", f"{edge + 1}n {{vdd*{after}}}"]
+        lines.append(f"v{pin} {pin}_drive 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"r{pin} {pin}_drive {pin} 1k")
+
     lines.append("")
-    lines.append("xdut vdd 0 test sel0 sel1 sel2 trim0 trim1 trim2 trim3 trim4")
+    lines.append("xdut vdd 0 test sel0 sel1 sel2 sel3 trim0 trim1 trim2 trim3 trim4")
+    lines.append("+ ptrim0 ptrim1 ptrim2 ptrim3 ptrim4")
     lines.append("+ " + " ".join(outputs) + " bias_ctrl")
 
     # Load each enable with the gates of one sink
@@ -108,7 +134,7 @@ def spice_deck(work):
     # pfet_01v8_lvt 24/0.35 and one nfet_01v8 0.42/1 in its sink.
     lines.append("")
     lines.append("* sink gates on the enables")
-    for name in outputs[:16]:
+    for name in outputs[:20]:
         lines += [
             f"xln_{name} 0 {name} 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
             f"xlp_{name} vdd {name} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58",
@@ -116,11 +142,17 @@ def spice_deck(work):
         ]
 
     # Load each trim line with its switch fingers
-    lines.append("* trim switches, 36, 18, 9, 5 and 3 fingers of 10/0.15")
+    lines.append("* trim switches, 36, 18, 9, 5 and 3 fingers of nfet_01v8 10/0.15")
     for bit, fingers in enumerate([36, 18, 9, 5, 3]):
         width = 10 * fingers
         lines.append(
             f"xlt{bit} 0 t{bit} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.15 "
+            f"ad={0.29 * width:.2f} as={0.29 * width:.2f} pd={2 * width + 0.58:.2f} ps={2 * width + 0.58:.2f}"
+        )
+    lines.append("* ptrim switches, 200, 100, 50, 30 and 20 um of nfet_01v8_lvt at l 0.15")
+    for bit, width in enumerate([200, 100, 50, 30, 20]):
+        lines.append(
+            f"xlpt{bit} 0 pt{bit} 0 0 sky130_fd_pr__nfet_01v8_lvt w={width} l=0.15 "
             f"ad={0.29 * width:.2f} as={0.29 * width:.2f} pd={2 * width + 0.58:.2f} ps={2 * width + 0.58:.2f}"
         )
 
@@ -151,18 +183,19 @@ def spice_table(work):
         values = line.split()
         if values:
             rows.append([float(v) for v in values[1::2]])
-    if len(rows) < COMBINATIONS * STEP_NS or any(len(row) != len(outputs) for row in rows):
+    if len(rows) < SPICE_STEPS * STEP_NS or any(len(row) != len(outputs) for row in rows):
         sys.exit("logic: ngspice wrote a short or garbled table")
 
     failures = 0
-    for code in range(COMBINATIONS):
-        sample = rows[(code + 1) * STEP_NS - 2]
+    for step in range(SPICE_STEPS):
+        sample = rows[(step + 1) * STEP_NS - 2]
         levels = [1 if v > 0.8 * vdd else 0 if v < 0.2 * vdd else None for v in sample]
-        if levels != expected(code):
+        if levels != expected(*spice_step(step)):
             failures += 1
             if failures <= 8:
-                print(f"logic: spice fail at code {code}: {sample}")
-    print(f"logic: spice table, {COMBINATIONS} combinations, {failures} failed")
+                print(f"logic: spice fail at test, sel, trim, ptrim {spice_step(step)}: {sample}")
+    print(f"logic: spice table, {SPICE_STEPS} steps, {SELECT_CODES} select codes under "
+          f"{len(BUS_PATTERNS)} trim patterns, {failures} failed")
     return failures
 
 

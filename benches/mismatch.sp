@@ -16,19 +16,27 @@ rtrim1 trim1_in trim1 1k
 rtrim2 trim2_in trim2 1k
 rtrim3 trim3_in trim3 1k
 rtrim4 trim4_in trim4 1k
+
+* ptrim code 16
+rptrim0 ptrim0 0 1k
+rptrim1 ptrim1 0 1k
+rptrim2 ptrim2 0 1k
+rptrim3 ptrim3 0 1k
+rptrim4 trim4_in ptrim4 1k
 vlow low 0 0
 rtest low test 1k
 rsel0 low sel0 1k
 rsel1 low sel1 1k
 rsel2 low sel2 1k
+rsel3 low sel3 1k
 
 * idle tester line
 vpad padf 0 0.8
 rpad padf pad 100
 cpad pad 0 2p
 
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test sel0 sel1 sel2
-+ out0 out1 out2 out3 out4 out5 out6 out7 pad bias_top
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 ptrim0 ptrim1 ptrim2 ptrim3 ptrim4
++ test sel0 sel1 sel2 sel3 out0 out1 out2 out3 out4 out5 out6 out7 ptat0 ptat1 pad bias_top
 
 * clients, outputs 0 and 7 read in their supply legs
 vcl0 vdd client0 0
@@ -41,6 +49,8 @@ xcl5 out5 vdd client
 xcl6 out6 vdd client
 vcl7 vdd client7 0
 xcl7 out7 client7 client
+xclp0 ptat0 vdd client
+xclp1 ptat1 vdd client
 
 .control
 save vcl0#branch vcl7#branch

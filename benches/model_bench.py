@@ -22,14 +22,22 @@ TOP_CELL
 vsup vsupf 0 {vdd}
 rsup vsupf vdd 1
 TRIM_DRIVERS
+rptrim0 ptrim0 0 1k
+rptrim1 ptrim1 0 1k
+rptrim2 ptrim2 0 1k
+rptrim3 ptrim3 0 1k
+rptrim4 ptrim4 0 1k
 rtest test 0 1k
 rsel0 sel0 0 1k
 rsel1 sel1 0 1k
 rsel2 sel2 0 1k
+rsel3 sel3 0 1k
 vpad padf 0 PAD_LEVEL
 rpad padf pad 100
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test sel0 sel1 sel2
-+ OUTPUT_PINS pad bias_top
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 test sel0 sel1 sel2 sel3
++ OUTPUT_PINS ptat0 ptat1 pad bias_top
+xclp0 ptat0 vdd client
+xclp1 ptat1 vdd client
 OUTPUT_METERS
 .nodeset v(xdut.pg)={vdd-0.85} v(xdut.xcore.na)=0.82 v(xdut.xcore.nb)=0.82 v(xdut.ns)=0.12
 

@@ -7,7 +7,7 @@ vsup vsupf 0 pwl(0 0 10u {vdd})
 rsup vsupf vdd 1
 
 * trim pins of both parts follow the supply through 1 kOhm
-* Code 0 holds every trim pin low, code 31 holds every one high.
+* Code 0 holds every trim and ptrim pin low, code 31 holds every one high.
 etr trd 0 vdd 0 1
 rlow0 low0 0 1k
 rlow1 low1 0 1k
@@ -25,10 +25,12 @@ rtestlow testlow 0 1k
 rsellow0 sellow0 0 1k
 rsellow1 sellow1 0 1k
 rsellow2 sellow2 0 1k
+rsellow3 sellow3 0 1k
 rtesthigh testhigh 0 1k
 rselhigh0 selhigh0 0 1k
 rselhigh1 selhigh1 0 1k
 rselhigh2 selhigh2 0 1k
+rselhigh3 selhigh3 0 1k
 
 * tester's force line on each pad
 vpadlow padflow 0 0.8
@@ -39,12 +41,14 @@ rpadhigh padfhigh padhigh 100
 cpadhigh padhigh 0 2p
 
 * code 0 part
-xlow vddlow 0 low0 low1 low2 low3 low4 testlow sellow0 sellow1 sellow2
-+ outlow0 outlow1 outlow2 outlow3 outlow4 outlow5 outlow6 outlow7 padlow bias_top
+xlow vddlow 0 low0 low1 low2 low3 low4 low0 low1 low2 low3 low4
++ testlow sellow0 sellow1 sellow2 sellow3
++ outlow0 outlow1 outlow2 outlow3 outlow4 outlow5 outlow6 outlow7 ptatlow0 ptatlow1 padlow bias_top
 
 * code 31 part
-xhigh vddhigh 0 high0 high1 high2 high3 high4 testhigh selhigh0 selhigh1 selhigh2
-+ outhigh0 outhigh1 outhigh2 outhigh3 outhigh4 outhigh5 outhigh6 outhigh7 padhigh bias_top
+xhigh vddhigh 0 high0 high1 high2 high3 high4 high0 high1 high2 high3 high4
++ testhigh selhigh0 selhigh1 selhigh2 selhigh3
++ outhigh0 outhigh1 outhigh2 outhigh3 outhigh4 outhigh5 outhigh6 outhigh7 ptathigh0 ptathigh1 padhigh bias_top
 
 * clients, each behind its meter
 vmlow0 outlow0 clow0 0
@@ -79,6 +83,10 @@ xclhigh4 chigh4 vdd client
 xclhigh5 chigh5 vdd client
 xclhigh6 chigh6 vdd client
 xclhigh7 chigh7 vdd client
+xclplow0 ptatlow0 vdd client
+xclplow1 ptatlow1 vdd client
+xclphigh0 ptathigh0 vdd client
+xclphigh1 ptathigh1 vdd client
 
 * supply meters of the two parts, clients excluded
 vdlow vdd vddlow 0

@@ -15,8 +15,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Size the die for the pins
-# Thirty pins need more edge than 26 cells would give at any utilisation,
-# so the die is set directly.
+# Forty-five pins need more edge than about 45 cells would give at any
+# utilisation, so the die is set directly.
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.3

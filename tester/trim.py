@@ -6,13 +6,23 @@ from numbers import Real
 TARGET_UA = 10.0
 MIDDLE_CODE = 16
 CODES = range(0, 32)
+SELECT_CODES = range(0, 16)
 UNITS = 111
+EXPONENT = 2.0
 SETTLE_S = 20e-6
 
-# A part that follows the law needs at most five readings: code 16, the law
-# code, the corrected code, the neighbour that closes the bracket, and the
-# kept code read again. Two more let the walk recover from a corrected code
-# two codes off before the part is binned.
+# PTAT array's law
+# The PTAT output adds a share of the constant-gm current to the PTAT branch,
+# so its current rises more slowly with the code than 1/R alone would give.
+# With the exponent held at 1, 85 units fit every code of the sweep at tt
+# through code 16 within 3.7 %.
+PTAT_UNITS = 85
+PTAT_EXPONENT = 1.0
+
+# A part that follows the law needs at most five readings: the middle code,
+# the law code, the corrected code, the neighbour that closes the bracket, and
+# the kept code read again. Two more let the walk recover from a corrected
+# code two codes off before the part is binned.
 MAX_READINGS = 7
 
 # A healthy part reads 0.5 to 2 times the target over its code range. The
@@ -60,6 +70,37 @@ class StaleReading(AcceptanceError):
     """A reading repeats the previous one exactly at another code."""
 
 
+class ArrayRefused(TrimError):
+    """One array of a two-trim sequence was refused; the part is left with test low.
+
+    array names the refused law, cause holds its TrimError, and trimmed the
+    TrimResult of each array trimmed before it.
+    """
+
+    def __init__(self, array, cause, trimmed):
+        self.array = array
+        self.cause = cause
+        self.trimmed = dict(trimmed)
+        super().__init__(f"{array}: {cause}")
+
+
+@dataclass(frozen=True)
+class Law:
+    """A trim array's law I ~ (units - code)^-exponent, read on the pad at one select code."""
+
+    name: str
+    select: int
+    units: float
+    exponent: float
+    middle_code: int = MIDDLE_CODE
+    target_ua: float = TARGET_UA
+
+
+CORE_LAW = Law("trim", select=0, units=UNITS, exponent=EXPONENT)
+PTAT_LAW = Law("ptrim", select=8, units=PTAT_UNITS, exponent=PTAT_EXPONENT)
+LAWS = (CORE_LAW, PTAT_LAW)
+
+
 @dataclass(frozen=True)
 class Reading:
     code: int
@@ -82,7 +123,7 @@ def format_readings(readings):
     return ", ".join(f"{reading.code}: {reading.current_ua:.6g} uA" for reading in readings) or "none"
 
 
-def law_code(code, current_ua, target_ua=TARGET_UA, units=UNITS, exponent=2.0):
+def law_code(code, current_ua, target_ua=TARGET_UA, units=UNITS, exponent=EXPONENT):
     """The code whose current the law I ~ (units - code)^-exponent puts at the target."""
     try:
         return units - (units - code) * (current_ua / target_ua) ** (1 / exponent)
@@ -135,26 +176,43 @@ def checked_reading(value, code, target_ua=TARGET_UA):
     return value
 
 
-def trim_part(set_code, read_pad_ua, target_ua=TARGET_UA, units=UNITS, settle_s=SETTLE_S, report=None):
-    """Trim one part through its pad and leave it at the chosen code.
-
-    set_code(code) applies a code from 0 to 31. read_pad_ua(settle_s) returns
-    the pad current in uA, taken no earlier than settle_s after the last code
-    change. Returns a TrimResult, whose readings hold every pad reading in
-    order, or raises TrimError. A part that fails the acceptance raises
-    AcceptanceError.
-    """
-    if isinstance(units, bool) or not isinstance(units, Real):
-        raise TrimError(f"the effective unit count is not a number: {type(units).__name__}")
-    try:
-        unit_count = float(units)
-    except OverflowError:
-        unit_count = math.inf
+def checked_law(target_ua, units, middle_code, exponent):
+    """The law's parameters as numbers, or a TrimError for one that the procedure can't use."""
+    numbers = []
+    for name, value in (("target", target_ua), ("effective unit count", units), ("exponent", exponent)):
+        if isinstance(value, bool) or not isinstance(value, Real):
+            raise TrimError(f"the {name} is not a number: {type(value).__name__}")
+        try:
+            numbers.append(float(value))
+        except OverflowError:
+            numbers.append(math.inf)
+    target_ua, unit_count, exponent = numbers
     if not UNIT_SPAN[0] < unit_count <= UNIT_SPAN[1]:
         raise TrimError(
             f"an effective unit count of {unit_count:.6g} lies outside {UNIT_SPAN[0]} (no resistance left at "
             f"code {CODES[-1]}) to {UNIT_SPAN[1]}"
         )
+    if not 0 < target_ua < math.inf:
+        raise TrimError(f"a target of {target_ua:.6g} uA is not a positive current")
+    if not EXPONENT_SPAN[0] <= exponent <= EXPONENT_SPAN[1]:
+        raise TrimError(f"a first exponent of {exponent:.6g} lies outside {EXPONENT_SPAN[0]} to {EXPONENT_SPAN[1]}")
+    if isinstance(middle_code, bool) or not isinstance(middle_code, int) or middle_code not in CODES:
+        raise TrimError(f"a middle code of {middle_code!r} lies outside {CODES[0]} to {CODES[-1]}")
+    return target_ua, unit_count, exponent
+
+
+def trim_part(set_code, read_pad_ua, target_ua=TARGET_UA, units=UNITS, settle_s=SETTLE_S, report=None,
+              middle_code=MIDDLE_CODE, exponent=EXPONENT):
+    """Trim one array through the pad and leave it at the chosen code.
+
+    set_code(code) applies a code from 0 to 31. read_pad_ua(settle_s) returns
+    the pad current in uA, taken no earlier than settle_s after the last code
+    change. The array's law is I ~ (units - code)^-exponent, whose exponent is
+    only the first guess. Returns a TrimResult, whose readings hold every pad
+    reading in order, or raises TrimError. A part that fails the acceptance
+    raises AcceptanceError.
+    """
+    target_ua, units, exponent = checked_law(target_ua, units, middle_code, exponent)
     readings = []
     applied = None
 
@@ -263,10 +321,10 @@ def trim_part(set_code, read_pad_ua, target_ua=TARGET_UA, units=UNITS, settle_s=
         return reading.code + (1 if reading.current_ua < target_ua else -1)
 
     # read the middle code
-    first = measure(MIDDLE_CODE)
+    first = measure(middle_code)
 
-    # set and read the code of the 1/R^2 law
-    code = rounded(law_code(first.code, first.current_ua, target_ua, units))
+    # set and read the law's code
+    code = rounded(law_code(first.code, first.current_ua, target_ua, units, exponent))
     say(f"law code {code}")
     if code == first.code:
         code = neighbour(first)
@@ -296,3 +354,41 @@ def trim_part(set_code, read_pad_ua, target_ua=TARGET_UA, units=UNITS, settle_s=
         if code not in CODES:
             return finish(nearest, None)
         measure(code)
+
+
+def trim_sequence(tester, laws=LAWS, settle_s=SETTLE_S, report=None):
+    """Trim each array in turn through the output that its law selects, and leave test low.
+
+    tester has set_test(level), set_select(code), set_trim(name, code) and
+    read_pad_ua(settle_s), where name is the law's name. test is lowered
+    before every change of sel, because a change with test high passes other
+    codes and steers their outputs onto the pad. Returns a dict of TrimResult
+    by law name, or raises ArrayRefused once an array is refused.
+    """
+    results = {}
+
+    def say(text):
+        if report:
+            report(text)
+
+    try:
+        for law in laws:
+            if isinstance(law.select, bool) or law.select not in SELECT_CODES:
+                raise ArrayRefused(law.name, TrimError(f"select code {law.select!r} lies outside 0 to 15"), results)
+            say(f"{law.name}: test low, sel {law.select}, test high")
+            tester.set_test(False)
+            tester.set_select(law.select)
+            tester.set_test(True)
+            try:
+                results[law.name] = trim_part(
+                    lambda code, name=law.name: tester.set_trim(name, code), tester.read_pad_ua,
+                    target_ua=law.target_ua, units=law.units, settle_s=settle_s,
+                    report=lambda text, name=law.name: say(f"{name}: {text}"),
+                    middle_code=law.middle_code, exponent=law.exponent,
+                )
+            except TrimError as error:
+                raise ArrayRefused(law.name, error, results) from error
+    finally:
+        tester.set_test(False)
+    say("test low")
+    return results

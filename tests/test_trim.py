@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from tester.trim import (
-    MAX_READINGS, SETTLE_S, UNITS, AcceptanceError, Reading, StaleReading, TrimError, law_code, local_exponent, trim_part,
+    CORE_LAW, MAX_READINGS, PTAT_LAW, PTAT_UNITS, SETTLE_S, UNITS, AcceptanceError, ArrayRefused, Law, Reading,
+    StaleReading, TrimError, law_code, local_exponent, trim_part, trim_sequence,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -556,3 +557,237 @@ def test_extreme_unit_count(units):
     with pytest.raises(TrimError, match="unit count"):
         trim_part(part.set_code, part.read_pad_ua, units=units)
     assert part.reads == []
+
+
+# PTAT array's law
+
+def ptat_trim(part, law=PTAT_LAW):
+    return trim_part(part.set_code, part.read_pad_ua, target_ua=law.target_ua, units=law.units,
+                     middle_code=law.middle_code, exponent=law.exponent)
+
+
+def test_ptat_law_is_its_own():
+    print(f"PTAT law: sel {PTAT_LAW.select}, {PTAT_LAW.units} units, exponent -{PTAT_LAW.exponent}")
+    assert (CORE_LAW.select, CORE_LAW.units, CORE_LAW.exponent, CORE_LAW.middle_code) == (0, 111, 2.0, 16)
+    assert (PTAT_LAW.select, PTAT_LAW.units, PTAT_LAW.exponent, PTAT_LAW.middle_code) == (8, 85, 1.0, 16)
+    assert CORE_LAW.target_ua == PTAT_LAW.target_ua == TARGET
+
+
+@pytest.mark.parametrize("units", [80, 85, 92])
+@pytest.mark.parametrize("crossing", [-0.3, 0.3, 15.6, 16.4, 30.6, 31.3])
+def test_ptat_law_part_ends_at_best_code(crossing, units):
+    print(f"PTAT law part: exponent -1, 10 uA at code {crossing}, {units} units")
+    part = law_part(1.0, crossing, units)
+    check_promise(part, ptat_trim(part))
+
+
+def test_ptat_dense_crossings_end_at_best_code():
+    print("PTAT law part: exponent -1, 10 uA at codes -0.45 to 31.45 in steps of 0.05")
+    counts = []
+    for step in range(-9, 630):
+        part = law_part(1.0, step * 0.05, PTAT_UNITS)
+        result = ptat_trim(part)
+        assert error(part, result.code) <= error(part, best_code(part)) * (1 + 1e-9), step * 0.05
+        counts.append(len(result.readings))
+    print(f"  {len(counts)} parts, at most {max(counts)} readings")
+    assert max(counts) <= 5
+
+
+def test_ptat_known_answer():
+    print(f"exact 1/R law with {PTAT_UNITS} units and 10 uA at code 22")
+    part = Part(lambda code: TARGET * (PTAT_UNITS - 22) / (PTAT_UNITS - code))
+    assert law_code(16, part.current(16), units=PTAT_UNITS, exponent=1.0) == pytest.approx(22, abs=1e-9)
+    assert law_code(16, part.current(16), units=PTAT_UNITS) != pytest.approx(22, abs=0.5)
+    result = ptat_trim(part)
+    assert [reading.code for reading in result.readings] == [16, 22, 21, 22]
+    assert result.code == 22
+    assert result.error_pct == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("corner, best", [("tt", 22), ("slow_cold", 15), ("fast_hot", 26)])
+def test_recorded_ptat_sweep(corner, best):
+    print(f"PTAT code sweep of the whole circuit's PTAT output at {corner}, 27 C and 1.8 V")
+    with open(CASES / "ptat_trimsweep_27c_1v8.csv", newline="") as file:
+        currents = {int(row["code"]): float(row[f"{corner}_ua"]) for row in csv.DictReader(file)}
+    part = table_part(currents)
+    assert best_code(part) == best
+    result = ptat_trim(part)
+    check_promise(part, result)
+    assert result.code == best
+
+
+@pytest.mark.parametrize("crossing", [-2.5, 33.5])
+def test_ptat_target_beyond_the_code_range(crossing):
+    print(f"PTAT law part with 10 uA at code {crossing}")
+    part = law_part(1.0, crossing, PTAT_UNITS)
+    with pytest.raises(AcceptanceError, match="beyond the code range") as caught:
+        ptat_trim(part)
+    print(f"  refused: {caught.value}")
+    assert caught.value.conditions == ("target",)
+
+
+def test_ptat_bits_reversed_is_refused():
+    print("PTAT array whose code bits arrive in reverse order, 10 uA at array setting 22.8")
+    part = array_part(reversed_bits, 22.8, 1.0, PTAT_UNITS)
+    with pytest.raises(AcceptanceError) as caught:
+        ptat_trim(part)
+    print(f"  refused: {caught.value}")
+    assert set(caught.value.conditions) & {"target", "step", "rise"}
+
+
+def test_pad_that_ptrim_does_not_move_is_refused():
+    print("pad showing out[0] at 9.6 uA while ptrim is stepped")
+    part = Part(lambda code: 9.6)
+    with pytest.raises(StaleReading, match="repeats"):
+        ptat_trim(part)
+
+
+@pytest.mark.parametrize(
+    "change, match",
+    [({"exponent": 0.5}, "first exponent"), ({"exponent": float("nan")}, "first exponent"),
+     ({"exponent": 10**400}, "first exponent"), ({"middle_code": 32}, "middle code"),
+     ({"middle_code": True}, "middle code"), ({"middle_code": 16.0}, "middle code"),
+     ({"target_ua": 0.0}, "positive current"), ({"target_ua": float("inf")}, "positive current"),
+     ({"target_ua": "10"}, "target is not a number")],
+)
+def test_unusable_law_is_refused(change, match):
+    print(f"law with {change}")
+    part = law_part(1.0, 22.4, PTAT_UNITS)
+    arguments = {"target_ua": TARGET, "units": PTAT_UNITS, "middle_code": 16, "exponent": 1.0, **change}
+    with pytest.raises(TrimError, match=match):
+        trim_part(part.set_code, part.read_pad_ua, **arguments)
+    assert part.reads == []
+
+
+# Both trims in sequence
+
+class TwoArrayPart:
+    """A part with both arrays and the test-mode pins, logging every call.
+
+    The pad shows the selected output while test is high and nothing while it
+    is low. The PTAT output is a branch on 57 units at code 0 plus a share of
+    the constant-gm current, so it moves with the trim code too.
+    """
+
+    def __init__(self, core_crossing=18.3, ptat_crossing=22.4, branch_units=57):
+        self.core = lambda code: TARGET * ((UNITS - core_crossing) / (UNITS - code)) ** 2
+        self.branch_units = branch_units
+        self.ptat_crossing = ptat_crossing
+        self.codes = {"trim": 16, "ptrim": 16}
+        self.test = False
+        self.select = 0
+        self.events = []
+
+    def ptat(self, ptat_code, code):
+        branch = 0.6 * TARGET * (self.branch_units - self.ptat_crossing) / (self.branch_units - ptat_code)
+        return branch + 0.4 * self.core(code)
+
+    def set_test(self, level):
+        self.events.append(("test", bool(level)))
+        self.test = bool(level)
+
+    def set_select(self, code):
+        assert not self.test, f"sel set to {code} with test high"
+        self.events.append(("sel", code))
+        self.select = code
+
+    def set_trim(self, name, code):
+        assert 0 <= code <= 31
+        self.events.append((name, code))
+        self.codes[name] = code
+
+    def read_pad_ua(self, settle_s):
+        self.events.append(("read", self.select if self.test else None))
+        if not self.test:
+            return 0.0
+        if self.select == 0:
+            return self.core(self.codes["trim"])
+        if self.select == 8:
+            return self.ptat(self.codes["ptrim"], self.codes["trim"])
+        return 0.0
+
+
+def test_two_trims_in_sequence():
+    print("both trims on a part whose PTAT output carries a share of the constant-gm current")
+    part = TwoArrayPart()
+    results = trim_sequence(part, report=print)
+    assert list(results) == ["trim", "ptrim"]
+
+    # each array ends at its best code
+    core_best = min(range(32), key=lambda code: abs(part.core(code) - TARGET))
+    ptat_best = min(range(32), key=lambda code: abs(part.ptat(code, core_best) - TARGET))
+    assert results["trim"].code == part.codes["trim"] == core_best == 18
+    assert results["ptrim"].code == part.codes["ptrim"] == ptat_best
+
+    # sel changes only while test is low, and test ends low
+    test = False
+    for event in part.events:
+        if event[0] == "test":
+            test = event[1]
+        if event[0] == "sel":
+            assert not test
+    assert part.events[-1] == ("test", False)
+    assert [event for event in part.events if event[0] == "sel"] == [("sel", 0), ("sel", 8)]
+
+    # each array is read only on its own output
+    select = None
+    for event in part.events:
+        if event[0] == "sel":
+            select = event[1]
+        if event[0] in ("trim", "ptrim"):
+            assert select == {"trim": 0, "ptrim": 8}[event[0]]
+        if event[0] == "read":
+            assert event[1] == select
+    print(f"  {len(part.events)} calls, codes {results['trim'].code} and {results['ptrim'].code}")
+
+
+def test_refused_core_trim_leaves_test_low():
+    print("core array with 10 uA beyond code 31: refused before the PTAT trim")
+    part = TwoArrayPart(core_crossing=36.0)
+    with pytest.raises(ArrayRefused) as caught:
+        trim_sequence(part)
+    print(f"  refused: {caught.value}")
+    assert caught.value.array == "trim"
+    assert caught.value.trimmed == {}
+    assert isinstance(caught.value.cause, AcceptanceError)
+    assert part.events[-1] == ("test", False)
+    assert not any(event[0] == "ptrim" for event in part.events)
+
+
+def test_refused_ptat_trim_keeps_the_core_result():
+    print("PTAT array with 10 uA below code 0: refused after the core trim")
+    part = TwoArrayPart(ptat_crossing=-6.0)
+    with pytest.raises(ArrayRefused) as caught:
+        trim_sequence(part)
+    print(f"  refused: {caught.value}")
+    assert caught.value.array == "ptrim"
+    assert caught.value.trimmed["trim"].code == 18
+    assert part.events[-1] == ("test", False)
+
+
+def test_tester_that_fails_mid_trim_leaves_test_low():
+    print("pad instrument that breaks on its third reading")
+
+    class BrokenPart(TwoArrayPart):
+        def read_pad_ua(self, settle_s):
+            if sum(event[0] == "read" for event in self.events) == 2:
+                self.events.append(("read", None))
+                raise RuntimeError("instrument fault")
+            return super().read_pad_ua(settle_s)
+
+    part = BrokenPart()
+    with pytest.raises(RuntimeError, match="instrument fault"):
+        trim_sequence(part)
+    assert part.events[-1] == ("test", False)
+
+
+@pytest.mark.parametrize("select", [16, -1, True])
+def test_select_code_outside_the_decoder(select):
+    print(f"law with select code {select!r}")
+    part = TwoArrayPart()
+    law = Law("ptrim", select=select, units=PTAT_UNITS, exponent=1.0)
+    with pytest.raises(ArrayRefused, match="select code") as caught:
+        trim_sequence(part, laws=(CORE_LAW, law))
+    assert caught.value.trimmed["trim"].code == 18
+    assert part.events[-1] == ("test", False)
+    assert ("sel", select) not in part.events

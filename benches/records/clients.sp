@@ -17,20 +17,28 @@ rtrim2 trim2_in trim2 1k
 rtrim3 trim3_in trim3 1k
 rtrim4 trim4_in trim4 1k
 
+* ptrim code 16
+rptrim0 ptrim0 0 1k
+rptrim1 ptrim1 0 1k
+rptrim2 ptrim2 0 1k
+rptrim3 ptrim3 0 1k
+rptrim4 trim4_in ptrim4 1k
+
 * normal mode
 vlow low 0 0
 rtest low test 1k
 rsel0 low sel0 1k
 rsel1 low sel1 1k
 rsel2 low sel2 1k
+rsel3 low sel3 1k
 
 * idle tester line
 vpad padf 0 0.8
 rpad padf pad 100
 cpad pad 0 2p
 
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test sel0 sel1 sel2
-+ out0 out1 out2 out3 out4 out5 out6 out7 pad bias_top
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 ptrim0 ptrim1 ptrim2 ptrim3 ptrim4
++ test sel0 sel1 sel2 sel3 out0 out1 out2 out3 out4 out5 out6 out7 ptat0 ptat1 pad bias_top
 
 * clients, each read in its supply leg
 * Outputs 0 to 2 take long-channel pfet_01v8 diodes of L 0.15, 1 and 4 um,
@@ -49,6 +57,8 @@ xcl4 out4 out4 top4 top4 sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd
 vref out5 0 1
 xcl6 out6 vdd client
 xcl7 out7 vdd client
+xclp0 ptat0 vdd client
+xclp1 ptat1 vdd client
 
 .control
 save vcl0#branch vcl1#branch vcl2#branch vcl3#branch vcl4#branch vref#branch

@@ -17,6 +17,13 @@ rtrim2 trim2_in trim2 1k
 rtrim3 trim3_in trim3 1k
 rtrim4 trim4_in trim4 1k
 
+* ptrim code 16
+rptrim0 ptrim0 0 1k
+rptrim1 ptrim1 0 1k
+rptrim2 ptrim2 0 1k
+rptrim3 ptrim3 0 1k
+rptrim4 trim4_in ptrim4 1k
+
 * select output 5, test mode from 50 us
 vsel0 sel0_in 0 pwl(0 0 10u {vdd})
 vsel1 sel1_in 0 0
@@ -25,6 +32,7 @@ vtest test_in 0 pwl(0 0 50u 0 50.001u {vdd})
 rsel0 sel0_in sel0 1k
 rsel1 sel1_in sel1 1k
 rsel2 sel2_in sel2 1k
+rsel3 sel3 0 1k
 rtest test_in test 1k
 
 * tester force line and output 0, both stepped 0.4 to 1.2 V
@@ -45,8 +53,8 @@ vout0 out0 0 pwl(
 + 115.001u 1.00 120u 1.00 120.001u 1.05 125u 1.05 125.001u 1.10 130u 1.10
 + 130.001u 1.15 135u 1.15 135.001u 1.20 140u 1.20)
 
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test sel0 sel1 sel2
-+ out0 out1 out2 out3 out4 out5 out6 out7 pad bias_top
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 ptrim0 ptrim1 ptrim2 ptrim3 ptrim4
++ test sel0 sel1 sel2 sel3 out0 out1 out2 out3 out4 out5 out6 out7 ptat0 ptat1 pad bias_top
 
 * clients on the other outputs
 xcl1 out1 vdd client
@@ -56,6 +64,8 @@ xcl4 out4 vdd client
 xcl5 out5 vdd client
 xcl6 out6 vdd client
 xcl7 out7 vdd client
+xclp0 ptat0 vdd client
+xclp1 ptat1 vdd client
 
 .control
 save vpad#branch pad out0 xdut.xsink5.cascode xdut.xsink0.cascode

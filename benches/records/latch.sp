@@ -6,7 +6,7 @@
 vsup vsupf 0 pwl(0 0 10u {vdd})
 rsup vsupf vdd 1
 
-* trim pins through 1 kOhm, high pins follow the supply
+* trim and ptrim pins through 1 kOhm, high pins follow the supply
 etr trd 0 vdd 0 1
 rlow low 0 1k
 rhigh trd high 1k
@@ -16,23 +16,24 @@ rtest testpin 0 1k
 rsel0 sel0 0 1k
 rsel1 sel1 0 1k
 rsel2 sel2 0 1k
+rsel3 sel3 0 1k
 
 * tester's force line, shared by the idle pads
 vpad padf 0 0.8
 rpad padf pad 100
 cpad pad 0 2p
 
-* one part a code, trim0 first
-xpart0 vdd 0 low low low low low testpin sel0 sel1 sel2
-+ out0_0 out0_1 out0_2 out0_3 out0_4 out0_5 out0_6 out0_7 pad bias_top
-xpart16 vdd 0 low low low low high testpin sel0 sel1 sel2
-+ out16_0 out16_1 out16_2 out16_3 out16_4 out16_5 out16_6 out16_7 pad bias_top
-xpart23 vdd 0 high high high low high testpin sel0 sel1 sel2
-+ out23_0 out23_1 out23_2 out23_3 out23_4 out23_5 out23_6 out23_7 pad bias_top
-xpart28 vdd 0 low low high high high testpin sel0 sel1 sel2
-+ out28_0 out28_1 out28_2 out28_3 out28_4 out28_5 out28_6 out28_7 pad bias_top
-xpart31 vdd 0 high high high high high testpin sel0 sel1 sel2
-+ out31_0 out31_1 out31_2 out31_3 out31_4 out31_5 out31_6 out31_7 pad bias_top
+* one part a code on both trims, trim0 and ptrim0 first
+xpart0 vdd 0 low low low low low low low low low low testpin sel0 sel1 sel2 sel3
++ out0_0 out0_1 out0_2 out0_3 out0_4 out0_5 out0_6 out0_7 ptat0_0 ptat0_1 pad bias_top
+xpart16 vdd 0 low low low low high low low low low high testpin sel0 sel1 sel2 sel3
++ out16_0 out16_1 out16_2 out16_3 out16_4 out16_5 out16_6 out16_7 ptat16_0 ptat16_1 pad bias_top
+xpart23 vdd 0 high high high low high high high high low high testpin sel0 sel1 sel2 sel3
++ out23_0 out23_1 out23_2 out23_3 out23_4 out23_5 out23_6 out23_7 ptat23_0 ptat23_1 pad bias_top
+xpart28 vdd 0 low low high high high low low high high high testpin sel0 sel1 sel2 sel3
++ out28_0 out28_1 out28_2 out28_3 out28_4 out28_5 out28_6 out28_7 ptat28_0 ptat28_1 pad bias_top
+xpart31 vdd 0 high high high high high high high high high high testpin sel0 sel1 sel2 sel3
++ out31_0 out31_1 out31_2 out31_3 out31_4 out31_5 out31_6 out31_7 ptat31_0 ptat31_1 pad bias_top
 
 * clients, output 0 of each part behind its meter
 vm0 out0_0 client0 0
@@ -80,6 +81,18 @@ xcl31_4 out31_4 vdd client
 xcl31_5 out31_5 vdd client
 xcl31_6 out31_6 vdd client
 xcl31_7 out31_7 vdd client
+
+* clients of the PTAT outputs
+xclp0_0 ptat0_0 vdd client
+xclp0_1 ptat0_1 vdd client
+xclp16_0 ptat16_0 vdd client
+xclp16_1 ptat16_1 vdd client
+xclp23_0 ptat23_0 vdd client
+xclp23_1 ptat23_1 vdd client
+xclp28_0 ptat28_0 vdd client
+xclp28_1 ptat28_1 vdd client
+xclp31_0 ptat31_0 vdd client
+xclp31_1 ptat31_1 vdd client
 
 .control
 save i(vm0) i(vm16) i(vm23) i(vm28) i(vm31)
