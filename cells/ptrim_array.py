@@ -16,7 +16,7 @@ STRIPE = f"sky130_fd_pr__res_high_po w={STRIPE_WIDTH} l={STRIPE_LENGTH}"
 # The string sits on Q2's emitter, 0.5 to 0.75 V above vss, so the switches
 # are lvt devices and several times wider than the core's.
 SWITCH = "sky130_fd_pr__nfet_01v8_lvt"
-SWITCHES = {0: (20, 10), 1: (20, 5), 2: (10, 5), 3: (10, 3), 4: (10, 2)}
+SWITCHES = {0: (20, 13), 1: (20, 6), 2: (10, 6), 3: (10, 4), 4: (10, 2)}
 
 
 def switch(name, drain, gate, source, w):

@@ -64,6 +64,7 @@ xrs3_8 s3_7 s3_8 vss sky130_fd_pr__res_high_po w=5.73 l=14.9
 xsw3_1 s4_16 pt3 s3_8 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw3_2 s4_16 pt3 s3_8 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw3_3 s4_16 pt3 s3_8 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw3_4 s4_16 pt3 s3_8 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Segment of bit 2, 4 units
 xrs2_1 s3_8 s2_1 vss sky130_fd_pr__res_high_po w=5.73 l=14.9
@@ -76,6 +77,7 @@ xsw2_2 s3_8 pt2 s2_4 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 p
 xsw2_3 s3_8 pt2 s2_4 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw2_4 s3_8 pt2 s2_4 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsw2_5 s3_8 pt2 s2_4 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsw2_6 s3_8 pt2 s2_4 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Segment of bit 1, 2 units
 xrs1_1 s2_4 s1_1 vss sky130_fd_pr__res_high_po w=5.73 l=14.9
@@ -86,6 +88,7 @@ xsw1_2 s2_4 pt1 s1_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 p
 xsw1_3 s2_4 pt1 s1_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsw1_4 s2_4 pt1 s1_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsw1_5 s2_4 pt1 s1_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsw1_6 s2_4 pt1 s1_2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Segment of bit 0, 1 units
 xrs0_1 s1_2 bot vss sky130_fd_pr__res_high_po w=5.73 l=14.9
@@ -100,5 +103,8 @@ xsw0_7 s1_2 pt0 bot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd
 xsw0_8 s1_2 pt0 bot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsw0_9 s1_2 pt0 bot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsw0_10 s1_2 pt0 bot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsw0_11 s1_2 pt0 bot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsw0_12 s1_2 pt0 bot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsw0_13 s1_2 pt0 bot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends ptrim_array
