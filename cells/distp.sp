@@ -1,13 +1,19 @@
 * PTAT cascode reference
 .subckt distp vdd vss pgp pg vbnp vbcp
 
-* copy the PTAT branch four times
+* copy the PTAT branch four times, 5.8 uA at 27 C
 xmqa vbnp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmqb vbnp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmqc vbnp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmqd vbnp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* add a share of the constant-gm branch
+* add 4.2 uA of the constant-gm branch
+* Rp rises about 4.6 % from 27 to 110 C, so the PTAT branch alone falls that
+* far below PTAT. The constant-gm current rises a little faster than PTAT
+* and makes up part of it. A larger share would track better, but the trim
+* acts on the PTAT share alone. By the array's step law, at 0.45 of the
+* output no array keeps steps of 0.85 to 2.9 % with more than 2.2 % of span
+* margin at slow_cold.
 xmpa vbnp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=8 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xmpb vbnp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=8 ad=1.949 as=1.949 pd=14.02 ps=14.02
 

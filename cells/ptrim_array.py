@@ -7,14 +7,17 @@ FIXED_UNITS = 25
 
 # Resistor unit
 # One 5.73 um stripe that is mostly body, so that the kit's generic and plain
-# definitions of res_high_po_5p73 spread alike at the resistor corners.
+# definitions of res_high_po_5p73 spread alike at the resistor corners. With
+# 25 fixed units, about 920 Ohm a unit puts code 16 near 10 uA at tt and
+# balances the smallest step at fast_hot against the span at slow_cold.
 STRIPE_WIDTH = 5.73
 STRIPE_LENGTH = 14.9
 STRIPE = f"sky130_fd_pr__res_high_po w={STRIPE_WIDTH} l={STRIPE_LENGTH}"
 
 # Switch fingers of each bit, width and count
 # The string sits on Q2's emitter, 0.5 to 0.75 V above vss, so the switches
-# are lvt devices and several times wider than the core's.
+# are lvt devices. Each is about 2.1 % of its segment or less at ss, resistor
+# low, 1.62 V, with the string's foot at 0.72 V.
 SWITCH = "sky130_fd_pr__nfet_01v8_lvt"
 SWITCHES = {0: (20, 13), 1: (20, 6), 2: (10, 6), 3: (10, 4), 4: (10, 2)}
 
