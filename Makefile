@@ -8,10 +8,13 @@ CONFIG := signoff/bias.toml
 CROSSINGS := benches/records/crossings.toml
 DIFFUSION := benches/records/diffusion.toml
 RESISTOR := benches/records/resistor.toml
+PTAT := benches/records/ptat.toml
+PTAT_CROSSINGS := benches/records/ptat_crossings.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 .PHONY: all run test signoff pytest venv montecarlo records crossings diffusion resistor startstates logic layout plots clean
+.PHONY: ptatspread ptatresistor ptatkick ptatmontecarlo ptatcrossings
 
 all: run
 
@@ -66,6 +69,26 @@ resistor: layout
 # Start the core from forced low states on 30 fixed-seed dies at slow_cold
 startstates: layout
 	$(SIGNOFF) sim $(CONFIG) lowstart --corner slow_cold --samples 30 -j 2
+
+# Record the PTAT core's untrimmed output and OTA offset on 30 fixed-seed dies at each corner
+ptatspread: layout
+	$(SIGNOFF) sim $(PTAT) ptat_spread --corner tt,slow_cold,fast_hot -j 2
+
+# Record the PTAT trim law and proportionality under both definitions of the resistor unit
+ptatresistor: layout
+	$(SIGNOFF) sim $(PTAT) ptat_resistor --corner tt,slow_cold,fast_hot -j 2
+
+# Record the PTAT kick current in regulation at fast_hot
+ptatkick: layout
+	$(SIGNOFF) sim $(CONFIG) ptat_startup --corner fast_hot
+
+# Record the PTAT code range and proportionality of 30 fixed-seed dies at tt
+ptatmontecarlo: layout
+	$(SIGNOFF) sim $(PTAT) ptat_trimsweep ptat_prop --corner tt -j 2
+
+# Run the PTAT block's short benches at the crossings of the ranges
+ptatcrossings: layout
+	$(SIGNOFF) sim $(PTAT_CROSSINGS) ptat_loop ptat_startup -j 2
 
 # Check the decoder and take it through the stock flow
 logic: layout
