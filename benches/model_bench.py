@@ -13,6 +13,7 @@ SUPPLIES = (1.7, 1.9)
 
 # Largest gap between an operating point and the powered part at the corner
 AGREEMENT_PCT = 0.1
+PTAT_OUTPUTS = 2
 
 # whole circuit at one code in normal mode, at several temperatures and supplies
 # Each point is an operating point guided to the running state, about half a
@@ -22,6 +23,7 @@ TOP_CELL
 vsup vsupf 0 {vdd}
 rsup vsupf vdd 1
 TRIM_DRIVERS
+PTAT_DRIVERS
 rtest test 0 1k
 rsel0 sel0 0 1k
 rsel1 sel1 0 1k
@@ -29,9 +31,10 @@ rsel2 sel2 0 1k
 vpad padf 0 PAD_LEVEL
 rpad padf pad 100
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test sel0 sel1 sel2
-+ OUTPUT_PINS pad bias_top
++ OUTPUT_PINS pad ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptat0 ptat1 bias_top
 OUTPUT_METERS
 .nodeset v(xdut.pg)={vdd-0.85} v(xdut.xcore.na)=0.82 v(xdut.xcore.nb)=0.82 v(xdut.ns)=0.12
+.nodeset v(xdut.pgp)={vdd-0.75} v(xdut.xptat.xgen.ea)=0.68 v(xdut.xptat.xgen.eb)=0.68 v(xdut.xptat.xgen.nd)=0.7
 
 .control
 OPERATING_POINTS
@@ -46,7 +49,19 @@ alter vsup dc={vdd}
 op
 let offset = v(xdut.xcore.na) - v(xdut.xcore.nb)
 echo point_{index}_offset = $&offset
+let offset = v(xdut.xptat.xgen.ea) - v(xdut.xptat.xgen.eb)
+echo point_{index}_ptat_offset = $&offset
 {outputs}
+"""
+
+# PTAT outputs on the whole circuit
+# The PTAT core, distp and two sinks hang on the core's pg inside bias_top,
+# with the PTAT trim pins straight on the array and both client gates on.
+PTAT_TOP = """
+xptat vdd vss pgp ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptat_core
+xdistp vdd vss pgp pg vbnp vbcp distp
+xsinkp0 vdd vss vbnp vbcp vss vdd ptat0 pad sink
+xsinkp1 vdd vss vbnp vbcp vss vdd ptat1 pad sink
 """
 
 
@@ -54,30 +69,47 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
-def whole_deck(code, points):
-    """The whole circuit's deck, trim pins at the code and tied to the supply, one operating point a (temp, vdd)."""
+def ptat_top():
+    """bias_top with the PTAT outputs and their trim pins added."""
+    lines = top_subcircuit().splitlines(keepends=True)
+    head = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt bias_top"))
+    end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    pins = next(index for index in range(head + 1, len(lines)) if not lines[index].startswith("+"))
+    lines.insert(end, PTAT_TOP)
+    lines.insert(pins, "+ ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptat0 ptat1\n")
+    return "".join(lines)
+
+
+def whole_deck(code, ptat_code, points):
+    """The whole circuit's deck, trim pins at the codes and tied to the supply, one operating point a (temp, vdd)."""
     pins = "\n".join(f"etr{bit} tr{bit}d 0 vsupf 0 {code >> bit & 1}\nrtr{bit} tr{bit}d trim{bit} 1k" for bit in range(5))
-    meters = "\n".join(f"vm{index} out{index} c{index} 0\nxcl{index} c{index} vdd client" for index in range(OUTPUTS))
+    ptat_pins = "\n".join(f"eptr{bit} ptr{bit}d 0 vsupf 0 {ptat_code >> bit & 1}\nrptr{bit} ptr{bit}d ptrim{bit} 1k"
+                          for bit in range(5))
+    meters = [f"vm{index} out{index} c{index} 0\nxcl{index} c{index} vdd client" for index in range(OUTPUTS)]
+    meters += [f"vmp{index} ptat{index} cp{index} 0\nxclp{index} cp{index} vdd client" for index in range(PTAT_OUTPUTS)]
     steps = []
     for index, (temp, vdd) in enumerate(points):
-        outputs = "\n".join(f"let value = -i(vm{output})\necho point_{index}_out{output}_a = $&value" for output in range(OUTPUTS))
-        steps.append(POINT.format(temp=temp, vdd=vdd, index=index, outputs=outputs))
-    return (WHOLE.replace("TOP_CELL", top_subcircuit()).replace("TRIM_DRIVERS", pins).replace("PAD_LEVEL", f"{PAD_V}")
-            .replace("OUTPUT_PINS", " ".join(f"out{index}" for index in range(OUTPUTS)))
-            .replace("OUTPUT_METERS", meters).replace("OPERATING_POINTS", "".join(steps)))
+        outputs = [f"let value = -i(vm{output})\necho point_{index}_out{output}_a = $&value" for output in range(OUTPUTS)]
+        outputs += [f"let value = -i(vmp{output})\necho point_{index}_ptat{output}_a = $&value" for output in range(PTAT_OUTPUTS)]
+        steps.append(POINT.format(temp=temp, vdd=vdd, index=index, outputs="\n".join(outputs)))
+    return (WHOLE.replace("TOP_CELL", ptat_top()).replace("TRIM_DRIVERS", pins).replace("PTAT_DRIVERS", ptat_pins)
+            .replace("PAD_LEVEL", f"{PAD_V}").replace("OUTPUT_PINS", " ".join(f"out{index}" for index in range(OUTPUTS)))
+            .replace("OUTPUT_METERS", "\n".join(meters)).replace("OPERATING_POINTS", "".join(steps)))
 
 
-def whole_points(simulator, code, temp, vdd, points):
-    """The eight output currents in uA at each point, from operating points of the whole circuit."""
-    text = simulator.run("whole", simulator.deck("Whole circuit at the tester's code", whole_deck(code, points), temp, vdd))
-    names = [f"point_{index}_{kind}" for index in range(len(points))
-             for kind in ["offset", *(f"out{output}_a" for output in range(OUTPUTS))]]
-    values = blocks.read_figures(text, names)
+def whole_points(simulator, code, ptat_code, temp, vdd, points):
+    """The eight outputs and the PTAT outputs in uA at each point, from operating points of the whole circuit."""
+    deck = whole_deck(code, ptat_code, points)
+    text = simulator.run("whole", simulator.deck("Whole circuit at the tester's codes", deck, temp, vdd))
+    kinds = ["offset", "ptat_offset", *(f"out{output}_a" for output in range(OUTPUTS))]
+    kinds += [f"ptat{output}_a" for output in range(PTAT_OUTPUTS)]
+    values = blocks.read_figures(text, [f"point_{index}_{kind}" for index in range(len(points)) for kind in kinds])
     currents = []
     for index, point in enumerate(points):
-        if abs(values[f"point_{index}_offset"]) > 5e-3:
+        if max(abs(values[f"point_{index}_offset"]), abs(values[f"point_{index}_ptat_offset"])) > 5e-3:
             raise blocks.SimulationError(f"whole: not in the running state at {point[0]:g} C and {point[1]:g} V")
-        currents.append([1e6 * values[f"point_{index}_out{output}_a"] for output in range(OUTPUTS)])
+        currents.append(([1e6 * values[f"point_{index}_out{output}_a"] for output in range(OUTPUTS)],
+                         [1e6 * values[f"point_{index}_ptat{output}_a"] for output in range(PTAT_OUTPUTS)]))
     return currents
 
 
@@ -107,6 +139,12 @@ def run(folder, corner, temp, vdd):
     model_code = bias_model.tester_code(parameters)
     prediction = bias_model.predict(parameters, temp, vdd)
 
+    # fill the PTAT parameters with the constant-gm array at the model's code
+    ptat, ptat_values = blocks.extract_ptat(simulator, corner, parameters, model_code)
+    bias_model.save(ptat, folder / "ptat_parameters.json")
+    say(f"PTAT parameters written to {folder / 'ptat_parameters.json'}")
+    ptat_model_code = bias_model.ptat_tester_code(ptat, parameters, model_code)
+
     # Print the block figures first, so that the log holds them if a later
     # simulation fails.
     print(f"unit_ohm = {parameters.unit_ohm:.4f}")
@@ -125,6 +163,20 @@ def run(folder, corner, temp, vdd):
     print(f"model_trimmed_sigma_pct = {prediction.trimmed_sigma_pct:.3f}")
     print(f"model_code_sigma = {prediction.code_sigma:.3f}")
     print(f"model_code = {model_code}")
+    print(f"ptat_emitter_ratio = {ptat.emitter_ratio}")
+    print(f"ptat_unit_ohm = {ptat.unit_ohm:.3f}")
+    print(f"ptat_array_ohm_code16 = {bias_model.array_ohm(ptat, 16):.1f}")
+    print(f"ptat_switch_threshold_v = {ptat.switch_threshold:.4f}")
+    print(f"ptat_offset_mv = {1e3 * ptat.offset_v:.4f}")
+    print(f"ptat_ota_offset_mv = {1e3 * ptat_values['ptat_ota_v_16_27']:.4f}")
+    print(f"ptat_branch_ua_code16 = {bias_model.ptat_branch_ua(ptat, 16):.5f}")
+    print(f"ptat_copy_gain = {ptat.copy_gain:.5f}")
+    print(f"ptat_share = {ptat.share:.5f}")
+    print(f"ptat_ratio = {ptat.ratio:.5f}")
+    print(f"ptat_ratio_exponent = {ptat.ratio_exponent:.5f}")
+    print(f"ptat_supply_pct_per_v = {100 * ptat.supply_per_v:.4f}")
+    print(f"ptat_model_code = {ptat_model_code}")
+    print(f"ptat_model_ua = {bias_model.ptat_output_ua(ptat, parameters, ptat_model_code, model_code):.5f}")
     sys.stdout.flush()
 
     # trim the whole circuit at 27 C and 1.8 V
@@ -151,21 +203,35 @@ def run(folder, corner, temp, vdd):
     trimmed = bias_model.output_ua(parameters, code, temp, vdd)
     corner_err = signed_worst(trimmed, currents)
 
+    # PTAT code that the model puts at 10 uA after the constant-gm trim
+    ptat_code = bias_model.ptat_tester_code(ptat, parameters, code)
+    say(f"PTAT array at the model's code {ptat_code}, after the constant-gm array at code {code}")
+
     # read the whole circuit between the fit points, and at the corner to check the method
     names = [f"err_{point:g}c_pct" for point in TEMPS] + [f"err_{point:.2f}_pct".replace(".", "v") for point in SUPPLIES]
     points = [(point, vdd) for point in TEMPS] + [(temp, point) for point in SUPPLIES]
     say("operating points of the whole circuit at " + ", ".join(f"{t:g} C and {v:g} V" for t, v in points))
-    readings = whole_points(simulator, code, temp, vdd, [(temp, vdd), *points])
-    method_gap = max(100 * abs(point / current - 1) for point, current in zip(readings[0], currents))
+    readings = whole_points(simulator, code, ptat_code, temp, vdd, [(temp, vdd), *points])
+    method_gap = max(100 * abs(point / current - 1) for point, current in zip(readings[0][0], currents))
     if method_gap > AGREEMENT_PCT:
         raise blocks.SimulationError(f"whole: the operating point lies {method_gap:.3f} % from the powered part at the corner")
     comparisons = []
-    for name, (point_temp, point_vdd), point_currents in zip(names, points, readings[1:]):
+    for name, (point_temp, point_vdd), (point_currents, _) in zip(names, points, readings[1:]):
         model_ua = bias_model.output_ua(parameters, code, point_temp, point_vdd)
         error = signed_worst(model_ua, point_currents)
         say(f"{point_temp:g} C and {point_vdd:g} V: model {model_ua:.5f} uA, "
             f"outputs {min(point_currents):.5f} to {max(point_currents):.5f} uA")
         comparisons.append((name, error))
+
+    # compare the PTAT law at the corner and between the fit points
+    ptat_trimmed = bias_model.ptat_output_ua(ptat, parameters, ptat_code, code, temp, vdd)
+    ptat_currents = readings[0][1]
+    ptat_comparisons = [("ptat_err_corner_pct", signed_worst(ptat_trimmed, ptat_currents))]
+    for name, (point_temp, point_vdd), (_, point_currents) in zip(names, points, readings[1:]):
+        model_ua = bias_model.ptat_output_ua(ptat, parameters, ptat_code, code, point_temp, point_vdd)
+        say(f"{point_temp:g} C and {point_vdd:g} V: PTAT model {model_ua:.5f} uA, "
+            f"outputs {min(point_currents):.5f} to {max(point_currents):.5f} uA")
+        ptat_comparisons.append((f"ptat_{name}", signed_worst(model_ua, point_currents)))
 
     # estimate the output noise of one sink
     noise = blocks.noise(simulator, code, temp, vdd)
@@ -186,6 +252,13 @@ def run(folder, corner, temp, vdd):
         print(f"{name} = {error:.4f}")
     print(f"op_against_part_pct = {method_gap:.4f}")
     print(f"trimmed_err_pct = {max(abs(error) for error in [corner_err, *(error for _, error in comparisons)]):.4f}")
+    print(f"ptat_compared_code = {ptat_code}")
+    print(f"ptat_model_trimmed_ua = {ptat_trimmed:.5f}")
+    for index, current in enumerate(ptat_currents):
+        print(f"ptat{index}_ua = {current:.5f}")
+    for name, error in ptat_comparisons:
+        print(f"{name} = {error:.4f}")
+    print(f"ptat_err_pct = {max(abs(error) for _, error in ptat_comparisons):.4f}")
     say("output noise below is an estimate from .noise of the core and one sink at the tester's code")
     if noise["resistor_flicker_pct"] == 0:
         say("the kit's res_high_po has no flicker term, so the resistors' share is thermal noise only")

@@ -6,6 +6,7 @@ import math
 TARGET_UA = 10.0
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
+LOWEST_VDD = 1.62
 BITS = 5
 CODES = range(2 ** BITS)
 
@@ -38,30 +39,35 @@ class Parameters:
 
     @classmethod
     def from_dict(cls, values):
-        names = [field.name for field in dataclasses.fields(cls)]
-        if missing := [name for name in names if name not in values]:
-            raise ValueError(f"parameters lack {', '.join(missing)}")
-        if extra := [name for name in values if name not in names]:
-            raise ValueError(f"unknown parameters {', '.join(extra)}")
-        converted = {}
-        for name in names:
-            value = values[name]
-            if name == "corner":
-                converted[name] = str(value)
-            elif name == "fixed_units":
-                converted[name] = integer(name, value)
-            elif name == "segment_units":
-                if not isinstance(value, (list, tuple)):
-                    raise ValueError(f"segment_units is not a list of counts: {value!r}")
-                converted[name] = tuple(integer(name, item) for item in value)
-            elif isinstance(value, (list, tuple)):
-                converted[name] = tuple(number(name, item) for item in value)
-            else:
-                converted[name] = number(name, value)
-        return cls(**converted)
+        return cls(**converted(cls, values))
 
     def to_dict(self):
         return dataclasses.asdict(self)
+
+
+def converted(cls, values):
+    """Field values of a parameter class, each checked for its kind."""
+    names = [field.name for field in dataclasses.fields(cls)]
+    if missing := [name for name in names if name not in values]:
+        raise ValueError(f"parameters lack {', '.join(missing)}")
+    if extra := [name for name in values if name not in names]:
+        raise ValueError(f"unknown parameters {', '.join(extra)}")
+    result = {}
+    for name in names:
+        value = values[name]
+        if name == "corner":
+            result[name] = str(value)
+        elif name in ("fixed_units", "emitter_ratio"):
+            result[name] = integer(name, value)
+        elif name == "segment_units":
+            if not isinstance(value, (list, tuple)):
+                raise ValueError(f"segment_units is not a list of counts: {value!r}")
+            result[name] = tuple(integer(name, item) for item in value)
+        elif isinstance(value, (list, tuple)):
+            result[name] = tuple(number(name, item) for item in value)
+        else:
+            result[name] = number(name, value)
+    return result
 
 
 def integer(name, value):
@@ -78,33 +84,48 @@ def number(name, value):
     return float(value)
 
 
-def check(parameters):
-    """Refuse a parameter set that no simulation of this core could give."""
-    for name in ("unit_drift", "switch_drift", "exponent_drift", "curvature_drift", "core_drift", "ratio_drift"):
+def check_pairs(parameters, names):
+    for name in names:
         pair = getattr(parameters, name)
         if not isinstance(pair, tuple) or len(pair) != 2:
             raise ValueError(f"{name} needs two coefficients, got {pair!r}")
-    if not isinstance(parameters.switch_ohm, tuple) or len(parameters.switch_ohm) != BITS:
-        raise ValueError(f"switch_ohm needs {BITS} values, got {parameters.switch_ohm!r}")
-    for name in ("unit_ohm", "reference_ohm", "reference_ua", "ratio"):
+
+
+def check_positive(parameters, names):
+    for name in names:
         if not getattr(parameters, name) > 0:
             raise ValueError(f"{name} must be positive, got {getattr(parameters, name)!r}")
+
+
+def check_array(parameters, ceiling):
+    """Refuse a trim array that no generator of ours writes, or whose switches need a threshold over the ceiling."""
+    check_pairs(parameters, ("unit_drift", "switch_drift"))
+    check_positive(parameters, ("unit_ohm",))
+    if not isinstance(parameters.switch_ohm, tuple) or len(parameters.switch_ohm) != BITS:
+        raise ValueError(f"switch_ohm needs {BITS} values, got {parameters.switch_ohm!r}")
     if parameters.fixed_units < 1:
         raise ValueError(f"fixed_units must be positive, got {parameters.fixed_units}")
     segments = parameters.segment_units
     if not isinstance(segments, tuple) or len(segments) != BITS or min(segments) < 1:
         raise ValueError(f"segment_units needs {BITS} positive counts, got {parameters.segment_units!r}")
-    if not parameters.switch_threshold < TRIM_VDD - 0.5:
+    if not parameters.switch_threshold < ceiling:
         raise ValueError(f"switch_threshold {parameters.switch_threshold!r} leaves the switches off")
+
+
+def check(parameters):
+    """Refuse a parameter set that no simulation of this core could give."""
+    check_array(parameters, TRIM_VDD - 0.5)
+    check_pairs(parameters, ("exponent_drift", "curvature_drift", "core_drift", "ratio_drift"))
+    check_positive(parameters, ("reference_ohm", "reference_ua", "ratio"))
     if not -3 < parameters.exponent < -1:
         raise ValueError(f"exponent {parameters.exponent!r} is outside -3 to -1")
     if not (parameters.core_sigma_pct >= 0 and parameters.output_sigma_pct >= 0):
         raise ValueError("sigmas must not be negative")
 
 
-def load(path):
+def load(path, kind=None):
     with open(path) as file:
-        return Parameters.from_dict(json.load(file))
+        return (kind or Parameters).from_dict(json.load(file))
 
 
 def save(parameters, path):
@@ -208,3 +229,108 @@ def predict(parameters, temp, vdd, code=None):
         trimmed_sigma_pct=trimmed,
         code_sigma=die / step,
     )
+
+
+# PTAT output
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+
+@dataclasses.dataclass(frozen=True)
+class PtatParameters:
+    corner: str
+    emitter_ratio: int
+    fixed_units: int
+    segment_units: tuple
+    unit_ohm: float
+    unit_drift: tuple
+    switch_ohm: tuple
+    switch_threshold: float
+    switch_drift: tuple
+    offset_v: float
+    offset_drift: tuple
+    copy_gain: float
+    copy_drift: tuple
+    share: float
+    share_drift: tuple
+    reference_ua: float
+    ratio: float
+    ratio_drift: tuple
+    ratio_exponent: float
+    ratio_exponent_drift: tuple
+    supply_per_v: float
+
+    def __post_init__(self):
+        check_ptat(self)
+
+    @classmethod
+    def from_dict(cls, values):
+        return cls(**converted(cls, values))
+
+    def to_dict(self):
+        return dataclasses.asdict(self)
+
+
+def check_ptat(parameters):
+    """Refuse a PTAT parameter set that no simulation of this core could give."""
+    # The switches' sources sit at Q2's emitter, so their fitted threshold
+    # holds the emitter level as well, and only 0.1 V of drive is asked for
+    # at the lowest supply.
+    check_array(parameters, LOWEST_VDD - 0.1)
+    check_pairs(parameters, ("offset_drift", "copy_drift", "share_drift", "ratio_drift", "ratio_exponent_drift"))
+    check_positive(parameters, ("copy_gain", "reference_ua", "ratio"))
+    if parameters.emitter_ratio < 2:
+        raise ValueError(f"emitter_ratio must be 2 or more, got {parameters.emitter_ratio}")
+    if not parameters.share >= 0:
+        raise ValueError(f"share must not be negative, got {parameters.share!r}")
+
+    # an offset of a fifth of dVeb means the loop is not balanced
+    if not abs(parameters.offset_v) < 0.2 * delta_veb(parameters, TRIM_TEMP):
+        raise ValueError(f"offset_v {parameters.offset_v!r} V is too large against dVeb")
+    if not -1 < parameters.ratio_exponent < 1:
+        raise ValueError(f"ratio_exponent {parameters.ratio_exponent!r} is outside -1 to 1")
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + KELVIN) / CHARGE
+
+
+def delta_veb(ptat, temp):
+    """Q1 against Q2 at equal currents, (kT/q) ln N."""
+    return thermal_voltage(temp) * math.log(ptat.emitter_ratio)
+
+
+def offset_v(ptat, temp):
+    return ptat.offset_v + shift(ptat.offset_drift, temp)
+
+
+def ptat_branch_ua(ptat, code, temp=TRIM_TEMP, vdd=TRIM_VDD):
+    """Current through Rp, (kT/q) ln N (1 + Vos/dVeb)/Rp."""
+    ideal = delta_veb(ptat, temp)
+    return 1e6 * ideal * (1 + offset_v(ptat, temp) / ideal) / array_ohm(ptat, code, temp, vdd)
+
+
+def ptat_reference_ua(ptat, core, code, core_code, temp=TRIM_TEMP, vdd=TRIM_VDD):
+    """distp's reference: copies of the PTAT branch plus a share of the constant-gm branch."""
+    copies = ptat.copy_gain * drift(ptat.copy_drift, temp) * ptat_branch_ua(ptat, code, temp, vdd)
+    share = ptat.share * drift(ptat.share_drift, temp) * core_ua(core, core_code, temp, vdd)
+    return copies + share
+
+
+def ptat_ratio(ptat, reference_ua, temp=TRIM_TEMP):
+    """A sink against distp's reference, as a power of the reference current."""
+    exponent = ptat.ratio_exponent + shift(ptat.ratio_exponent_drift, temp)
+    return ptat.ratio * drift(ptat.ratio_drift, temp) * (reference_ua / ptat.reference_ua) ** exponent
+
+
+def ptat_output_ua(ptat, core, code, core_code, temp=TRIM_TEMP, vdd=TRIM_VDD):
+    """One PTAT output into its client, with the constant-gm array at core_code."""
+    reference = ptat_reference_ua(ptat, core, code, core_code, temp, vdd)
+    supply = 1 + ptat.supply_per_v * (vdd - TRIM_VDD)
+    return reference * ptat_ratio(ptat, reference, temp) * supply
+
+
+def ptat_tester_code(ptat, core, core_code, target=TARGET_UA):
+    """The PTAT code whose output at 27 C and 1.8 V lies closest to the target, after the constant-gm trim."""
+    return min(CODES, key=lambda code: abs(ptat_output_ua(ptat, core, code, core_code) - target))

@@ -6,9 +6,10 @@ import pathlib
 import re
 import statistics
 import subprocess
+import types
 
 from benches.ngspice_part import spice_folder
-from cells import trim_array
+from cells import ptrim_array, trim_array
 from model import bias_model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -301,22 +302,27 @@ def array(simulator):
     names += [f"array_ohm_{code}_temp_{temp}" for code in (0, 31) for temp in (0, 27, 55, 110)]
     names += ["array_ohm_31_drive_low", "array_ohm_31_drive_high"]
     values = read_figures(text, names)
-    ohm = [values[f"array_ohm_{code}"] for code in bias_model.CODES]
+    return array_fit(values, fixed, segments, "array"), values
+
+
+def array_fit(values, fixed, segments, prefix):
+    """Unit, switches and their terms from an array's readings at every code, over temperature and drive."""
+    ohm = [values[f"{prefix}_ohm_{code}"] for code in bias_model.CODES]
 
     # unit from code 0, each switch from the code that closes it alone
     unit = ohm[0] / (fixed + sum(segments))
     switches = tuple(ohm[2 ** bit] - ohm[0] + segments[bit] * unit for bit in range(bias_model.BITS))
 
     # unit drift from code 0, switch drift from what code 31 adds to its units
-    unit_drift = quadratic(*(values[f"array_ohm_0_temp_{temp}"] for temp in (0, 27, 110)))
+    unit_drift = quadratic(*(values[f"{prefix}_ohm_0_temp_{temp}"] for temp in (0, 27, 110)))
 
     def closed(temp):
-        return values[f"array_ohm_31_temp_{temp}"] - fixed * unit * bias_model.drift(unit_drift, temp)
+        return values[f"{prefix}_ohm_31_temp_{temp}"] - fixed * unit * bias_model.drift(unit_drift, temp)
     switch_drift = quadratic(closed(0), closed(27), closed(110))
 
     # gate threshold from the closed switches at the low drive
     # R_on(V) = R_on(1.8)(1.8 - Vt)/(V - Vt), so k = R_on(1.62)/R_on(1.8) gives Vt.
-    ratio = (values["array_ohm_31_drive_low"] - fixed * unit) / closed(27)
+    ratio = (values[f"{prefix}_ohm_31_drive_low"] - fixed * unit) / closed(27)
     threshold = (1.8 - 1.62 * ratio) / (1 - ratio)
     return {
         "fixed_units": fixed,
@@ -326,7 +332,7 @@ def array(simulator):
         "switch_ohm": switches,
         "switch_threshold": threshold,
         "switch_drift": switch_drift,
-    }, values
+    }
 
 
 def array_units():
@@ -523,3 +529,264 @@ def decade_power(frequency, density):
         edge = 10.0 ** math.floor(math.log10(math.sqrt(low * high)))
         decades[edge] = decades.get(edge, 0.0) + power
     return decades
+
+
+# PTAT output
+FIT_TEMPS = (0, 27, 110)
+PTAT_LAW_CODES = (0, 16, 31)
+PTAT_SUPPLIES = (1.62, 1.98)
+
+# PTAT trim pins, like the constant-gm ones, on their own code
+PTAT_PINS = "\n".join(
+    f"ept{bit} pt{bit}d 0 DRIVE 0 {{floor(ptrim/{2 ** bit})-2*floor(ptrim/{2 ** (bit + 1)})}}\n"
+    f"rpt{bit} pt{bit}d pt{bit} 1k" for bit in range(bias_model.BITS))
+
+PTAT_ARRAY = """
+* PTAT array alone
+* The array carries the ideal dVeb on a copy of Q2. A current-controlled
+* source feeds the copy with the array's own current and a follower holds the
+* array's lower end at the copy's emitter, so the switches sit at the emitter
+* level of the running core.
+.param ptrim=0 drive=1.8
+vdrive drive 0 {drive}
+PTAT_PINS
+xarray top meter pt0 pt1 pt2 pt3 pt4 0 ptrim_array
+vrp meter bot 0
+brp top bot v = SLOPE*(temper+KELVIN)
+ebot bot 0 emitter 0 1
+fq2 0 emitter vrp 1
+EMITTERS
+
+.control
+foreach ptrim CODES
+  alterparam ptrim = $ptrim
+  reset
+  op
+  let ohm = (v(top)-v(bot))/i(vrp)
+  echo ptat_array_ohm_$ptrim = $&ohm
+end
+POINTS
+alterparam ptrim = 31
+reset
+alter vdrive dc=1.62
+op
+let ohm = (v(top)-v(bot))/i(vrp)
+echo ptat_array_ohm_31_drive_low = $&ohm
+alter vdrive dc=1.98
+op
+let ohm = (v(top)-v(bot))/i(vrp)
+echo ptat_array_ohm_31_drive_high = $&ohm
+.endc
+.end
+"""
+
+PTAT_ARRAY_POINT = """
+option temp={temp}
+op
+let ohm = (v(top)-v(bot))/i(vrp)
+echo ptat_array_ohm_{code}_temp_{temp} = $&ohm
+"""
+
+PTAT = """
+* PTAT core with distp, a sink and the constant-gm core
+.param code=CORE_CODE ptrim=16
+TRIM_PINS
+PTAT_PINS
+PART
+xptat vdd 0 pgp pt0 pt1 pt2 pt3 pt4 ptat_core
+xdistp vdd 0 pgp pg vbnp vbcp distp
+xsinkp vdd 0 vbnp vbcp en en_b outp pad sink
+vmp outp clientp 0
+xclp clientp vdd client
+
+* distp's two shares alone, each drain held at the reference's level
+* Both cascode pins sit at vss, so the reference diode carries nothing and
+* each follower takes the pfet copies' current alone.
+xcopy vdd 0 pgp vdd copyn 0 distp
+ecopy copyn 0 vbnp 0 1
+xshare vdd 0 vdd pg sharen 0 distp
+eshare sharen 0 vbnp 0 1
+.nodeset v(pgp)={vdd-0.75} v(xptat.xgen.ea)=0.68 v(xptat.xgen.eb)=0.68 v(xptat.xgen.nd)=0.7
+
+.control
+POINTS
+.endc
+.end
+"""
+
+PTAT_POINT = """
+op
+let value = v(xptat.xgen.eb) - v(xptat.xgen.e2)
+echo ptat_rp_v_{label} = $&value
+let value = v(xptat.xgen.ea) - v(xptat.xgen.eb)
+echo ptat_ota_v_{label} = $&value
+let value = -i(vmp)
+echo ptat_out_a_{label} = $&value
+let value = i(ecopy)
+echo ptat_copy_a_{label} = $&value
+let value = i(eshare)
+echo ptat_share_a_{label} = $&value
+let value = i(vrgnd)
+echo ptat_core_a_{label} = $&value
+let value = v(xcore.na) - v(xcore.nb)
+echo ptat_core_offset_{label} = $&value
+"""
+PTAT_KINDS = ("rp_v", "ota_v", "out_a", "copy_a", "share_a", "core_a", "core_offset")
+
+
+def ptrim_units():
+    """Fixed and segment unit counts, from the PTAT array's own generator."""
+    with contextlib.redirect_stdout(io.StringIO()):
+        text = ptrim_array.netlist()
+    fixed, segments = count_units(text, 1)
+    if fixed != ptrim_array.FIXED_UNITS:
+        raise ValueError(f"the generator writes {fixed} fixed units, not its FIXED_UNITS of {ptrim_array.FIXED_UNITS}")
+    return fixed, segments
+
+
+def emitter_units(text):
+    """Q1's and Q2's unit counts and the pnp's name, from ptat_gen in a netlist."""
+    match = re.search(r"^\.subckt\s+ptat_gen\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError("the netlist holds no ptat_gen")
+    emitters = {}
+    models = set()
+    for line in match[1].splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        names = [word for word in words[1:] if "=" not in word]
+        if "pnp" not in names[-1].lower():
+            continue
+        if len(names) != 4:
+            raise ValueError(f"ptat_gen: a pnp without three pins: {line.strip()!r}")
+        units = 1
+        for word in words[1:]:
+            key, _, value = word.partition("=")
+            if key.lower() in ("m", "mult"):
+                units = int(value)
+        emitters[names[2]] = emitters.get(names[2], 0) + units
+        models.add(names[3])
+    if len(emitters) != 2 or len(models) != 1:
+        raise ValueError(f"ptat_gen: no pair of emitters of one pnp, got {emitters} of {sorted(models)}")
+    single, multiple = sorted(emitters.values())
+    if multiple % single:
+        raise ValueError(f"ptat_gen: emitters of {single} and {multiple} units give no whole ratio")
+    return single, multiple, models.pop()
+
+
+def ptat_array(simulator, units, ratio, model):
+    """Unit and switch resistances of the PTAT array, on a copy of Q2 of the given units."""
+    fixed, segments = ptrim_units()
+    slope = bias_model.BOLTZMANN / bias_model.CHARGE * math.log(ratio)
+    copies = "\n".join(f"xq2_{index + 1} 0 0 emitter {model}" for index in range(units))
+    points = "".join(f"alterparam ptrim = {code}\nreset\n" + "".join(
+        PTAT_ARRAY_POINT.format(code=code, temp=temp) for temp in (0, 27, 55, 110)) for code in (0, 31))
+    body = (PTAT_ARRAY.replace("PTAT_PINS", PTAT_PINS.replace("DRIVE", "drive")).replace("SLOPE", f"{slope:.9e}")
+            .replace("KELVIN", f"{bias_model.KELVIN}").replace("EMITTERS", copies)
+            .replace("CODES", " ".join(str(code) for code in bias_model.CODES)).replace("POINTS", points))
+    text = simulator.run("ptat_array", simulator.deck("PTAT trim array", body, 27, 1.8))
+    names = [f"ptat_array_ohm_{code}" for code in bias_model.CODES]
+    names += [f"ptat_array_ohm_{code}_temp_{temp}" for code in (0, 31) for temp in (0, 27, 55, 110)]
+    names += ["ptat_array_ohm_31_drive_low", "ptat_array_ohm_31_drive_high"]
+    values = read_figures(text, names)
+    if not all(values[name] > 0 for name in names):
+        raise SimulationError("ptat_array: a resistance that is not positive")
+    return array_fit(values, fixed, segments, "ptat_array"), values
+
+
+def ptat_core(simulator, array_values, ratio, core_parameters, core_code):
+    """PTAT offset, distp's copies and share, and its ratio into a sink, from the running cores."""
+    # code 16 runs last, so that the supply points follow it
+    points = ""
+    for code in sorted(PTAT_LAW_CODES, key=lambda code: code == 16):
+        points += f"alterparam ptrim = {code}\nreset\n"
+        for temp in FIT_TEMPS:
+            points += f"option temp={temp}\n" + PTAT_POINT.format(label=f"{code}_{temp}")
+    points += "option temp=27\n"
+    for index, vdd in enumerate(PTAT_SUPPLIES):
+        points += f"alter vsup dc={vdd}\n" + PTAT_POINT.format(label=f"16_v{index}")
+    body = (PTAT.replace("PTAT_PINS", PTAT_PINS.replace("DRIVE", "vdd")).replace("CORE_CODE", str(core_code))
+            .replace("POINTS", points))
+    text = simulator.run("ptat", simulator.deck("PTAT core", body, 27, 1.8))
+    values = read_figures(text, [f"ptat_{kind}_{label}" for label in ptat_labels() for kind in PTAT_KINDS])
+    return ptat_fit(values, array_values, ratio, core_parameters, core_code), values
+
+
+def ptat_labels():
+    """Each reading of the PTAT deck by its code and temperature, and code 16 at each supply, with its temperature."""
+    labels = {f"{code}_{temp}": temp for code in PTAT_LAW_CODES for temp in FIT_TEMPS}
+    labels.update({f"16_v{index}": 27 for index in range(len(PTAT_SUPPLIES))})
+    return labels
+
+
+def ptat_fit(values, array_values, ratio, core_parameters, core_code):
+    """The PTAT law's parameters from the readings of the running cores."""
+    def ideal(temp):
+        return bias_model.thermal_voltage(temp) * math.log(ratio)
+
+    # a reading far from dVeb across Rp, or with the inputs apart, comes from a core that is not running
+    for label, temp in ptat_labels().items():
+        currents = [values[f"ptat_{kind}_{label}"] for kind in ("out_a", "copy_a", "share_a", "core_a")]
+        if (min(currents) <= 0 or abs(values[f"ptat_ota_v_{label}"]) > 5e-3
+                or abs(values[f"ptat_core_offset_{label}"]) > 5e-3
+                or not 0.8 < values[f"ptat_rp_v_{label}"] / ideal(temp) < 1.2):
+            raise SimulationError(f"ptat: not in the running state at {label}")
+    array = types.SimpleNamespace(**array_values)
+
+    # offset from what Rp carries beyond the ideal dVeb, at code 16
+    offsets = [values[f"ptat_rp_v_16_{temp}"] - ideal(temp) for temp in FIT_TEMPS]
+
+    # distp's copies of the branch and its share of the constant-gm branch
+    branch = [values[f"ptat_rp_v_16_{temp}"] / bias_model.array_ohm(array, 16, temp) for temp in FIT_TEMPS]
+    gains = [values[f"ptat_copy_a_16_{temp}"] / current for temp, current in zip(FIT_TEMPS, branch)]
+    shares = [values[f"ptat_share_a_16_{temp}"] / values[f"ptat_core_a_16_{temp}"] for temp in FIT_TEMPS]
+
+    # sink against the reference, a power of the reference at each temperature
+    def reference(label):
+        return 1e6 * (values[f"ptat_copy_a_{label}"] + values[f"ptat_share_a_{label}"])
+
+    def sink_ratio(label):
+        return 1e6 * values[f"ptat_out_a_{label}"] / reference(label)
+    reference_ua = reference("16_27")
+    exponents = [math.log(sink_ratio(f"31_{temp}") / sink_ratio(f"0_{temp}"))
+                 / math.log(reference(f"31_{temp}") / reference(f"0_{temp}")) for temp in FIT_TEMPS]
+    levels = [sink_ratio(f"16_{temp}") * (reference(f"16_{temp}") / reference_ua) ** -exponent
+              for temp, exponent in zip(FIT_TEMPS, exponents)]
+    fitted = {
+        "emitter_ratio": ratio,
+        **array_values,
+        "offset_v": offsets[1],
+        "offset_drift": additive(*offsets),
+        "copy_gain": gains[1],
+        "copy_drift": quadratic(*gains),
+        "share": shares[1],
+        "share_drift": quadratic(*shares),
+        "reference_ua": reference_ua,
+        "ratio": levels[1],
+        "ratio_drift": quadratic(*levels),
+        "ratio_exponent": exponents[1],
+        "ratio_exponent_drift": additive(*exponents),
+        "supply_per_v": 0.0,
+    }
+
+    # supply term beyond the switches and the constant-gm share
+    flat = bias_model.PtatParameters.from_dict({"corner": "fit", **fitted})
+
+    def rest(index):
+        model_ua = bias_model.ptat_output_ua(flat, core_parameters, 16, core_code, 27, PTAT_SUPPLIES[index])
+        return 1e6 * values[f"ptat_out_a_16_v{index}"] / model_ua
+
+    # rest(v) = c (1 + s (v - 1.8)) at both supplies, solved for s
+    low, high = (vdd - bias_model.TRIM_VDD for vdd in PTAT_SUPPLIES)
+    quotient = rest(1) / rest(0)
+    fitted["supply_per_v"] = (quotient - 1) / (high - quotient * low)
+    return fitted
+
+
+def extract_ptat(simulator, corner, core_parameters, core_code):
+    """Every PTAT parameter of one process corner, with the constant-gm array at core_code."""
+    single, multiple, model = emitter_units(pathlib.Path(simulator.netlist).read_text())
+    array_values, _ = ptat_array(simulator, multiple, multiple // single, model)
+    law, values = ptat_core(simulator, array_values, multiple // single, core_parameters, core_code)
+    return bias_model.PtatParameters.from_dict({"corner": corner, **law}), values

@@ -505,12 +505,354 @@ def test_signed_worst_known_answer():
 
 
 def test_whole_deck_known_answer():
-    print("bench: code 18 drives trim1 and trim4 high, and each point sets its temperature and supply")
+    print("bench: code 18 drives trim1 and trim4 high, PTAT code 22 ptrim1, 2 and 4, and each point sets its temperature and supply")
     from benches import model_bench
-    lines = model_bench.whole_deck(18, [(27, 1.8), (50, 1.7)]).splitlines()
+    lines = model_bench.whole_deck(18, 22, [(27, 1.8), (50, 1.7)]).splitlines()
     drivers = [line for line in lines if line.startswith("etr")]
     assert drivers == [f"etr{bit} tr{bit}d 0 vsupf 0 {level}" for bit, level in enumerate((0, 1, 0, 0, 1))]
+    drivers = [line for line in lines if line.startswith("eptr")]
+    assert drivers == [f"eptr{bit} ptr{bit}d 0 vsupf 0 {level}" for bit, level in enumerate((0, 1, 1, 0, 1))]
+    assert "echo point_1_ptat1_a = $&value" in lines
     assert [line for line in lines if line.startswith(("option temp", "alter vsup"))] == [
         "option temp=27", "alter vsup dc=1.8", "option temp=50", "alter vsup dc=1.7"]
-    assert len([line for line in lines if line.startswith("vm")]) == 8
+    assert len([line for line in lines if line.startswith("vm") and not line.startswith("vmp")]) == 8
+    assert len([line for line in lines if line.startswith("vmp")]) == 2
     assert "echo point_1_out7_a = $&value" in lines
+
+
+# PTAT law with round numbers: 1 kOhm units, no switch resistance, no drift
+PTAT_VALUES = {
+    "corner": "fixed",
+    "emitter_ratio": 8,
+    "fixed_units": 25,
+    "segment_units": [1, 2, 4, 8, 16],
+    "unit_ohm": 1000.0,
+    "unit_drift": [0.0, 0.0],
+    "switch_ohm": [0.0, 0.0, 0.0, 0.0, 0.0],
+    "switch_threshold": 1.3,
+    "switch_drift": [0.0, 0.0],
+    "offset_v": 0.0,
+    "offset_drift": [0.0, 0.0],
+    "copy_gain": 4.0,
+    "copy_drift": [0.0, 0.0],
+    "share": 0.42,
+    "share_drift": [0.0, 0.0],
+    "reference_ua": 10.0,
+    "ratio": 0.9,
+    "ratio_drift": [0.0, 0.0],
+    "ratio_exponent": 0.0,
+    "ratio_exponent_drift": [0.0, 0.0],
+    "supply_per_v": 0.0,
+}
+
+
+def ptat_parameters(**changes):
+    return bias_model.PtatParameters.from_dict({**PTAT_VALUES, **changes})
+
+
+def test_ptat_law_known_answer_at_80_c():
+    print("PTAT: (kT/q) ln 8 over 40 kOhm at 80 C, four copies and 0.42 of the constant-gm branch, 0.9 into the sink")
+    alone = ptat_parameters(share=0.0)
+
+    # kT/q at 353.15 K is 30.4325 mV, times ln 8 gives 63.2818 mV
+    assert bias_model.delta_veb(alone, 80) == pytest.approx(0.0632818, abs=1e-7)
+    assert bias_model.array_ohm(alone, 16, 80) == pytest.approx(40000)
+    assert bias_model.ptat_branch_ua(alone, 16, 80) == pytest.approx(1.582045, abs=1e-6)
+    assert bias_model.ptat_output_ua(alone, parameters(), 16, 15, 80) == pytest.approx(0.9 * 4 * 1.582045, abs=1e-5)
+
+    # the constant-gm branch at code 15 and 80 C: 9300 Ohm of units grow by e^0.053, 30 Ohm of switches stay
+    shared = ptat_parameters()
+    core = 10 * (9300 / (9300 * math.exp(0.053) + 30)) ** 2 * math.exp(0.005 * 53)
+    assert core == pytest.approx(11.65198, abs=1e-5)
+    assert bias_model.ptat_output_ua(shared, parameters(), 16, 15, 80) == pytest.approx(0.9 * (4 * 1.582045 + 0.42 * core), abs=1e-5)
+    assert bias_model.ptat_output_ua(shared, parameters(), 16, 15, 80) == pytest.approx(10.0998, abs=1e-4)
+
+
+def test_ptat_branch_is_proportional_to_absolute_temperature():
+    print("PTAT: the branch at 110 C against 0 C is 383.15/273.15 with no drift and no offset")
+    flat = ptat_parameters()
+    assert bias_model.ptat_branch_ua(flat, 9, 110) / bias_model.ptat_branch_ua(flat, 9, 0) == pytest.approx(383.15 / 273.15)
+
+
+def test_ptat_offset_adds_to_delta_veb():
+    print("PTAT: an offset of 0.5 mV at 27 C and 0.01 mV a degree adds to dVeb")
+    offset = ptat_parameters(offset_v=5e-4, offset_drift=[1e-5, 0.0])
+    ideal = bias_model.thermal_voltage(27) * math.log(8)
+    assert ideal == pytest.approx(0.0537846, abs=1e-7)
+    assert bias_model.ptat_branch_ua(offset, 16) == pytest.approx(1e6 * (ideal + 5e-4) / 40000)
+    hot = bias_model.thermal_voltage(80) * math.log(8)
+    assert bias_model.ptat_branch_ua(offset, 16, 80) == pytest.approx(1e6 * hot * (1 + (5e-4 + 53e-5) / hot) / 40000)
+
+
+def test_ptat_switches_and_supply():
+    print("PTAT: a closed switch of 100 Ohm at a threshold of 1.3 V has 0.5/0.32 of it at 1.62 V")
+    switched = ptat_parameters(switch_ohm=[0.0, 0.0, 0.0, 0.0, 100.0], supply_per_v=0.01, share=0.0)
+    assert bias_model.array_ohm(switched, 16) == pytest.approx(40100)
+    assert bias_model.array_ohm(switched, 16, vdd=1.62) == pytest.approx(40000 + 100 * 0.5 / 0.32)
+    low = bias_model.ptat_output_ua(switched, parameters(), 16, 15, 27, 1.62)
+    assert low == pytest.approx(0.9 * 4 * 1e6 * 0.0537846 / (40000 + 156.25) * (1 - 0.0018), rel=1e-6)
+
+
+def test_ptat_ratio_follows_the_reference():
+    print("PTAT: a sink ratio of 0.9 at 10 uA, as the reference to the power -0.06, reads 0.9 2^-0.06 at 20 uA")
+    bent = ptat_parameters(ratio_exponent=-0.06)
+    assert bias_model.ptat_ratio(bent, 20.0) == pytest.approx(0.9 * 2 ** -0.06)
+    assert bias_model.ptat_ratio(bent, 5.0) == pytest.approx(0.9 * 2 ** 0.06)
+    hot = ptat_parameters(ratio_exponent=-0.06, ratio_exponent_drift=[1e-4, 0.0], ratio_drift=[-2e-4, 0.0])
+    assert bias_model.ptat_ratio(hot, 20.0, 110) == pytest.approx(0.9 * math.exp(-0.0166) * 2 ** (-0.06 + 0.0083))
+
+
+def test_ptat_code_known_answer():
+    print("PTAT code: 32, 31 and 30 kOhm at codes 24, 25 and 26 give 9.8065, 10.0017 and 10.2099 uA")
+    fixed = ptat_parameters()
+
+    # the constant-gm output at code 15 and 27 C is 9.9358 uA with a ratio of 1
+    core = bias_model.core_ua(parameters(), 15)
+    assert core == pytest.approx(9.9358, abs=1e-4)
+    currents = {code: bias_model.ptat_output_ua(fixed, parameters(), code, 15) for code in (24, 25, 26)}
+    assert currents[25] == pytest.approx(0.9 * (4 * 53.7846 / 31 + 0.42 * core), abs=1e-4)
+    assert currents[26] == pytest.approx(0.9 * (4 * 53.7846 / 30 + 0.42 * core), abs=1e-4)
+    assert currents[24] == pytest.approx(9.8065, abs=1e-4)
+    assert currents[25] == pytest.approx(10.0017, abs=1e-4)
+    assert currents[26] == pytest.approx(10.2099, abs=1e-4)
+    assert bias_model.ptat_tester_code(fixed, parameters(), 15) == 25
+    assert bias_model.ptat_tester_code(fixed, parameters(), 15, target=10.15) == 26
+
+
+def test_ptat_code_follows_the_constant_gm_code():
+    print("PTAT code: a higher constant-gm code adds more share, so the PTAT code falls")
+    fixed = ptat_parameters()
+    assert bias_model.ptat_tester_code(fixed, parameters(), 31) < bias_model.ptat_tester_code(fixed, parameters(), 0)
+
+
+def test_ptat_parameters_round_trip(tmp_path):
+    print("PTAT parameters: saved and loaded unchanged")
+    path = tmp_path / "ptat_parameters.json"
+    bias_model.save(ptat_parameters(), path)
+    assert bias_model.load(path, bias_model.PtatParameters) == ptat_parameters()
+    with pytest.raises(ValueError, match="lack"):
+        bias_model.load(path)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("emitter_ratio", 1, "2 or more"),
+    ("emitter_ratio", 8.0, "whole number"),
+    ("offset_v", 0.02, "too large"),
+    ("offset_v", "0.5 mV", "not a number"),
+    ("copy_gain", 0.0, "positive"),
+    ("share", -0.1, "negative"),
+    ("ratio_exponent", 1.5, "outside"),
+    ("ratio_drift", [0.0], "two coefficients"),
+    ("switch_threshold", 1.55, "switches off"),
+    ("switch_ohm", [0.0, 0.0], "5 values"),
+])
+def test_garbled_ptat_parameter_fails(name, value, message):
+    print(f"PTAT parameters: {name} = {value!r} is refused")
+    with pytest.raises(ValueError, match=message):
+        ptat_parameters(**{name: value})
+
+
+def test_missing_ptat_parameter_fails():
+    values = dict(PTAT_VALUES)
+    del values["share"]
+    with pytest.raises(ValueError, match="share"):
+        bias_model.PtatParameters.from_dict(values)
+
+
+def test_core_switch_threshold_keeps_its_bound():
+    print("parameters: the constant-gm array still refuses a threshold of 1.35 V")
+    with pytest.raises(ValueError, match="switches off"):
+        parameters(switch_threshold=1.35)
+
+
+# A known PTAT law in the model's own form, simulated at the fit points only
+PTAT_LAW = {
+    "unit": 917.0, "unit_drift": (4.8e-4, 1.2e-6),
+    "switches": (6.4, 13.0, 26.2, 44.2, 68.5), "threshold": 1.28, "switch_drift": (-7.5e-4, -1.3e-5),
+    "offset": (5.3e-4, 3.1e-6, 6.6e-9), "gain": (4.0015, -1.4e-5, 2.4e-7), "share": (0.42125, -1.2e-5, 7e-8),
+    "ratio": (0.908, -1.9e-4, 2e-8), "exponent": (-0.06, 1e-4, 1.2e-7), "supply_per_v": 0.005,
+}
+CORE_CODE = 18
+PTAT_CASE = Path(__file__).resolve().parent / "cases" / "ptat_gen_pair.spice"
+
+
+def polynomial(terms, temp):
+    delta = temp - 27
+    return terms[0] + terms[1] * delta + terms[2] * delta ** 2
+
+
+def grown(terms, temp):
+    delta = temp - 27
+    return terms[0] * math.exp(terms[1] * delta + terms[2] * delta ** 2)
+
+
+def law_ptat_array(code, temp, vdd):
+    fixed, segments = blocks.ptrim_units()
+    bits = bias_model.bits_of(code)
+    delta = temp - 27
+    unit = PTAT_LAW["unit"] * math.exp(PTAT_LAW["unit_drift"][0] * delta + PTAT_LAW["unit_drift"][1] * delta ** 2)
+    drive = (1.8 - PTAT_LAW["threshold"]) / (vdd - PTAT_LAW["threshold"])
+    switch = drive * math.exp(PTAT_LAW["switch_drift"][0] * delta + PTAT_LAW["switch_drift"][1] * delta ** 2)
+    units = fixed + sum(count for count, closed in zip(segments, bits) if not closed)
+    return units * unit + switch * sum(ohm for ohm, closed in zip(PTAT_LAW["switches"], bits) if closed)
+
+
+def law_rp_v(temp):
+    return bias_model.BOLTZMANN * (temp + 273.15) / bias_model.CHARGE * math.log(8) + polynomial(PTAT_LAW["offset"], temp)
+
+
+def law_copies(code, temp, vdd):
+    return grown(PTAT_LAW["gain"], temp) * law_rp_v(temp) / law_ptat_array(code, temp, vdd)
+
+
+def law_share(temp, vdd):
+    return grown(PTAT_LAW["share"], temp) * law_core(CORE_CODE, temp, vdd)
+
+
+def law_ptat_output(code, temp, vdd):
+    reference = law_copies(code, temp, vdd) + law_share(temp, vdd)
+    start = law_copies(16, 27, 1.8) + law_share(27, 1.8)
+    ratio = grown(PTAT_LAW["ratio"], temp) * (reference / start) ** polynomial(PTAT_LAW["exponent"], temp)
+    return reference * ratio * (1 + PTAT_LAW["supply_per_v"] * (vdd - 1.8))
+
+
+def ptat_lines(name):
+    """What the PTAT array and core decks print, from the known law."""
+    lines = []
+    if name == "ptat_array":
+        lines += [f"ptat_array_ohm_{code} = {law_ptat_array(code, 27, 1.8)!r}" for code in bias_model.CODES]
+        lines += [f"ptat_array_ohm_{code}_temp_{temp} = {law_ptat_array(code, temp, 1.8)!r}"
+                  for code in (0, 31) for temp in (0, 27, 55, 110)]
+        lines += [f"ptat_array_ohm_31_drive_low = {law_ptat_array(31, 27, 1.62)!r}",
+                  f"ptat_array_ohm_31_drive_high = {law_ptat_array(31, 27, 1.98)!r}"]
+    elif name == "ptat":
+        points = [(f"{code}_{temp}", code, temp, 1.8) for code in (0, 16, 31) for temp in (0, 27, 110)]
+        points += [("16_v0", 16, 27, 1.62), ("16_v1", 16, 27, 1.98)]
+        for label, code, temp, vdd in points:
+            lines += [f"ptat_rp_v_{label} = {law_rp_v(temp)!r}", f"ptat_ota_v_{label} = 1e-4",
+                      f"ptat_out_a_{label} = {law_ptat_output(code, temp, vdd)!r}",
+                      f"ptat_copy_a_{label} = {law_copies(code, temp, vdd)!r}",
+                      f"ptat_share_a_{label} = {law_share(temp, vdd)!r}",
+                      f"ptat_core_a_{label} = {law_core(CORE_CODE, temp, vdd)!r}", f"ptat_core_offset_{label} = 0.0"]
+    else:
+        raise AssertionError(f"no law for deck {name}")
+    return lines
+
+
+class PtatLawSimulator:
+    """Prints what the PTAT decks print, from the known law, with one line changed if asked."""
+
+    netlist = PTAT_CASE
+
+    def __init__(self, changes=None):
+        self.changes = changes or {}
+
+    def deck(self, title, body, temp, vdd, drive="vdd", seed=None):
+        return title
+
+    def run(self, name, text):
+        lines = []
+        for line in ptat_lines(name):
+            key = line.split(" = ")[0]
+            if key in self.changes:
+                if self.changes[key] is None:
+                    continue
+                line = f"{key} = {self.changes[key]}"
+            lines.append(line)
+        return "\n".join(lines) + "\n"
+
+
+def ptat_law_parameters(changes=None):
+    fitted, _ = blocks.extract_ptat(PtatLawSimulator(changes), "law", law_parameters(), CORE_CODE)
+    return fitted
+
+
+def test_ptat_fit_recovers_the_law_at_the_fit_points():
+    print("PTAT fit: the law's own output at 0, 27 and 110 C and 1.8 V, codes 0, 16 and 31")
+    fitted, core = ptat_law_parameters(), law_parameters()
+    assert fitted.emitter_ratio == 8
+    for temp in (0, 27, 110):
+        for code in (0, 16, 31):
+            model_ua = bias_model.ptat_output_ua(fitted, core, code, CORE_CODE, temp, 1.8)
+            assert 1e-6 * model_ua == pytest.approx(law_ptat_output(code, temp, 1.8), rel=1e-9)
+
+
+@pytest.mark.parametrize("temp", [50, 80])
+def test_ptat_model_between_fit_temperatures(temp):
+    print(f"PTAT fit: the model at {temp} C, which no block ran at, against the law's own value")
+    fitted, core = ptat_law_parameters(), law_parameters()
+    for code in (0, 9, 22, 31):
+        model_ua = bias_model.ptat_output_ua(fitted, core, code, CORE_CODE, temp, 1.8)
+        assert 1e-6 * model_ua == pytest.approx(law_ptat_output(code, temp, 1.8), rel=1e-9)
+
+    # the PTAT output is far from a straight line through 27 and 110 C
+    line = law_ptat_output(22, 27, 1.8) + (law_ptat_output(22, 110, 1.8) - law_ptat_output(22, 27, 1.8)) * (temp - 27) / 83
+    assert abs(line / law_ptat_output(22, temp, 1.8) - 1) > 1e-4
+
+
+@pytest.mark.parametrize("vdd", [1.7, 1.9])
+def test_ptat_model_between_fit_supplies(vdd):
+    print(f"PTAT fit: the model at {vdd} V against the law")
+    fitted, core = ptat_law_parameters(), law_parameters()
+    for temp in (27, 80):
+        for code in (0, 22, 31):
+            model_ua = bias_model.ptat_output_ua(fitted, core, code, CORE_CODE, temp, vdd)
+            assert 1e-6 * model_ua == pytest.approx(law_ptat_output(code, temp, vdd), rel=1e-9)
+
+
+def test_ptat_fit_reads_the_law_terms():
+    print("PTAT fit: offset, copy gain, share and sink ratio at 27 C come out as put in")
+    fitted = ptat_law_parameters()
+    assert fitted.offset_v == pytest.approx(5.3e-4)
+    assert fitted.copy_gain == pytest.approx(4.0015)
+    assert fitted.share == pytest.approx(0.42125)
+    assert fitted.ratio == pytest.approx(0.908)
+    assert fitted.ratio_exponent == pytest.approx(-0.06)
+    assert fitted.supply_per_v == pytest.approx(0.005)
+    assert fitted.switch_threshold == pytest.approx(1.28)
+    assert (fitted.fixed_units, fitted.segment_units) == blocks.ptrim_units()
+
+
+@pytest.mark.parametrize("changes, error, message", [
+    ({"ptat_copy_a_31_110": None}, ValueError, "ptat_copy_a_31_110"),
+    ({"ptat_rp_v_16_0": None}, ValueError, "ptat_rp_v_16_0"),
+    ({"ptat_array_ohm_16": None}, ValueError, "ptat_array_ohm_16"),
+    ({"ptat_out_a_16_v1": "9.19E-06uA"}, ValueError, "not a number"),
+    ({"ptat_share_a_0_27": "nan"}, ValueError, "finite"),
+    ({"ptat_ota_v_31_0": "0.012"}, blocks.SimulationError, "running state at 31_0"),
+    ({"ptat_out_a_0_110": "-1e-9"}, blocks.SimulationError, "running state at 0_110"),
+    ({"ptat_rp_v_16_27": "0.003"}, blocks.SimulationError, "running state at 16_27"),
+    ({"ptat_array_ohm_31_temp_55": "-5"}, blocks.SimulationError, "not positive"),
+])
+def test_ptat_block_output_missing_or_garbled_fails(changes, error, message):
+    print(f"PTAT fit: a deck that prints {changes} is refused")
+    with pytest.raises(error, match=message):
+        ptat_law_parameters(changes)
+
+
+def test_ptrim_units_known_answer():
+    print("PTAT array units: the generator's FIXED_UNITS and binary segments")
+    from cells import ptrim_array
+    assert blocks.ptrim_units() == (ptrim_array.FIXED_UNITS, (1, 2, 4, 8, 16))
+
+
+def test_emitter_units_known_answer():
+    print("emitters: one unit against two groups of four, and the cell's own pair")
+    assert blocks.emitter_units(PTAT_CASE.read_text()) == (1, 8, "nokit_pnp")
+    cell = (Path(__file__).resolve().parents[1] / "cells" / "ptat_gen.sp").read_text()
+    single, multiple, _ = blocks.emitter_units(cell)
+    assert (single, multiple) == (1, 8)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(".subckt ptat_gen", ".subckt other_gen"), "no ptat_gen"),
+    (lambda text: text.replace("xq2b vss vss e2", "xq2b vss vss e3"), "no pair"),
+    (lambda text: text.replace("e2 nokit_pnp m=4\nxq2b", "e2 nokit_pnp m=2\nxq2b").replace("xq1 vss vss ea nokit_pnp",
+                                                                                          "xq1 vss vss ea nokit_pnp m=4"),
+     "no whole ratio"),
+    (lambda text: text.replace("xq1 vss vss ea nokit_pnp", "xq1 vss ea nokit_pnp"), "three pins"),
+])
+def test_emitter_units_refuse_a_garbled_pair(edit, message):
+    print(f"emitters: a netlist with {message} is refused")
+    with pytest.raises(ValueError, match=message):
+        blocks.emitter_units(edit(PTAT_CASE.read_text()))
