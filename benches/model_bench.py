@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from benches.ngspice_part import OUTPUTS, PAD_V, TRIM_SUPPLY_V, NgspicePart, SimulationError as PartError, top_subcircuit
+from benches.ngspice_part import (OUTPUTS, PAD_V, PTAT_OUTPUTS, TRIM_SUPPLY_V, NgspicePart, SimulationError as PartError,
+                                  top_subcircuit)
 from model import bias_model, blocks
 from tester.trim import SETTLE_S, TrimError, trim_part
 
@@ -13,7 +14,6 @@ SUPPLIES = (1.7, 1.9)
 
 # Largest gap between an operating point and the powered part at the corner
 AGREEMENT_PCT = 0.1
-PTAT_OUTPUTS = 2
 
 # whole circuit at one code in normal mode, at several temperatures and supplies
 # Each point is an operating point guided to the running state, about half a
@@ -28,10 +28,11 @@ rtest test 0 1k
 rsel0 sel0 0 1k
 rsel1 sel1 0 1k
 rsel2 sel2 0 1k
+rsel3 sel3 0 1k
 vpad padf 0 PAD_LEVEL
 rpad padf pad 100
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test sel0 sel1 sel2
-+ OUTPUT_PINS pad ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptat0 ptat1 bias_top
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 test sel0 sel1 sel2 sel3
++ OUTPUT_PINS ptat0 ptat1 pad bias_top
 OUTPUT_METERS
 .nodeset v(xdut.pg)={vdd-0.85} v(xdut.xcore.na)=0.82 v(xdut.xcore.nb)=0.82 v(xdut.ns)=0.12
 .nodeset v(xdut.pgp)={vdd-0.75} v(xdut.xptat.xgen.ea)=0.68 v(xdut.xptat.xgen.eb)=0.68 v(xdut.xptat.xgen.nd)=0.7
@@ -54,30 +55,9 @@ echo point_{index}_ptat_offset = $&offset
 {outputs}
 """
 
-# PTAT outputs on the whole circuit
-# The PTAT core, distp and two sinks hang on the core's pg inside bias_top,
-# with the PTAT trim pins straight on the array and both client gates on.
-PTAT_TOP = """
-xptat vdd vss pgp ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptat_core
-xdistp vdd vss pgp pg vbnp vbcp distp
-xsinkp0 vdd vss vbnp vbcp vss vdd ptat0 pad sink
-xsinkp1 vdd vss vbnp vbcp vss vdd ptat1 pad sink
-"""
-
 
 def say(text):
     print(f"model: {text}", flush=True)
-
-
-def ptat_top():
-    """bias_top with the PTAT outputs and their trim pins added."""
-    lines = top_subcircuit().splitlines(keepends=True)
-    head = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt bias_top"))
-    end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
-    pins = next(index for index in range(head + 1, len(lines)) if not lines[index].startswith("+"))
-    lines.insert(end, PTAT_TOP)
-    lines.insert(pins, "+ ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptat0 ptat1\n")
-    return "".join(lines)
 
 
 def whole_deck(code, ptat_code, points):
@@ -92,7 +72,7 @@ def whole_deck(code, ptat_code, points):
         outputs = [f"let value = -i(vm{output})\necho point_{index}_out{output}_a = $&value" for output in range(OUTPUTS)]
         outputs += [f"let value = -i(vmp{output})\necho point_{index}_ptat{output}_a = $&value" for output in range(PTAT_OUTPUTS)]
         steps.append(POINT.format(temp=temp, vdd=vdd, index=index, outputs="\n".join(outputs)))
-    return (WHOLE.replace("TOP_CELL", ptat_top()).replace("TRIM_DRIVERS", pins).replace("PTAT_DRIVERS", ptat_pins)
+    return (WHOLE.replace("TOP_CELL", top_subcircuit()).replace("TRIM_DRIVERS", pins).replace("PTAT_DRIVERS", ptat_pins)
             .replace("PAD_LEVEL", f"{PAD_V}").replace("OUTPUT_PINS", " ".join(f"out{index}" for index in range(OUTPUTS)))
             .replace("OUTPUT_METERS", "\n".join(meters)).replace("OPERATING_POINTS", "".join(steps)))
 
