@@ -6,7 +6,7 @@ from pathlib import Path
 from benches.ngspice_part import (OUTPUTS, PAD_V, PTAT_OUTPUTS, TRIM_SUPPLY_V, NgspicePart, SimulationError as PartError,
                                   top_subcircuit)
 from model import bias_model, blocks
-from tester.trim import SETTLE_S, TrimError, trim_part
+from tester.trim import CORE_LAW, PTAT_LAW, SETTLE_S, ArrayRefused, TrimError, trim_sequence
 
 # Points between the fit's temperatures and supplies
 TEMPS = (50.0, 80.0)
@@ -159,40 +159,56 @@ def run(folder, corner, temp, vdd):
     print(f"ptat_model_ua = {bias_model.ptat_output_ua(ptat, parameters, ptat_model_code, model_code):.5f}")
     sys.stdout.flush()
 
-    # trim the whole circuit at 27 C and 1.8 V
+    # trim both arrays of the whole circuit at 27 C and 1.8 V
     trim_header = folder / "header_trim.spice"
     trim_header.write_text(simulator.header_at(bias_model.TRIM_TEMP, TRIM_SUPPLY_V))
-    part = NgspicePart(folder / "tester", name="pad", header=str(trim_header))
-    # A refused part is still compared, at the model's code, because the
+    part = NgspicePart(folder / "tester", name="pad", header=str(trim_header), test=False)
+    # A refused array is still compared, at the model's code, because the
     # model's agreement with the transistors does not need a trimmed part.
+    refused_readings = {}
     try:
-        result = trim_part(part.set_code, part.read_pad_ua, report=say)
-        code, pad_readings, refused = result.code, result.readings, False
-    except TrimError as error:
-        say(f"the tester refused the part: {error}")
-        say(f"comparing at the model's code {model_code} instead")
-        code, pad_readings, refused = model_code, getattr(error, "readings", ()), True
+        results = trim_sequence(part, report=say)
+    except ArrayRefused as error:
+        say(f"the tester refused the {error.array} array: {error.cause}")
+        results = error.trimmed
+        refused_readings[error.array] = getattr(error.cause, "readings", ())
+    refused = CORE_LAW.name not in results
+    if refused:
+        code, pad_readings = model_code, refused_readings.get(CORE_LAW.name, ())
+        say(f"comparing at the model's code {code} instead")
+    else:
+        code, pad_readings = results[CORE_LAW.name].code, results[CORE_LAW.name].readings
     pad_errors = [100 * abs(bias_model.output_ua(parameters, reading.code) / reading.current_ua - 1)
                   for reading in pad_readings]
 
-    # read a fresh part at the compared code at the corner's own temperature and supply
-    say(f"powering up a part at code {code} in normal mode")
-    outputs = NgspicePart(folder / "outputs", supply_v=vdd, test=False, name="outputs")
+    # the PTAT array after the constant-gm array, at the model's code if it was not trimmed
+    ptat_refused = PTAT_LAW.name not in results
+    if ptat_refused:
+        ptat_code = bias_model.ptat_tester_code(ptat, parameters, code)
+        ptat_pad_readings = refused_readings.get(PTAT_LAW.name, ())
+        say(f"comparing the PTAT outputs at the model's code {ptat_code} instead")
+    else:
+        ptat_code, ptat_pad_readings = results[PTAT_LAW.name].code, results[PTAT_LAW.name].readings
+    ptat_pad_errors = [100 * abs(bias_model.ptat_output_ua(ptat, parameters, reading.code, code) / reading.current_ua - 1)
+                       for reading in ptat_pad_readings]
+
+    # read a fresh part at the compared codes at the corner's own temperature and supply
+    say(f"powering up a part at codes {code} and {ptat_code} in normal mode")
+    outputs = NgspicePart(folder / "outputs", supply_v=vdd, test=False, name="outputs", ptat_code=ptat_code)
     outputs.set_code(code)
-    currents = outputs.read_outputs_ua(SETTLE_S)
+    currents, ptat_currents = outputs.read_all_ua(SETTLE_S)
     trimmed = bias_model.output_ua(parameters, code, temp, vdd)
     corner_err = signed_worst(trimmed, currents)
-
-    # PTAT code that the model puts at 10 uA after the constant-gm trim
-    ptat_code = bias_model.ptat_tester_code(ptat, parameters, code)
-    say(f"PTAT array at the model's code {ptat_code}, after the constant-gm array at code {code}")
+    ptat_trimmed = bias_model.ptat_output_ua(ptat, parameters, ptat_code, code, temp, vdd)
+    ptat_corner_err = signed_worst(ptat_trimmed, ptat_currents)
 
     # read the whole circuit between the fit points, and at the corner to check the method
     names = [f"err_{point:g}c_pct" for point in TEMPS] + [f"err_{point:.2f}_pct".replace(".", "v") for point in SUPPLIES]
     points = [(point, vdd) for point in TEMPS] + [(temp, point) for point in SUPPLIES]
     say("operating points of the whole circuit at " + ", ".join(f"{t:g} C and {v:g} V" for t, v in points))
     readings = whole_points(simulator, code, ptat_code, temp, vdd, [(temp, vdd), *points])
-    method_gap = max(100 * abs(point / current - 1) for point, current in zip(readings[0][0], currents))
+    method_gap = max(100 * abs(point / current - 1)
+                     for point, current in zip(readings[0][0] + readings[0][1], currents + ptat_currents))
     if method_gap > AGREEMENT_PCT:
         raise blocks.SimulationError(f"whole: the operating point lies {method_gap:.3f} % from the powered part at the corner")
     comparisons = []
@@ -203,10 +219,8 @@ def run(folder, corner, temp, vdd):
             f"outputs {min(point_currents):.5f} to {max(point_currents):.5f} uA")
         comparisons.append((name, error))
 
-    # compare the PTAT law at the corner and between the fit points
-    ptat_trimmed = bias_model.ptat_output_ua(ptat, parameters, ptat_code, code, temp, vdd)
-    ptat_currents = readings[0][1]
-    ptat_comparisons = [("ptat_err_corner_pct", signed_worst(ptat_trimmed, ptat_currents))]
+    # compare the PTAT law between the fit points
+    ptat_comparisons = [("ptat_err_corner_pct", ptat_corner_err)]
     for name, (point_temp, point_vdd), (_, point_currents) in zip(names, points, readings[1:]):
         model_ua = bias_model.ptat_output_ua(ptat, parameters, ptat_code, code, point_temp, point_vdd)
         say(f"{point_temp:g} C and {point_vdd:g} V: PTAT model {model_ua:.5f} uA, "
@@ -232,7 +246,13 @@ def run(folder, corner, temp, vdd):
         print(f"{name} = {error:.4f}")
     print(f"op_against_part_pct = {method_gap:.4f}")
     print(f"trimmed_err_pct = {max(abs(error) for error in [corner_err, *(error for _, error in comparisons)]):.4f}")
+    print(f"ptat_tester_refused = {int(ptat_refused)}")
+    if not ptat_refused:
+        print(f"ptat_tester_code = {ptat_code}")
     print(f"ptat_compared_code = {ptat_code}")
+    print(f"ptat_pad_readings = {len(ptat_pad_readings)}")
+    if ptat_pad_errors:
+        print(f"ptat_model_pad_err_pct = {max(ptat_pad_errors):.4f}")
     print(f"ptat_model_trimmed_ua = {ptat_trimmed:.5f}")
     for index, current in enumerate(ptat_currents):
         print(f"ptat{index}_ua = {current:.5f}")
