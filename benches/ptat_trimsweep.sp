@@ -78,7 +78,7 @@ echo "core_code = $&core_best"
 
 * Sweep the PTAT code
 let step_min = 100
-let step_max = 0
+let step_max = -100
 let prev = 0
 let code = 0
 while code < 32
