@@ -149,8 +149,8 @@ def spice_deck(work):
             f"xlt{bit} 0 t{bit} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.15 "
             f"ad={0.29 * width:.2f} as={0.29 * width:.2f} pd={2 * width + 0.58:.2f} ps={2 * width + 0.58:.2f}"
         )
-    lines.append("* ptrim switches, 200, 100, 50, 30 and 20 um of nfet_01v8_lvt at l 0.15")
-    for bit, width in enumerate([200, 100, 50, 30, 20]):
+    lines.append("* ptrim switches, 260, 120, 60, 40 and 20 um of nfet_01v8_lvt at l 0.15")
+    for bit, width in enumerate([260, 120, 60, 40, 20]):
         lines.append(
             f"xlpt{bit} 0 pt{bit} 0 0 sky130_fd_pr__nfet_01v8_lvt w={width} l=0.15 "
             f"ad={0.29 * width:.2f} as={0.29 * width:.2f} pd={2 * width + 0.58:.2f} ps={2 * width + 0.58:.2f}"

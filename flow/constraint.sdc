@@ -19,17 +19,17 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [all_inputs]
 # Load the outputs with their gates
 # Each enable drives one sink's transmission gates (about 0.17 pF). Each trim
 # line drives its switch fingers, 36 to 3 of 10/0.15, and each ptrim line
-# its lvt fingers, 200 to 20 um wide.
+# its lvt fingers, 260 to 20 um wide.
 set_load 0.17 [get_ports {en[*] en_b[*]}]
 set_load 0.65 [get_ports {t[0]}]
 set_load 0.33 [get_ports {t[1]}]
 set_load 0.17 [get_ports {t[2]}]
 set_load 0.10 [get_ports {t[3]}]
 set_load 0.06 [get_ports {t[4]}]
-set_load 0.36 [get_ports {pt[0]}]
-set_load 0.18 [get_ports {pt[1]}]
-set_load 0.09 [get_ports {pt[2]}]
-set_load 0.06 [get_ports {pt[3]}]
+set_load 0.47 [get_ports {pt[0]}]
+set_load 0.22 [get_ports {pt[1]}]
+set_load 0.11 [get_ports {pt[2]}]
+set_load 0.07 [get_ports {pt[3]}]
 set_load 0.04 [get_ports {pt[4]}]
 
 # Derate every delay by 5 %
