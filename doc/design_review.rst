@@ -11,7 +11,7 @@ benches, the sign-off command's help and the kit's res_high_po model, Magic
 tech file and KLayout deck. The table keeps every fault that held, with its
 fix and the run that covers it. Rows L1 to L3 are repairs of the first
 landing, X1 was found at the crossings of the ranges, and X2 when the core
-was drawn and extracted. Rows R13 to R17 and R26 to R28 come from a later
+was drawn and extracted. Rows R13 to R17 and R22 to R28 come from a later
 reading of the drawn core against the kit's device models, in which each case
 was simulated on a scratch copy, except R17, which was read from the GDS; the
 repairs of the drawn core answer them. Runs are named by their command, and
@@ -292,6 +292,40 @@ their results are in the design notes.
      - ``make outputs`` (30 fixed-seed dies at the three corners, worst of
        the eight outputs); the mismatch row of ``signoff run
        signoff/bias.toml``.
+   * - R22
+     - In the model set that signoff simulates the res_high_po body rises
+       with temperature (tc1 +5.14e-4, tc2 +1.22e-6), so ΔVeb/Rp alone falls
+       4 to 5 % below PTAT at 110 C, and no kit resistor has a negative
+       coefficient to cancel it.
+     - blocking
+     - distp sums the PTAT branch (four copies from pgp) and a share of
+       the constant-gm branch (from pg), which rises faster than PTAT, about
+       0.42 of the output at 27 C.
+     - The ptat_prop bench and its rows ptat_proportionality (3 %) and its
+       stretch (1 %) in ``signoff run signoff/bias.toml``, at the three
+       corners; ``make`` record of the proportionality under the plain
+       resistor definition (design notes, PTAT outputs).
+   * - R23
+     - A 4-bit PTAT trim of 37 fixed and 15 switched units covers a ratio of
+       1.405, while the resistor corners, three sigma of the offset and the
+       copy mismatch need about 1.46.
+     - serious
+     - ptrim[4:0], 25 fixed units and 31 switched units of one 5.73 by
+       14.9 um stripe, set after the untrimmed spread and the offset were
+       measured.
+     - The ptat_trimsweep bench (rows ptat_trim_step_min, ptat_trim_step_max,
+       ptat_trim_span) at the three corners; the PTAT spread record with its
+       Monte Carlo (design notes, PTAT outputs).
+   * - R25
+     - ea sits near 0.555 V at 110 C and ff, on the trip point of a sense
+       inverter like the core's, so a half-on kick would fight the PTAT OTA.
+     - serious
+     - The start-up senses nd, an NMOS diode fed by a half copy of MQ, with
+       a weak pull-up against a strong pull-down that trips near 0.30 V at
+       ff, 110 C and 1.98 V; the kick pulls pgp low only while nd is low.
+     - The ptat_startup bench and its row ptat_startup_time (20 us) at the
+       three corners; the kick current in regulation at fast_hot (design
+       notes, PTAT outputs).
    * - L1
      - The plan review's cases were described as worked by hand, which did
        not say what was computed, run or read.

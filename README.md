@@ -3,18 +3,21 @@
 rindle-bias is a trimmed constant-gm bias-current IP for SKY130. It sinks eight 10 uA currents for charge pumps, thermal sensors and I/O receivers, from a 1.62 to 1.98 V supply at 0 to 110 C junction temperature. The current is trimmed once at 27 C through a 5-bit code. Over temperature it follows mobility and the resistor and rises by about half from 0 to 110 C, while the transconductance of a matched nfet_01v8 biased by any output, times the core resistance, stays constant. A test mode steers one selected output to an analog pad, where a production tester reads it and trims the part.
 
 ```
- trim[4:0] ───────────────────────────────┐
- test, sel[2:0] ─► bias_ctrl ─ en[7:0], en_b[7:0] ──────────────┐
-                     │ t[4:0]                                    │
+ trim[4:0], ptrim[4:0] ───────────────────┐
+ test, sel[3:0] ─► bias_ctrl ─ en[9:0], en_b[9:0] ───────────────┐
+                     │ t[4:0]          pt[4:0]                    │
  ┌──────────── bias_core ───────┼─────────────────────┐          ▼
  │  startup ──► pg ◄── strap ── oa ◄── ota ◄── na, nb  │    ┌── sink ×8 ──► out[k] (client)
- │              │                                      │    │
  │  bgm: MP1 MP2 (gates pg), M1 at na, 4·M1 at nb      │ pg►│ dist: MP3, cascode reference ─► vbn, vbc
  │              ns ── trim_array(t[4:0]) ── rgnd       │    │
- └─────────────────────────────────────────────────────┘    └── sink ×8 ──► pad bus ──► pad
+ └─────────────────────────────────────────────────────┘    │
+ ┌──────────── ptat_core ──────────────────────────────┐    │
+ │  Q1 (1) ── ea   Q2 (8) ── Rp, ptrim_array(pt[4:0])  │pgp►│ distp: PTAT copy + share of pg ─► vbnp, vbcp
+ │  MQ1 MQ2 (gates pgp) ◄── OTA ◄── ea, eb; start-up   │    └── sink ×2 ──► ptat[k] (client)
+ └─────────────────────────────────────────────────────┘         every sink also ──► pad bus ──► pad
 ```
 
-The beta multiplier (bgm) runs equal currents in its two branches, and the OTA holds na and nb equal. MP3 copies the branch current into a wide-swing cascode reference (dist), and eight cascoded sinks copy that reference 1:1. Each sink reaches its client pin through one transmission gate and the shared pad bus through another. The user's figures, with the source and run of each, are in the datasheet, [doc/datasheet.rst](doc/datasheet.rst). The design is described in [doc/design_notes.rst](doc/design_notes.rst).
+The beta multiplier (bgm) runs equal currents in its two branches, and the OTA holds na and nb equal. MP3 copies the branch current into a wide-swing cascode reference (dist), and eight cascoded sinks copy that reference 1:1. Each sink reaches its client pin through one transmission gate and the shared pad bus through another. Two PTAT outputs for thermal sensors come from ptat_core, a ΔVeb/Rp generator on vertical pnp devices (one against eight) with its own 5-bit trim ptrim[4:0]. distp adds a share of the constant-gm branch to the PTAT branch, because the resistor's own positive coefficient pulls ΔVeb/Rp below PTAT at 110 C, and copies the sum into two more sinks. The PTAT part is simulated from its schematic. The user's figures, with the source and run of each, are in the datasheet, [doc/datasheet.rst](doc/datasheet.rst). The design is described in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
@@ -58,8 +61,10 @@ The tester's trim procedure (tester/trim.py, product Python run by the trim and 
 | vdd, vss | supply | 1.62 to 1.98 V |
 | trim[4:0] | in | trim code. Code 0 leaves every resistor segment in (lowest current), code 31 shorts them all (highest) |
 | test | in | 1 steers the selected output to the pad, and the other seven stay on their clients |
-| sel[2:0] | in | output steered to the pad in test mode |
+| sel[3:0] | in | output steered to the pad in test mode: 0 to 7 select out[k], 8 and 9 select ptat[0] and ptat[1], 10 to 15 select nothing. Change sel only while test is low |
 | out[7:0] | sink | 10 uA into the client's PMOS diode. The output is accurate from 0.4 V to vdd − 0.3 V, and the client must hold it there |
+| ptrim[4:0] | in | PTAT trim code, code 0 lowest current, code 31 highest |
+| ptat[1:0] | sink | 10 uA at 27 C proportional to absolute temperature, into the client's PMOS diode |
 | pad | analog | held by the tester at 0.4 to 1.2 V, idle otherwise |
 
 ## Using the project
