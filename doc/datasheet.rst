@@ -44,12 +44,20 @@ Pins
      - in
      - 1 steers the selected output to the pad, and the other seven stay on
        their clients
-   * - sel[2:0]
+   * - ptrim[4:0]
      - in
-     - output steered to the pad in test mode
+     - PTAT trim code, code 0 lowest current, code 31 highest
+   * - sel[3:0]
+     - in
+     - output steered to the pad in test mode: 0 to 7 select out[k], 8 and 9
+       select ptat[0] and ptat[1], 10 to 15 nothing. Change sel only while
+       test is low
    * - out[7:0]
      - sink
      - 10 uA into the client's PMOS diode
+   * - ptat[1:0]
+     - sink
+     - 10 uA at 27 C, rising with temperature, into the client's PMOS diode
    * - pad
      - analog
      - held by the tester at 0.4 to 1.2 V in test mode, idle otherwise
@@ -252,9 +260,9 @@ Distribution and outputs and Records).
      - extracted
      - A
    * - Core supply current
-     - outputs excluded, tt
+     - outputs excluded, PTAT part included, tt
      -
-     - 39.5
+     - 59.9
      -
      - uA
      - extracted
@@ -385,6 +393,21 @@ The poly resistors carry 12.7 to 14.3 % of the noise power, all of it
 thermal (the kit's res_high_po has no flicker term), and the sink mirror
 and the reference mirror most of the rest. Between 10 Hz and 1 MHz, 80 to
 83 % of the noise power lies in the decade from 100 kHz to 1 MHz.
+
+PTAT outputs
+------------
+
+ptat[0] and ptat[1] give 10 uA at 27 C from a ΔVeb/Rp generator on
+vertical pnp devices, with a share of the constant-gm current added to
+make up the resistor's own rise with temperature. The tester trims them
+after the constant-gm outputs, through ptat[0] (sel 8) with ptrim[4:0],
+lowering test before it changes sel. Trimmed at 27 C and 1.8 V, they lie
+within 0.82 % of 10 uA from 1.62 to 1.98 V at every corner (run A). Over
+temperature they fall up to 4.9 % below proportionality to absolute
+temperature at 110 C (run A), over the 3 % that the part aims at, so use
+them as PTAT references only after calibrating at a second temperature
+until this is repaired. The PTAT part is simulated from its schematic and
+is not drawn yet.
 
 Layout
 ------

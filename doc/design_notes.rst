@@ -541,6 +541,98 @@ tester's chosen code on all 90 dies. Trimming the mean would bring every
 corner under 2 %, but it needs eight readings more per part and was not
 built. The aim stands in signoff/pending.
 
+PTAT outputs
+------------
+
+Two outputs, ptat[0] and ptat[1], give 10 uA at 27 C for thermal sensors.
+They are simulated from their schematic; the PTAT part is not drawn yet.
+
+ptat_gen holds Q1 and Q2, one and eight pnp_05v5_W3p40L3p40 devices (each
+unit its own instance, so that mismatch is drawn per device), the mirror
+MQ1 and MQ2 (pfet_01v8_lvt 8/16, about 1.45 uA a branch at 27 C), an NMOS
+lvt OTA with a 200 um² input pair a side in weak inversion and a mirror
+load at MQ's current density, and Rp, the ptrim array above Q2's emitter.
+ptat_core straps the OTA's output to the mirror gates pgp, and the loop
+bench opens that strap as it opens the core's. The start-up senses nd, an
+NMOS diode fed by a half copy of MQ, not the emitter node, with a weak
+pull-up against a strong pull-down that trips near 0.30 V at ff, 110 C and
+1.98 V; the kick pulls pgp low only while nd is low. The pull-up gates are
+tied to vss, because on nd their gate area coupled the supply ramp into nd
+and held the kick off until the end of the ramp.
+
+The ptrim array (cells/ptrim_array.sp, written by cells/ptrim_array.py)
+has 25 fixed units and segments of 1, 2, 4, 8 and 16 units of one 5.73 by
+14.9 um res_high_po stripe (about 920 Ω), with nfet_01v8_lvt switches of
+about 2 % of their segment at 1.62 V, because the string sits on Q2's
+emitter 0.5 to 0.75 V above vss.
+
+distp copies the PTAT branch four times from pgp and adds a share of the
+constant-gm branch from pg (two pfet_01v8_lvt 6.72/8, about 0.42 of the
+output at 27 C), then feeds a cascode reference of the dist design for the
+two PTAT sinks, which are the sink cell unchanged. The share is there
+because res_high_po rises with temperature in the model set that signoff
+simulates, so ΔVeb/Rp alone falls 4 to 5 % below PTAT at 110 C, while the
+constant-gm current rises faster than PTAT. A larger share would track
+better, but the trim acts on the PTAT share alone, and at 0.45 of the
+output no array kept steps of 0.85 to 2.9 % with more than 2.2 % of span
+margin at slow_cold.
+
+The PTAT part is judged by rows of the project's own in
+signoff/bias.toml, with the figures of the clean-clone run of ``signoff run
+signoff/bias.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+   * - ptat_trim_step_min, ptat_trim_step_max (ptat_trimsweep)
+     - 0.8 to 3 %
+     - 0.802 % (fast_hot) to 2.631 % (slow_cold)
+   * - ptat_trim_span (ptat_trimsweep)
+     - at least 0 %
+     - 11.57 % (fast_hot)
+   * - ptat_proportionality (ptat_prop), stretch 1 %
+     - at most 3 %
+     - 4.945 % (fast_hot), not met
+   * - ptat_loop_phase_margin (ptat_loop), ptrim 0 and 31
+     - at least 55 deg
+     - 64.1 deg (fast_hot, ptrim 0)
+   * - ptat_startup_time (ptat_startup), ptrim 0 and 31
+     - at most 20 us
+     - 12.94 us (slow_cold)
+   * - ptat_trimmed_accuracy (trim), 27 C, 1.62 to 1.98 V, stretch 2 %
+     - at most 3 %
+     - 0.821 % (tt, 1.98 V)
+   * - ptat_function (top)
+     - at most 3 %
+     - 0.758 % (tt)
+   * - ptat_model_agreement (model)
+     - at most 2 %
+     - 0.128 % (fast_hot)
+
+The proportionality row is not met. At 110 C the outputs fall 4.8 to 4.9 %
+below PTAT at every corner, so the share of the constant-gm branch does not
+make up the PTAT branch's fall; the row stands in signoff/pending and the
+PTAT core needs redesign. distp's reference and replica are still 20/4
+under a 1/1 diode, the sizes of dist before its mirrors grew to 28/7, so a
+PTAT output copies about 0.908 of distp's reference (0.884 at 110 C). The
+trim takes this out at 27 C, and the model holds it, but distp should
+follow dist; that is open too. The records outside CI (the untrimmed
+spread and offset, the plain resistor definition, the kick current in
+regulation, the 30-die Monte Carlo and the crossings) have their
+configurations in benches/records/ptat.toml and ptat_crossings.toml, and
+their results are not written up here.
+
+The tester trims trim[4:0] through out[0] (sel 0) and then ptrim[4:0]
+through ptat[0] (sel 8) with the same function, each array's law given as
+parameters, lowering test before it changes sel and leaving test at 0. The
+model gains the PTAT law, (kT/q)·ln 8·(1 + Vos/ΔVeb)/Rp(code, T) copied by
+distp with its share of the constant-gm branch into a sink, with its
+parameters from block simulations of the PTAT array, core and distp at the
+same corner.
+
 Logic
 -----
 

@@ -25,7 +25,7 @@ The core (bgm, ota, startup and trim_array) is drawn in layout/ and checked by `
 
 ![bias_core layout](doc/bias_core_layout.png)
 
-Every row of `signoff run signoff/bias.toml` (SIGNOFF PASS) simulates the extracted core, with dist, the sinks and the decoder on schematic transistors with their estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C). The mismatch row runs 30 fixed-seed samples at each corner.
+Every row of `signoff run signoff/bias.toml` simulates the extracted core, with dist, the sinks, the PTAT part and the decoder on schematic transistors with their estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C). The mismatch row runs 30 fixed-seed samples at each corner. The run ends in SIGNOFF OPEN: every specification row is met, and the one failing row of the project's own, the PTAT proportionality, stands in signoff/pending.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -35,24 +35,31 @@ Every row of `signoff run signoff/bias.toml` (SIGNOFF PASS) simulates the extrac
 | Smallest trim step | at least 0.8 % | 1.587 % | fast_hot | extracted core | met |
 | Largest trim step | at most 3 % | 2.789 % | slow_cold | extracted core | met |
 | Span margin of codes 0 to 31 around 10 uA | at least 0 % | 3.82 % | slow_cold | extracted core | met |
-| Output mismatch sigma, 30 samples | at most 1.5 % | 0.295 % | tt | extracted core | met |
+| Output mismatch sigma, 30 samples | at most 1.5 % | 0.335 % | tt | extracted core | met |
 | Pad against client, pad 0.4 to 1.2 V | at most 1 % | 0.086 % | fast_hot | extracted core | met |
 | Loop phase margin, codes 0 and 31 | at least 55 deg | 68.0 deg | slow_cold, code 0 | extracted core | met |
-| Start-up after a 10 us ramp, codes 0 and 31 | at most 20 us | 13.07 us | slow_cold, code 31 | extracted core | met |
+| Start-up after a 10 us ramp, codes 0 and 31 | at most 20 us | 13.23 us | slow_cold, code 31 | extracted core | met |
 | Start from forced low states, codes 0 and 31 (own row core_start_any_state) | at most 20 us | 6.56 us | fast_hot | extracted core | met |
-| Core supply current, outputs excluded | at most 80 uA | 39.5 uA | tt | extracted core | met |
+| Core supply current, outputs excluded, PTAT part included | at most 80 uA | 59.9 uA | tt | extracted core | met |
 | Whole circuit trimmed through the pad, tt | at most 3 % | 0.021 % | tt | extracted core | met |
 | Whole circuit trimmed through the pad, every corner | at most 3 % | 0.797 % | fast_hot | extracted core | met |
 | Core alone, start-up at codes 0 and 31 (signoff/core.toml) | at most 20 us | 12.89 us | slow_cold | extracted core | met |
 | Model against transistors, trimmed output at the corner and at 50 C, 80 C, 1.7 V and 1.9 V | at most 2 % | 0.261 % | slow_cold, 80 C | extracted core | met |
 | Output against branch current in the model's blocks (own row output_copy_ratio) | 0.99 to 1.01 | 1.0017 | fast_hot | extracted core | met |
+| PTAT: trimmed output against 10 uA, 27 C, 1.62 to 1.98 V (own; stretch 2 %) | at most 3 % | 0.821 % | tt, 1.98 V | extracted core, PTAT schematic | met |
+| PTAT: I(T)/I(27 C) against (T + 273.15)/300.15, 0 to 110 C (own; stretch 1 %) | at most 3 % | 4.945 % | fast_hot | extracted core, PTAT schematic | not met, pending |
+| PTAT: trim steps (own) | 0.8 to 3 % | 0.802 to 2.631 % | fast_hot, slow_cold | PTAT schematic | met |
+| PTAT: span margin of ptrim 0 to 31 (own) | at least 0 % | 11.57 % | fast_hot | PTAT schematic | met |
+| PTAT: loop phase margin, ptrim 0 and 31 (own) | at least 55 deg | 64.1 deg | fast_hot, ptrim 0 | PTAT schematic | met |
+| PTAT: start-up after a 10 us ramp (own) | at most 20 us | 12.94 us | slow_cold | PTAT schematic | met |
+| PTAT: model against transistors (own) | at most 2 % | 0.128 % | fast_hot | extracted core, PTAT schematic | met |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | Icarus, and ngspice at tt | RTL, yosys gate netlist, SPICE cell | met |
 | Flow violations | 0 | 0 | stock OpenROAD flow, sky130hd | flow's final netlist | met |
-| Flow slack with a 5 % derate, slow and fast Liberty | at least 0 ns | 2.856 and 4.141 ns | slow setup, fast hold | flow's final netlist | met |
+| Flow slack with a 5 % derate, slow and fast Liberty | at least 0 ns | 3.402 and 4.115 ns | slow setup, fast hold | flow's final netlist | met |
 
 The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 2 and 29 at tt, slow_cold and fast_hot, the best code at each, in four pad readings (the kept code read again included), and accepted each part by its acceptance limits (kept reading within 1.5 % of 10 uA, bracket step 0.8 to 3 %, readings rising with the code). The design notes compare each row of the repaired core with the first drawn core, and the first drawn core with the schematic. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margins to 3.70 % at slow_cold and 3.59 % at fast_hot, still over three sigma of the die spread (3.45 %). Under the kit's plain fixed-width definition of the resistor unit the span margins are 2.40 and 6.83 % (`make resistor`); the first misses its three-sigma aim and stands in signoff/pending.
 
-[signoff/pending](signoff/pending) holds three open items: the span margin under the plain resistor definition at slow_cold, under its three-sigma aim; the worst of the eight outputs over 30 dies trimmed on out[0], 2.319 % at tt against the 2 % aim (`make outputs`); and three procedure tests kept as listed misses. A release run (`signoff run ... --release`) allows nothing open, so the repaired core is not released; the first drawn core's release runs ended "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF PASS bias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". The design-review records are in the design notes.
+[signoff/pending](signoff/pending) holds the PTAT proportionality row (4.9 % below PTAT at 110 C, limit 3 %) and distp's reference size, and three earlier open items: the span margin under the plain resistor definition at slow_cold, under its three-sigma aim; the worst of the eight outputs over 30 dies trimmed on out[0], 2.319 % at tt against the 2 % aim (`make outputs`); and three procedure tests kept as listed misses. A release run (`signoff run ... --release`) allows nothing open, so the repaired core is not released; the first drawn core's release runs ended "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF PASS bias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". The design-review records are in the design notes.
 
 ## Pins
 
@@ -79,13 +86,13 @@ Run the sign-off at every corner and the project's own tests:
 
     make test
 
-Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 828 s on 8 cores (44 minutes of processor time) while other simulations shared the machine, of which the core's sign-off takes about 45 s and the whole circuit's about 785 s, with the logic and flow benches (about 35 and 60 s on their own, `make logic`) and the five planted faults of the whole circuit (390 s; a fault reruns its row at every corner). One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow. `make diffusion` simulates the core with each finger's drawn diffusion ends, `make resistor` records the trim sweep under both of the kit's definitions of the resistor unit (about 14 minutes), and `make startstates` starts the core from forced low states on 30 fixed-seed samples at slow_cold (about 18 minutes on 2 cores); `make outputs` trims 30 fixed-seed dies a corner on out[0] and prints the worst of the eight outputs (about 41 minutes on 2 cores). All four run outside CI.
+Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 960 s on 8 cores (64 minutes of processor time) while other simulations shared the machine, of which the core's sign-off takes about 45 s and the whole circuit's about 15 minutes, with the PTAT benches, the logic and flow benches and the six planted faults of the whole circuit (393 s; a fault reruns its row at every corner). It ends in SIGNOFF OPEN, with every failing item in signoff/pending. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow. `make diffusion` simulates the core with each finger's drawn diffusion ends, `make resistor` records the trim sweep under both of the kit's definitions of the resistor unit (about 14 minutes), and `make startstates` starts the core from forced low states on 30 fixed-seed samples at slow_cold (about 18 minutes on 2 cores); `make outputs` trims 30 fixed-seed dies a corner on out[0] and prints the worst of the eight outputs (about 41 minutes on 2 cores). All four run outside CI.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bgm, ota, startup, trim_array (written by trim_array.py), bias_core, dist, sink, bias_ctrl (kit standard cells) and bias_top |
+| cells/ | one SPICE subcircuit a block: bgm, ota, startup, trim_array (written by trim_array.py), bias_core, dist, sink, ptat_gen, ptat_core, ptrim_array (written by ptrim_array.py), distp, bias_ctrl (kit standard cells) and bias_top |
 | layout/ | the core's layout script (bias_core.py, run by `make layout`) with its MOS and passive device groups |
 | benches/ | ngspice testbenches, one a figure group, the trim and top benches' driver of the whole circuit (ngspice_part.py, trim_bench.py), the model bench, the decoder's testbench and logic bench, and record benches in benches/records/ |
 | rtl/ | the decoder in SystemVerilog |
