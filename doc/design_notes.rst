@@ -2191,3 +2191,34 @@ Mirror margin of 0.096 V with the longer sink mirror
    The 28/7 mirror raised Vdsat by 11 mV while the replica's triode drop
    rose only a few mV. The replica diode went from 1/1 to 1/1.1, which
    gives 0.102 V at fast_hot.
+
+PTAT outputs
+~~~~~~~~~~~~
+
+PTAT start-up held off during the supply ramp
+   The sense pull-up's gates sat on nd, and their gate area coupled the
+   supply ramp into nd, which held the kick off until the ramp ended. The
+   pull-up gates are tied to vss.
+
+Whole-circuit runs too long with two trims
+   Every pad reading re-simulates the part's whole history, and with eight
+   readings a run took about 8 minutes at a 20 ns maximum step. The step is
+   100 ns; the last deck of each corner rerun at 20 ns gave the same
+   readings to six digits.
+
+Stale ptrim loads after the PTAT array's switches widened
+   The logic bench and the flow constraints loaded the ptrim lines with the
+   first switch sizes. They now use 260, 120, 60, 40 and 20 um of gate.
+
+Model's PTAT supply points ran at code 31
+   The block deck stepped codes 0, 16 and 31 and then moved the supply, so
+   the supply points used the last code and the first fit was off by 24 %.
+   Code 16 now runs last.
+
+PTAT switch threshold over the core array's bound
+   The PTAT switches' sources sit at Q2's emitter, so their fitted threshold
+   is 1.21 to 1.35 V. The PTAT array has its own bound, under 1.52 V.
+
+Select-bits fault header no longer true
+   With four select bits the reversal leaves codes 0, 6, 9 and 15 alone. The
+   patch header lists the ten codes that it moves.
