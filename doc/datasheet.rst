@@ -203,6 +203,15 @@ Distribution and outputs and Records).
      - %
      - extracted
      - A
+   * - Trim step between adjacent codes, slow transistors at 110 C
+     - ss, resistor low, 110 C, 1.62 and 1.8 V, every output. The steps
+       into codes 29 to 31 exceed 3 %
+     - 1.99
+     -
+     - 3.08
+     - %
+     - extracted
+     - A
    * - Span margin of codes 0 to 31 around 10 uA
      - 27 C
      - 3.82
@@ -321,7 +330,12 @@ The core resistance is a string of 76 fixed units and switched segments of
 5.73 by 5.825 um, mostly body, so that it spreads alike under both of the
 kit's definitions of the fixed-width resistor. The core current goes as the
 resistance to a power near −1.9 (−1.82 at fast_hot to −2.06 at slow_cold),
-so each code raises the current by 1.6 to 2.8 %. The untrimmed current at
+so each code raises the current by 1.6 to 2.8 % at 27 C. With slow
+transistors, the resistor low and 110 C the current follows the resistance
+more steeply at the top codes, and the steps into codes 29, 30 and 31 reach
+3.01, 3.04 and 3.08 % at 1.62 V, over the specification's 3 % (run A). The
+code is set at 27 C and does not change in use, so this does not move a
+trimmed part. The untrimmed current at
 every corner and three sigma of the die spread lie inside the range of codes
 0 to 31 (span margins 3.82 % at slow_cold and 4.10 % at fast_hot, run A).
 Under the kit's plain fixed-width resistor definition the margins are 2.40

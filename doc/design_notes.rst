@@ -100,6 +100,20 @@ with 77 no stripe length gives both span margins three sigma of the die
 spread once the drawn wiring is counted (see Trim resistor unit). Its top
 step is 2.79 %, inside the plan's 2.8 %.
 
+The trim-law rows are taken at 27 C, where the part is trimmed. The
+outsteps bench sweeps all 32 codes on the whole circuit with each output
+into its client, test low and the trim pins driven through 1 kΩ, one
+operating point a code, and takes the smallest and largest step of any
+output. Its rows (output_trim_step_max_hot and output_trim_step_min_hot in
+signoff/bias.toml) run it at ss, resistor low and 110 C, at 1.62 and 1.8 V.
+There the core current follows the resistance to about the power −2.3 at
+the top codes, and the steps run from 1.99 % at code 1 to 3.08 % at code
+31. The steps into codes 29, 30 and 31 are 3.01, 3.04 and 3.08 % at 1.62 V,
+and the steps into codes 30 and 31 exceed 3 % at 1.8 V (``signoff sim
+signoff/bias.toml outsteps --corner slow_cold``, extracted core). The top
+step is one unit against 76 fixed units. This row is not met and stands in
+signoff/pending after three attempts (see Design failures).
+
 Trim resistor unit
 ------------------
 
@@ -2068,6 +2082,54 @@ Phase margin of 58.8 degrees at fast transistors and low resistor
    the plan's 60. The nulling resistor went from 48 to about 70 kΩ, and the
    worst margin at the specification's corners rose from 61.8 to 73.0
    degrees.
+
+Top trim steps over 3 % with slow transistors at 110 C
+   The steps into codes 29 to 31 reach 3.01 to 3.08 % at ss, resistor low
+   and 110 C, because the core current there goes as the resistance to about
+   the power −2.3 against −2.1 at the same codes at 27 C, and the top
+   step is one unit of 76. No bench swept the codes hot before the outsteps bench. Three
+   attempts were recorded, and each was left out because it worsened
+   another figure:
+
+   #. M1 and M2 as nfet_01v8 12/6 (W/L 2), 72 fixed units of 4.185 um
+      stripes, and the OTA's tail and sink widened 1.6 times for the lower
+      na. ``signoff run signoff/bias.toml`` on that copy, extracted core:
+      top steps 2.83 %, span margins 5.83 and 4.18 %, but the PTAT
+      proportionality rose from 4.95 to 6.59 % and the PTAT smallest step
+      fell to 0.7997 %, under its 0.8 % row. Nearer moderate inversion the
+      constant-gm current rises 1.226 times from 27 to 110 C instead of
+      1.291 (operating points of the schematic core at tt, scratch deck),
+      so distp's share makes up less of the PTAT branch's fall.
+   #. M1 and M2 as nfet_01v8_lvt 8/7.05, 75 fixed units of 5.915 um
+      stripes, the OTA's tail 1.6/5 and sink two 2.8/10 halves, the
+      start-up's pull-down lvt, Rz 0.45/105 and Cf 19.2 by 38 um to fit the
+      core. ``signoff run signoff/bias.toml`` on that copy, extracted core:
+      top steps 2.75 and 2.76 %, span margins 4.08 and 4.08 %, loop margin
+      65.4 degrees, PTAT proportionality 5.11 to 5.41 %, every other row
+      met. ``make resistor`` gave plain-definition margins of 2.85 and
+      6.63 %. But ``make montecarlo`` gave an untrimmed die sigma of 1.644,
+      1.564 and 1.691 % against 1.149, 1.131 and 1.138 %, over the plan's
+      1.5 % budget, so three sigma (about 4.9 %) no longer fits inside the
+      span margins under either definition. Scaling the lvt units back to
+      the old sigma needs about 2.3 times their area, which the core's
+      height does not hold. With this core the PTAT temperature sweeps at
+      tt jumped between operating points, because ngspice's dc sweep ran
+      out of its 50 iterations a point and fell back to gmin and source
+      stepping; itl1 and itl2 of 500 in the [spice] options cured it on
+      that copy.
+   #. 79 fixed units with the units of the bit-4 and bit-3 segments drawn
+      longer than the rest (5.68 and 5.63 um against 5.6 um), so that the
+      steps at codes 16 and 24 take up range that the top steps give back.
+      Operating points at every code on the schematic core, scratch copy:
+      top step 2.94 %, but the two span margins sum to 6.15 % against
+      7.90 % now (5.77 % with uniform units), which would take the
+      plain-definition margin at slow_cold to about 1.5 %.
+
+   Scratch runs of the schematic core also showed that nfet_01v8 M1 and M2
+   at W/L 1.25 (3.00 % at 7.86 % of span) and M2 of three or six units
+   move the top step by under 0.06 points. The row stands in signoff/pending
+   with its best figure, 3.08 %. The trimmed part is unaffected, since its
+   code is set at 27 C and does not change in use.
 
 Layout
 ~~~~~~

@@ -10,8 +10,9 @@ way (R8 to R12), from the specification, the plan, the landed cells and
 benches, the sign-off command's help and the kit's res_high_po model, Magic
 tech file and KLayout deck. The table keeps every fault that held, with its
 fix and the run that covers it. Rows L1 to L3 are repairs of the first
-landing, X1 was found at the crossings of the ranges, and X2 when the core
-was drawn and extracted. Rows R13 to R17 and R22 to R28 come from a later
+landing, X1 was found at the crossings of the ranges, X2 when the core
+was drawn and extracted, and X3 by a code sweep with slow transistors at
+110 C. Rows R13 to R17 and R22 to R28 come from a later
 reading of the drawn core against the kit's device models, in which each case
 was simulated on a scratch copy, except R17, which was read from the GDS; the
 repairs of the drawn core answer them. Runs are named by their command, and
@@ -375,3 +376,8 @@ their results are in the design notes.
      - Mended with R14 and R26: the three-stripe unit spreads alike under
        both definitions, and the range holds under both.
      - ``make resistor``.
+   * - X3
+     - At ss, resistor low and 110 C the top trim steps reach 3.08 %.
+     - minor
+     - None kept. Three recorded attempts each worsened another figure.
+     - outsteps bench, row output_trim_step_max_hot, pending.

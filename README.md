@@ -25,7 +25,7 @@ The core (bgm, ota, startup and trim_array) is drawn in layout/ and checked by `
 
 ![bias_core layout](doc/bias_core_layout.png)
 
-Every row of `signoff run signoff/bias.toml` simulates the extracted core, with dist, the sinks, the PTAT part and the decoder on schematic transistors with their estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C). The mismatch row runs 30 fixed-seed samples at each corner. The run ends in SIGNOFF OPEN: every specification row is met, and the one failing row of the project's own, the PTAT proportionality, stands in signoff/pending.
+Every row of `signoff run signoff/bias.toml` simulates the extracted core, with dist, the sinks, the PTAT part and the decoder on schematic transistors with their estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, resistor low, 1.62 V, 0 C) and fast_hot (ff, resistor high, 1.98 V, 110 C). The mismatch row runs 30 fixed-seed samples at each corner. The run ends in SIGNOFF OPEN. Every locked row is met. Two rows of the project's own fail and stand in signoff/pending: the trim step with slow transistors at 110 C, where the specification's 3 % step limit is missed by the top three codes, and the PTAT proportionality.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -35,6 +35,8 @@ Every row of `signoff run signoff/bias.toml` simulates the extracted core, with 
 | Smallest trim step | at least 0.8 % | 1.587 % | fast_hot | extracted core | met |
 | Largest trim step | at most 3 % | 2.789 % | slow_cold | extracted core | met |
 | Span margin of codes 0 to 31 around 10 uA | at least 0 % | 3.82 % | slow_cold | extracted core | met |
+| Largest trim step of any output, ss, resistor low, 110 C, 1.62 and 1.8 V (own row output_trim_step_max_hot) | at most 3 % | 3.08 % | code 30 to 31 | extracted core | not met, pending |
+| Smallest trim step of any output in the same sweep (own row output_trim_step_min_hot) | at least 0.8 % | 1.99 % | code 0 to 1 | extracted core | met |
 | Output mismatch sigma, 30 samples | at most 1.5 % | 0.335 % | tt | extracted core | met |
 | Pad against client, pad 0.4 to 1.2 V | at most 1 % | 0.086 % | fast_hot | extracted core | met |
 | Loop phase margin, codes 0 and 31 | at least 55 deg | 68.0 deg | slow_cold, code 0 | extracted core | met |
@@ -59,7 +61,7 @@ Every row of `signoff run signoff/bias.toml` simulates the extracted core, with 
 
 The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 2 and 29 at tt, slow_cold and fast_hot, the best code at each, in four pad readings (the kept code read again included), and accepted each part by its acceptance limits (kept reading within 1.5 % of 10 uA, bracket step 0.8 to 3 %, readings rising with the code). The design notes compare each row of the repaired core with the first drawn core, and the first drawn core with the schematic. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margins to 3.70 % at slow_cold and 3.59 % at fast_hot, still over three sigma of the die spread (3.45 %). Under the kit's plain fixed-width definition of the resistor unit the span margins are 2.40 and 6.83 % (`make resistor`); the first misses its three-sigma aim and stands in signoff/pending.
 
-[signoff/pending](signoff/pending) holds the PTAT proportionality row (4.9 % below PTAT at 110 C, limit 3 %) and distp's reference size, and three earlier open items: the span margin under the plain resistor definition at slow_cold, under its three-sigma aim; the worst of the eight outputs over 30 dies trimmed on out[0], 2.319 % at tt against the 2 % aim (`make outputs`); and three procedure tests kept as listed misses. A release run (`signoff run ... --release`) allows nothing open, so the repaired core is not released; the first drawn core's release runs ended "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF PASS bias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". The design-review records are in the design notes.
+[signoff/pending](signoff/pending) holds the top trim steps with slow transistors at 110 C (3.08 % against 3 %, left after three recorded attempts, each of which worsened another figure; see the design notes, Design failures), the PTAT proportionality row (4.9 % below PTAT at 110 C, limit 3 %) and distp's reference size, and three earlier open items: the span margin under the plain resistor definition at slow_cold, under its three-sigma aim; the worst of the eight outputs over 30 dies trimmed on out[0], 2.319 % at tt against the 2 % aim (`make outputs`); and three procedure tests kept as listed misses. A release run (`signoff run ... --release`) allows nothing open, so the repaired core is not released; the first drawn core's release runs ended "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF PASS bias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". The design-review records are in the design notes.
 
 ## Pins
 
