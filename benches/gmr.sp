@@ -63,22 +63,79 @@ while code < 32
 end
 echo trimmed_code = $&best
 
-* sweep the temperature at that code
+* Solve an operating point at each temperature at that code
+* After a dc sweep a device parameter such as gm is a scalar, the value at
+* the sweep's last point, so gm is read after an op at every temperature.
 alterparam code = $&best
 reset
-dc temp 0 110 1
-let gmr = @m.xunit.msky130_fd_pr__nfet_01v8[gm]*v(ns)/i(vrgnd)
-let drift = 100*abs(gmr/gmr[27] - 1)
-let gmr_27 = gmr[27]
+setplot const
+let temps = vector(23)*5
+let count = length(temps)
+let gm_t = vector(23)
+let r_t = vector(23)
+let iout_t = vector(23)
+let k = 0
+while k < count
+  let temp_now = temps[k]
+  option temp=$&temp_now
+  op
+  set gm_reading = "$&@m.xunit.msky130_fd_pr__nfet_01v8[gm]"
+  let r_now = v(ns)/i(vrgnd)
+  set r_reading = "$&r_now"
+  let iout_now = -1e6*i(vm)
+  set iout_reading = "$&iout_now"
+  setplot const
+  let gm_t[k] = $gm_reading
+  let r_t[k] = $r_reading
+  let iout_t[k] = $iout_reading
+  let k = k + 1
+end
+
+* Read 27 C last, so that the reference is not a point of the list
+option temp=27
+op
+set gm_reading = "$&@m.xunit.msky130_fd_pr__nfet_01v8[gm]"
+let r_now = v(ns)/i(vrgnd)
+set r_reading = "$&r_now"
+let iout_now = -1e6*i(vm)
+set iout_reading = "$&iout_now"
+setplot const
+let gm_27 = $gm_reading
+let core_r_27 = $r_reading
+let iout_27 = $iout_reading
+
+* Refuse a gm that does not move with temperature, since that is a stale read
+if vecmin(gm_t) le 0 or vecmin(r_t) le 0 or vecmin(iout_t) le 0
+  echo "gmr: a reading that is not positive"
+  quit 1
+end
+if abs(gm_t[22]/gm_t[0] - 1) lt 1e-6
+  echo "gmr: gm reads the same at 0 and 110 C"
+  quit 1
+end
+
+let gmr = gm_t*r_t
+let gmr_27 = gm_27*core_r_27
+let drift = 100*abs(gmr/gmr_27 - 1)
 let gmr_0 = gmr[0]
-let gmr_110 = gmr[110]
-let iout_0 = -1e6*i(vm)[0]
-let iout_27 = -1e6*i(vm)[27]
-let iout_110 = -1e6*i(vm)[110]
-let core_r_27 = v(ns)[27]/i(vrgnd)[27]
+let gmr_110 = gmr[22]
+let gm_0_us = 1e6*gm_t[0]
+let gm_27_us = 1e6*gm_27
+let gm_110_us = 1e6*gm_t[22]
+let gmr_0_pct = 100*(gmr[0]/gmr_27 - 1)
+let gmr_110_pct = 100*(gmr[22]/gmr_27 - 1)
+let r_110_pct = 100*(r_t[22]/core_r_27 - 1)
+let iout_0 = iout_t[0]
+let iout_110 = iout_t[22]
 echo gmr_0 = $&gmr_0
 echo gmr_27 = $&gmr_27
 echo gmr_110 = $&gmr_110
+echo gm_0_us = $&gm_0_us
+echo gm_27_us = $&gm_27_us
+echo gm_110_us = $&gm_110_us
+echo gmr_0_pct = $&gmr_0_pct
+echo gmr_110_pct = $&gmr_110_pct
+echo r_110_pct = $&r_110_pct
 echo iout_0_ua = $&iout_0
 echo iout_27_ua = $&iout_27
 echo iout_110_ua = $&iout_110
@@ -87,12 +144,13 @@ let drift_pct = vecmax(drift)
 echo drift_pct = $&drift_pct
 
 * List the curves in 10 C steps for the datasheet
-let temp_step = 0
-while temp_step le 110
-  let gmr_step = gmr[temp_step]
-  let iout_step = -1e6*i(vm)[temp_step]
+let k = 0
+while k < count
+  let temp_step = temps[k]
+  let gmr_step = gmr[k]
+  let iout_step = iout_t[k]
   echo "temperature $&temp_step C gmr $&gmr_step output $&iout_step uA"
-  let temp_step = temp_step + 10
+  let k = k + 2
 end
 .endc
 .end

@@ -13,7 +13,7 @@ code.
 Over temperature the output current follows mobility and the resistor and
 rises by about half from 0 to 110 C. The transconductance of a matched
 nfet_01v8 biased by any output, times the core resistance, stays within
-4.5 % of its 27 C value. Use the outputs where a constant gm is wanted, not a
+3 % of its 27 C value. Use the outputs where a constant gm is wanted, not a
 constant current.
 
 Each figure below names its source. Extracted figures simulate the drawn and
@@ -166,8 +166,8 @@ Distribution and outputs and Records).
    * - gm·R against its 27 C value
      - 0 to 110 C, trimmed code
      -
-     - 4.36
-     - 4.43
+     - 2.88
+     - 2.97
      - %
      - extracted
      - A
@@ -318,7 +318,9 @@ Output current over temperature
 The output rises from about 9.0 uA at 0 C to 12.8 to 12.9 uA at 110 C at
 every corner, because the beta multiplier holds gm·R nearly constant while
 mobility falls and the resistor rises. gm·R of a unit nfet_01v8 biased by an
-output moves by at most 4.43 % over the same range (run A).
+output is 1.1 to 1.3 % above its 27 C value at 0 C and 2.7 to 3.0 % below it
+at 110 C, at most 2.97 % at fast_hot, where the unit's gm falls from 70.7 to
+64.0 uS while the core resistance rises 4.4 % (run A).
 
 Trimming
 --------

@@ -1359,7 +1359,7 @@ signoff/bias.toml``) and on the repaired one (each bench at each corner with
      - 0.854
      - 0.833
      - fast_hot, 1.62 V
-   * - gm·R drift (%)
+   * - Core resistance drift, 0 to 110 C (%)
      - 2.939
      - 4.429
      - fast_hot
@@ -1404,11 +1404,16 @@ signoff/bias.toml``) and on the repaired one (each bench at each corner with
      - 0.777
      - fast_hot
 
-The gm·R drift rose from 2.9 to 4.4 %, over the plan's 3 % budget and well
-inside the specification's 10 %. The three-stripe unit is mostly body,
-whose coefficient is positive and the heads' zero, so the core resistance
-rises more over temperature, and M2 away from strong inversion does not
-hold gm·R exactly. The output mismatch row draws other random values since
+The row that this table calls the core resistance drift is the figure that
+the gmr bench printed as gm·R at the time. That bench read the unit's gm
+once, at the last point of its temperature sweep, so its figure was the
+core resistance against its 27 C value. It rose from 2.9 to 4.4 % because
+the three-stripe unit is mostly body, whose coefficient is positive and the
+heads' zero. The gmr bench now reads gm in an operating point at each
+temperature (see gm·R read at one temperature). On the repaired core
+gm·R moves +1.12 to +1.34 % at 0 C and −2.73 to −2.97 % at 110 C against
+27 C, at most 2.97 % at fast_hot, inside the plan's 3 % budget and the
+specification's 10 %. The output mismatch row draws other random values since
 the netlist changed, which moves its sigma. The 28/7 sink mirrors that
 followed moved the mismatch, pad, trimmed output and start-up figures again
 (see Distribution and outputs and the README's results).
@@ -1787,8 +1792,8 @@ for it.
      - 0.060
      - 0.072
      - 0.040
-   * - gm·R drift from 0 to 110 C (%)
-     - at most 10
+   * - Core resistance drift from 0 to 110 C, printed as gm·R (%)
+     - not a gm·R figure
      - 2.79
      - 2.98
      - 2.92
@@ -1917,7 +1922,7 @@ output 0 at least 5.81 uA at all seven corners).
      - 0.060
      - 0.072
      - 0.040
-   * - gm·R drift (%)
+   * - Core resistance drift, printed as gm·R (%)
      - 2.79
      - 2.98
      - 2.92
@@ -2052,7 +2057,9 @@ Loop bench passed a positive loop
 gm·R drift read 5.8 % at slow_cold
    Every operating point of the gmr bench converged only through the
    transient fallback, and one of them was unsettled. Nodesets on pg, na, nb
-   and ns let the plain solver converge, and the drift reads 2.9 %.
+   and ns let the plain solver converge, and the bench's figure fell to
+   2.9 %. That figure was the core resistance's drift alone (see gm·R read
+   at one temperature).
 
 Output resistance of 42 MΩ
    A 40/0.5 cascode had a gain near 130 over a mirror whose gds is 3 uS at
@@ -2082,6 +2089,17 @@ Phase margin of 58.8 degrees at fast transistors and low resistor
    the plan's 60. The nulling resistor went from 48 to about 70 kΩ, and the
    worst margin at the specification's corners rose from 61.8 to 73.0
    degrees.
+
+gm·R read at one temperature
+   The gmr bench swept the temperature with ``dc temp`` and then multiplied
+   the unit's gm by V(ns)/I(rgnd). After a sweep ``@device[gm]`` is a scalar,
+   the gm at the sweep's last point (110 C), so the figure was the core
+   resistance against its 27 C value, 4.43 % at fast_hot, and would have
+   passed any core whose resistor held still. The bench now solves an
+   operating point at every 5 C and at 27 C and reads gm in each, and
+   stops with an error when gm reads the same at 0 and 110 C. gm·R moves
+   at most 2.97 % (fast_hot), where the unit's gm falls from 70.65 to
+   64.03 uS and the core resistance rises 4.43 %.
 
 Top trim steps over 3 % with slow transistors at 110 C
    The steps into codes 29 to 31 reach 3.01 to 3.08 % at ss, resistor low

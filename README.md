@@ -31,7 +31,7 @@ Every row of `signoff run signoff/bias.toml` simulates the extracted core, with 
 |---|---|---|---|---|---|
 | Trimmed output against 10 uA, 27 C, supply 1.62 to 1.98 V | at most 3 % | 0.847 % | fast_hot, 1.62 V | extracted core | met |
 | The same, stretch | at most 2 % | 0.847 % | fast_hot, 1.62 V | extracted core | met |
-| gm·R drift from 0 to 110 C | at most 10 % | 4.43 % | fast_hot | extracted core | met |
+| gm·R drift from 0 to 110 C | at most 10 % | 2.97 % | fast_hot | extracted core | met |
 | Smallest trim step | at least 0.8 % | 1.587 % | fast_hot | extracted core | met |
 | Largest trim step | at most 3 % | 2.789 % | slow_cold | extracted core | met |
 | Span margin of codes 0 to 31 around 10 uA | at least 0 % | 3.82 % | slow_cold | extracted core | met |
