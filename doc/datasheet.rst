@@ -187,8 +187,9 @@ Distribution and outputs and Records).
      - uA
      - extracted
      - A
-   * - Untrimmed die sigma, code 16
-     - 27 C, 30 dies a corner
+   * - Untrimmed die sigma of the core's branch current, code 16
+     - 27 C, 30 dies a corner. Each output adds the mismatch of its
+       reference copy to this
      -
      - 1.15
      - 1.15
@@ -337,12 +338,16 @@ transistors, the resistor low and 110 C the current follows the resistance
 more steeply at the top codes, and the steps into codes 29, 30 and 31 reach
 3.01, 3.04 and 3.08 % at 1.62 V, over the specification's 3 % (run A). The
 code is set at 27 C and does not change in use, so this does not move a
-trimmed part. The untrimmed current at
-every corner and three sigma of the die spread lie inside the range of codes
-0 to 31 (span margins 3.82 % at slow_cold and 4.10 % at fast_hot, run A).
-Under the kit's plain fixed-width resistor definition the margins are 2.40
-and 6.83 % (``make resistor``, design notes), so the range still holds the
-corners but not three sigma at slow_cold.
+trimmed part.
+
+The untrimmed current at every corner lies inside the range of codes 0 to
+31 (span margins 3.82 % at slow_cold and 4.10 % at fast_hot, run A), and so
+does three sigma of the core's own die spread. The outputs add the mismatch
+of the reference copy, and three sigma of their die spread does not fit
+inside the range at slow_cold and fast_hot. Under the kit's plain
+fixed-width resistor definition the margins are 2.40 and 6.83 % (``make
+resistor``, design notes), so the range still holds the corners but not
+three sigma of the core's die spread at slow_cold.
 
 The tester's procedure (tester/trim.py) trims one output through the pad at
 27 C and 1.8 V:

@@ -96,8 +96,8 @@ fast_hot, with an exponent of −1.98 over all 32 codes at tt. N0 was first
 72, which gave a 2.99 % top step at slow_cold, and then 74 (2.86 %). The
 first drawn core had 77 units of 5.73/1.055 (top step 2.75 %, span margins
 4.62 and 4.78 %). The three-stripe array has one fixed unit fewer, because
-with 77 no stripe length gives both span margins three sigma of the die
-spread once the drawn wiring is counted (see Trim resistor unit). Its top
+with 77 no stripe length gives both span margins three sigma of the core's
+die spread once the drawn wiring is counted (see Trim resistor unit). Its top
 step is 2.79 %, inside the plan's 2.8 %.
 
 The trim-law rows are taken at 27 C, where the part is trimmed. The
@@ -187,8 +187,10 @@ generic one. The drawn wiring lowers the generic margins to 3.70 and 3.59 %
 shifts, to about 2.3 and 6.3 %.
 
 The span margin holds at least 0 under both definitions. Under the generic
-one it holds three sigma of the measured die spread (3.45 % from ``make
-montecarlo``) at both ends, with the wiring included. Under the plain one
+one it holds three sigma of the core's die spread (3.45 % from ``make
+montecarlo``) at both ends, with the wiring included. The outputs add the
+mismatch of the reference copy, and three sigma of the outputs' die spread
+does not fit inside the code range at slow_cold and fast_hot. Under the plain one
 three sigma is missed at slow_cold (2.40 %), and that aim stands in
 signoff/pending with its best figure. The recorded attempts:
 
@@ -226,8 +228,8 @@ Untrimmed mismatch
 ------------------
 
 Each die's untrimmed current must stay inside the code range, so three
-sigma of the per-die spread must fit inside the span margins of slow_cold and
-fast_hot. The first core (MP units 4/4, M1 units 5/5) gave a sigma of
+sigma of the core's per-die spread must fit inside the span margins of
+slow_cold and fast_hot. The first core (MP units 4/4, M1 units 5/5) gave a sigma of
 2.26 % at code 16 on 10 samples at tt, against a budget of 1.5 %. The
 sensitivities were measured on single devices in scratch runs at code 16:
 1.22 % per mV of threshold offset in MP1 or MP2, 1.35 % per mV in M1 or the
@@ -252,9 +254,13 @@ drains of MP1 and MP2.
 The repaired drawn core holds a sigma of 1.149 % at tt, 1.131 % at
 slow_cold and 1.138 % at fast_hot (``make montecarlo``, 30 fixed-seed dies
 at each corner, extracted core), and no die has a code range that misses
-10 uA. Three sigma (3.45 %) lies inside the span margins of 3.70 % at
-slow_cold and 3.59 % at fast_hot, which include the drawn array's wiring
-resistance (see Layout). The first drawn core gave 1.181, 1.161 and
+10 uA. These are sigmas of the core's branch current (i(vrgnd) in the
+trimsweep bench), and three sigma of the core's die spread (3.45 %) lies
+inside the span margins of 3.70 % at slow_cold and 3.59 % at fast_hot,
+which include the drawn array's wiring resistance (see Layout). The
+outputs add the mismatch of the reference copy, and three sigma of the
+outputs' die spread does not fit inside the code range at slow_cold and
+fast_hot. The first drawn core gave 1.181, 1.161 and
 1.176 %. The fourfold gate area on pg lowered the phase margin, which the
 nulling resistor later restored (see Loop).
 
@@ -1491,7 +1497,7 @@ pair and load were four-finger islands. In the core M2 sits on ns, which
 rises with the current, so its body effect hid most of the M1 against M2
 shift; the held and current figures give the shift that the layout alone
 causes. The span margin at slow_cold fell from 4.62 to 1.76 %, under three
-sigma of the die spread. With every unit on its own island the offsets are
+sigma of the core's die spread. With every unit on its own island the offsets are
 under 0.02 mV, within the plan's 0.2 mV, and the current at code 16 moves by
 under 0.01 %, within the aim of 0.5 %. The 1 um ends of the 8/8 units were
 chosen from a hand estimate of the model card's mobility term, which gave a
@@ -1542,7 +1548,9 @@ examined further. The excess
 grows as switches close, because it sits on the switch side (taps, metal-1
 bars and the switches' contacts), and it reaches 30 Ω at code 31. It lowers
 the span margin at fast_hot by 0.51 points and at slow_cold by 0.12, which
-leaves 3.59 and 3.70 %, both over three sigma of the die spread (3.45 %).
+leaves 3.59 and 3.70 %, both over three sigma of the core's die spread
+(3.45 %). Three sigma of the outputs' die spread, which adds the mismatch
+of the reference copy, does not fit inside them.
 The span margins are rescaled from the trimsweep end currents with each
 corner's exponent. The first drawn array (77 one-stripe units) gave +10.9,
 +33.0 and +40.0 Ω at codes 0, 16 and 31 at tt and lowered the fast_hot
@@ -1626,7 +1634,8 @@ its figure belongs to the first drawn core only.
      - Three-stripe unit: spread −14.60/+13.87 % generic, −14.01/+14.01 %
        plain; span margins 3.82 and 4.10 % generic, 2.40 and 6.83 % plain
        at slow_cold and fast_hot; steps 1.59 to 2.79 % under both. The
-       plain slow_cold margin misses its three-sigma aim of 3.45 % (table
+       plain slow_cold margin misses its aim of three sigma of the core's die
+       spread, 3.45 % (table
        under Trim resistor unit; listed in signoff/pending).
    * - R17
      - ``signoff run signoff/core.toml`` (LVS and pins of bias_core), loop
@@ -1820,7 +1829,7 @@ The narrowest figures are these:
   27 C (4.62 % on the present core, ``signoff sim signoff/bias.toml
   trimsweep --corner tt,slow_cold,fast_hot``, with 4.78 % at fast_hot),
   because the code-0 current moves by less than 0.01 % between 1.62 and
-  1.98 V. Three sigma of the per-die spread (3.6 %) still fits inside it.
+  1.98 V. Three sigma of the core's per-die spread (3.6 %) still fits inside it.
 * The trimmed error of 0.857 % at ss_cold_high is the code step. Near
   code 3 a step is 1.8 %, the pad read 9.90 and 10.08 uA at codes 2 and 3,
   and the part at 1.98 V carries 10.086 uA.
@@ -2228,7 +2237,8 @@ Span margin of 2.40 % under the plain resistor definition
    whose corner spread took the untrimmed current at slow_cold 34.5 %
    outside the code range under that definition. Three parallel
    stripes of 5.825 um bring the plain spread to the generic's; the margin
-   reads 2.40 %, under its three-sigma aim of 3.45 % after three recorded
+   reads 2.40 %, under its aim of three sigma of the core's die spread
+   (3.45 %) after three recorded
    attempts (see Trim resistor unit).
 
 Start-up held in a low state and a trap state

@@ -11,8 +11,9 @@ benches, the sign-off command's help and the kit's res_high_po model, Magic
 tech file and KLayout deck. The table keeps every fault that held, with its
 fix and the run that covers it. Rows L1 to L3 are repairs of the first
 landing, X1 was found at the crossings of the ranges, X2 when the core was
-drawn and extracted, X3 by a code sweep with slow transistors at 110 C, and
-B1 by reading a bench's own deck. Rows R13 to R17 and R22 to R28 come from a
+drawn and extracted, X3 by a code sweep with slow transistors at 110 C, B1
+by reading a bench's own deck, and D1 by reading the documents against the
+benches. Rows R13 to R17 and R22 to R28 come from a
 later reading of the drawn core against the kit's device models, in which each case
 was simulated on a scratch copy, except R17, which was read from the GDS; the
 repairs of the drawn core answer them. Runs are named by their command, and
@@ -382,7 +383,16 @@ their results are in the design notes.
      - None kept. Three recorded attempts each worsened another figure.
      - outsteps bench, row output_trim_step_max_hot, pending.
    * - B1
-     - The gmr bench read gm once, at 110 C, so gm·R drift was the resistor's 4.43 %.
+     - The gmr bench read gm once, at 110 C, so gm·R drift was the
+       resistor's 4.43 %.
      - serious
-     - gm is read in an operating point at each temperature; the bench fails if gm does not move.
+     - gm is read in an operating point at each temperature, and the bench
+       fails if gm does not move.
      - gmr bench: 2.97 % at fast_hot.
+   * - D1
+     - The documents gave the core's die sigma as the outputs', whose
+       spread adds the reference copy.
+     - minor
+     - The documents name it the core's and say that three sigma of the
+       outputs does not fit.
+     - ``make montecarlo``.

@@ -59,7 +59,7 @@ Every row of `signoff run signoff/bias.toml` simulates the extracted core, with 
 | Flow violations | 0 | 0 | stock OpenROAD flow, sky130hd | flow's final netlist | met |
 | Flow slack with a 5 % derate, slow and fast Liberty | at least 0 ns | 3.402 and 4.115 ns | slow setup, fast hold | flow's final netlist | met |
 
-The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 2 and 29 at tt, slow_cold and fast_hot, the best code at each, in four pad readings (the kept code read again included), and accepted each part by its acceptance limits (kept reading within 1.5 % of 10 uA, bracket step 0.8 to 3 %, readings rising with the code). The design notes compare each row of the repaired core with the first drawn core, and the first drawn core with the schematic. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margins to 3.70 % at slow_cold and 3.59 % at fast_hot, still over three sigma of the die spread (3.45 %). Under the kit's plain fixed-width definition of the resistor unit the span margins are 2.40 and 6.83 % (`make resistor`); the first misses its three-sigma aim and stands in signoff/pending.
+The tester's trim procedure (tester/trim.py, product Python run by the trim and top benches on a part that stays powered) chose codes 18, 2 and 29 at tt, slow_cold and fast_hot, the best code at each, in four pad readings (the kept code read again included), and accepted each part by its acceptance limits (kept reading within 1.5 % of 10 uA, bracket step 0.8 to 3 %, readings rising with the code). The design notes compare each row of the repaired core with the first drawn core, and the first drawn core with the schematic. The trim array's wiring resistance, which the extraction does not hold, was measured once and lowers the span margins to 3.70 % at slow_cold and 3.59 % at fast_hot, still over three sigma of the core's die spread (3.45 %). The outputs add the mismatch of the reference copy, and three sigma of the outputs' die spread does not fit inside the code range at slow_cold and fast_hot. Under the kit's plain fixed-width definition of the resistor unit the span margins are 2.40 and 6.83 % (`make resistor`); the first misses its three-sigma aim and stands in signoff/pending.
 
 [signoff/pending](signoff/pending) holds the top trim steps with slow transistors at 110 C (3.08 % against 3 %, left after three recorded attempts, each of which worsened another figure; see the design notes, Design failures), the PTAT proportionality row (4.9 % below PTAT at 110 C, limit 3 %) and distp's reference size, and three earlier open items: the span margin under the plain resistor definition at slow_cold, under its three-sigma aim; the worst of the eight outputs over 30 dies trimmed on out[0], 2.319 % at tt against the 2 % aim (`make outputs`); and three procedure tests kept as listed misses. A release run (`signoff run ... --release`) allows nothing open, so the repaired core is not released; the first drawn core's release runs ended "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" and "SIGNOFF PASS bias: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals". The design-review records are in the design notes.
 
