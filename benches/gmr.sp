@@ -63,17 +63,18 @@ while code < 32
 end
 echo trimmed_code = $&best
 
-* Solve an operating point at each temperature at that code
+* Solve an operating point every 5 C and at 27 C, last, at that code
 * After a dc sweep a device parameter such as gm is a scalar, the value at
 * the sweep's last point, so gm is read after an op at every temperature.
 alterparam code = $&best
 reset
 setplot const
-let temps = vector(23)*5
+let temps = vector(24)*5
+let temps[23] = 27
 let count = length(temps)
-let gm_t = vector(23)
-let r_t = vector(23)
-let iout_t = vector(23)
+let gm_t = vector(24)
+let r_t = vector(24)
+let iout_t = vector(24)
 let k = 0
 while k < count
   let temp_now = temps[k]
@@ -90,19 +91,9 @@ while k < count
   let iout_t[k] = $iout_reading
   let k = k + 1
 end
-
-* Read 27 C last, so that the reference is not a point of the list
-option temp=27
-op
-set gm_reading = "$&@m.xunit.msky130_fd_pr__nfet_01v8[gm]"
-let r_now = v(ns)/i(vrgnd)
-set r_reading = "$&r_now"
-let iout_now = -1e6*i(vm)
-set iout_reading = "$&iout_now"
-setplot const
-let gm_27 = $gm_reading
-let core_r_27 = $r_reading
-let iout_27 = $iout_reading
+let gm_27 = gm_t[23]
+let core_r_27 = r_t[23]
+let iout_27 = iout_t[23]
 
 * Refuse a gm that does not move with temperature, since that is a stale read
 if vecmin(gm_t) le 0 or vecmin(r_t) le 0 or vecmin(iout_t) le 0
@@ -145,7 +136,7 @@ echo drift_pct = $&drift_pct
 
 * List the curves in 10 C steps for the datasheet
 let k = 0
-while k < count
+while k < 23
   let temp_step = temps[k]
   let gmr_step = gmr[k]
   let iout_step = iout_t[k]
