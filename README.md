@@ -88,7 +88,7 @@ Run the sign-off at every corner and the project's own tests:
 
     make test
 
-Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 960 s on 8 cores (64 minutes of processor time) while other simulations shared the machine, of which the core's sign-off takes about 45 s and the whole circuit's about 15 minutes, with the PTAT benches, the logic and flow benches and the six planted faults of the whole circuit (393 s; a fault reruns its row at every corner). It ends in SIGNOFF OPEN, with every failing item in signoff/pending. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow. `make diffusion` simulates the core with each finger's drawn diffusion ends, `make resistor` records the trim sweep under both of the kit's definitions of the resistor unit (about 14 minutes), and `make startstates` starts the core from forced low states on 30 fixed-seed samples at slow_cold (about 18 minutes on 2 cores); `make outputs` trims 30 fixed-seed dies a corner on out[0] and prints the worst of the eight outputs (about 41 minutes on 2 cores). All four run outside CI.
+Both commands draw the core first (`make layout` writes build/layout/bias_core.gds). `bash .ci/run` installs what the checks need and then runs `make test`. On a clean clone with an empty HOME it took 1,583 s on 8 cores (113 minutes of processor time), of which the core's sign-off takes about 45 s and the whole circuit's about 25 minutes: 881 s for its rows, with the PTAT benches, the logic and flow benches and the output trim sweep with slow transistors at 110 C, and 645 s for its six planted faults (a fault reruns its row at every corner). It ends in SIGNOFF OPEN, with every failing item in signoff/pending. One whole-circuit transient on the extracted core (`signoff sim signoff/bias.toml top --corner tt`, extraction included) takes 23 s. `make records` reruns the design-review records, which are written up in [doc/design_review.rst](doc/design_review.rst) and [doc/design_notes.rst](doc/design_notes.rst). `make crossings` runs each block's shortest bench at the crossings of the ranges and the power-up latch check, outside CI. `make logic` runs the decoder's logic bench and takes it through the stock flow. `make diffusion` simulates the core with each finger's drawn diffusion ends, `make resistor` records the trim sweep under both of the kit's definitions of the resistor unit (about 14 minutes), and `make startstates` starts the core from forced low states on 30 fixed-seed samples at slow_cold (about 18 minutes on 2 cores); `make outputs` trims 30 fixed-seed dies a corner on out[0] and prints the worst of the eight outputs (about 41 minutes on 2 cores). All four run outside CI.
 
 ## Files
 
